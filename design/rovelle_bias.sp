@@ -1,0 +1,133 @@
+.subckt rovelle_bias VDD VSS VBP VBPC VBN VBNC VBT VREF_RAW
+
+* BETA MULTIPLIER PAIR
+* The K devices sit in a well tied to their common source, so body effect does not enter I x R_B.
+xpair_a pair_drain_a pair_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ gm/ID 17.5 at 0.033 uA/um, tt 27C
+xpair_b1 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ K = 8, gm/ID 20.4 at 0.0041 uA/um, tt 27C
+xpair_b2 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpair_b3 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpair_b4 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpair_b5 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpair_b6 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpair_b7 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpair_b8 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrb VDD pair_source VSS sky130_fd_pr__res_high_po w=0.35 l=105 $ R_B, 105 kOhm for 1.0 uA at tt 27C
+
+* PAIR CASCODES
+* R_CA leaves about 0.12 V across the K devices and 0.21 V across the unit device.
+xcasc_a pair_gate pair_cascode pair_drain_a VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 16.4 at 0.065 uA/um, tt 27C
+xcasc_b VBNC pair_cascode pair_drain_b VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrca pair_gate pair_cascode VSS sky130_fd_pr__res_high_po w=0.35 l=320
+
+* NMOS MIRROR AND VBN, VBNC
+* R_C puts the lower device 50 mV above its vdsat, as in every VBN unit.
+xrcb VBNC VBN VSS sky130_fd_pr__res_high_po w=0.35 l=195
+xsink_b VBN VBNC sink_b VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 16.3 at 1.06 uA/um, tt 27C
+xdiode_b sink_b VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 1.0 uA at tt 27C, vdsat 0.12 V at 0.96 uA/um
+xsink_a pair_cascode VBNC sink_a VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirror_a sink_a VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VBP AND VBPC
+* The sink's cascode is an lvt device at VBN, which holds the lower device at the unit's V_DS and still fits
+* under VBPC (0.25 V) at ss, 1.62 V, 0 C.
+xunit unit_mid VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.0 uA at tt 27C, vdsat 0.16 V at 0.49 uA/um
+xunit_casc VBP VBPC unit_mid VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 12.9 at 0.53 uA/um, tt 27C
+xrp VBP VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=190 $ unit device 50 mV above its vdsat
+xsink_c_casc VBPC VBN sink_c VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 21.6 at 0.23 uA/um, tt 27C
+xsink_c sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* BETA MULTIPLIER START-UP
+* The pull-up hangs from pair_gate rather than VDD, so it is cut off once the pair conducts. What still leaks
+* through it (4 nA at ff, 70 C) only adds to the unit device's current.
+xkick_up kick VBNC pair_gate VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only charges the kick gate
+xkick_off kick VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick pair_cascode kick VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the pair gates low
+
+* BANDGAP CURRENT SOURCES
+xsource_a1 core_a core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 units of 125 nA, gm/ID 13.0 at 0.059 uA/um, tt 27C
+xsource_a2 core_a core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_a3 core_a core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_a4 core_a core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_a5 core_a core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_a6 core_a core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_a7 core_a core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_a8 core_a core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_b1 core_b core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_b2 core_b core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_b3 core_b core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_b4 core_b core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_b5 core_b core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_b6 core_b core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_b7 core_b core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_b8 core_b core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_out1 VREF_RAW core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of a branch into R_OUT
+xsource_out2 VREF_RAW core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_out3 VREF_RAW core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_out4 VREF_RAW core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_trim trim_gate core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* BANDGAP CORE
+xq1 VSS VSS core_a sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_1 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_2 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_3 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_4 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_5 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_6 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_7 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_8 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xr1 core_b emitter_b VSS sky130_fd_pr__res_high_po w=0.35 l=115 $ R2/R1 sets the zero temperature coefficient
+xr2a core_a VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1255
+xr2b core_b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1255
+xrout VREF_RAW VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1205 $ R_OUT, 0.60 V at 0.5 uA
+xvref_cap VREF_RAW VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* BANDGAP AMPLIFIER
+* An NMOS pair, because at ff, 70 C the output sits near 1 V, above where a PMOS pair's sources would be.
+xamp_tail amp_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VBN unit
+xamp_b amp_mirror core_b amp_tail VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 23.6 at 0.031 uA/um, tt 27C
+xamp_a core_gate core_a amp_tail VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xload_diode1 amp_mirror amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core units at the core's density, so the amplifier has no systematic offset
+xload_diode2 amp_mirror amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_diode3 amp_mirror amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_diode4 amp_mirror amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload1 core_gate amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload2 core_gate amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload3 core_gate amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload4 core_gate amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcomp VDD core_gate sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ dominant pole, 3 pF
+
+* TRIM UNIT GATE
+* Both lower devices sit under lvt cascodes at trim_gate, so VBT moving with the supply does not reach them.
+xtrim_diode_casc trim_gate trim_gate trim_diode_mid VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 25.1 at 0.035 uA/um, tt 27C
+xtrim_diode trim_diode_mid trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 16.6 at 0.133 uA/um, tt 27C
+xtrim_mirror_casc VBT trim_gate trim_mirror_mid VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrim_mirror trim_mirror_mid trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbt1 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 9 trim units share 125 nA, 14 nA each, gm/ID 15.1 at 0.029 uA/um, tt 27C
+xvbt2 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xvbt3 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xvbt4 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xvbt5 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xvbt6 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xvbt7 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xvbt8 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xvbt9 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* BANDGAP START-UP
+* The release node compares a 15 nA copy of the multiplier with a quarter of the trim branch, so the kick
+* lets go at half the core's current, where both PNPs already conduct.
+xrelease_up1 release_up1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stack of 8, 15 nA
+xrelease_up2 release_up2 VBP release_up1 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrelease_up3 release_up3 VBP release_up2 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrelease_up4 release_up4 VBP release_up3 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrelease_up5 release_up5 VBP release_up4 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrelease_up6 release_up6 VBP release_up5 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrelease_up7 release_up7 VBP release_up6 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrelease_up8 release VBP release_up7 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrelease1 release trim_gate release_down1 VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack of 4, 31 nA at the core's full current
+xrelease2 release_down1 trim_gate release_down2 VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrelease3 release_down2 trim_gate release_down3 VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrelease4 release_down3 trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcore_kick core_gate release VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outdrives the amplifier's 1 uA
+
+.ends rovelle_bias

@@ -1,0 +1,81 @@
+Design review findings
+======================
+
+The plan of the channel was reviewed before any circuit was designed, and again for the bandgap core's start-up. Each finding below has the failing case that showed it, its severity, the fix that went into the design, and the run or test that covers it. A state of "open" means that the covering run exists and misses, or that the part it needs is not built yet; it is then listed in ``signoff/pending``. Figures in the state column come from ``signoff run signoff/rovelle.toml`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - Untrimmed offset sigma of 1.5 mV times the 52 dB gain is 0.6 V, so most CMRR samples would rail and an .ac around a railed point means nothing.
+     - high
+     - The cmrr and psrr benches trim each sample first and fail one whose OUT_IA is then more than 0.2 V from VREF.
+     - ``benches/cmrr.py`` prints each code and trimmed output; row ``cmrr_planted_offset`` trims a part with +3 mV planted on the electrode bias.
+     - planted case met (90.8 dB at tt); row ``cmrr`` open at 75.95 dB
+   * - 2
+     - Sign-only search with (code - 16) steps leaves up to a whole step, and +6.3 mV is out of range.
+     - high
+     - Steered DAC with (code - 15.5) steps; after five decisions the final code and its neighbour across zero are read and the smaller kept.
+     - ``tests/test_trim.py`` (offsets of +/-0.39, +/-0.78 and +/-6.35 mV, out of range, garbled reads).
+     - closed
+   * - 3
+     - A PTAT trim unit over-corrects a 3 mV offset by 0.43 mV at 70 C.
+     - high
+     - Trim unit from the bandgap core's flat IREF over res_high_po.
+     - ``benches/trim.py`` prints ``step_mv`` at every corner at 0 and 70 C; row ``offset_trimmed``.
+     - met (0.217 mV worst); the +5 mV case at 0 and 70 C is not run yet
+   * - 4
+     - VREF from a supply divider misses +/-10% and puts a third of the ripple on OUT_IA.
+     - high
+     - Banba bandgap core for VREF_RAW, buffered; PSRR read on OUT_IA - VREF.
+     - ``benches/startup.sp`` prints ``vref_err_pct``; row ``psrr``.
+     - met (0.05% and 104.8 dB worst)
+   * - 5
+     - Balancing nodes near 1.0 V at ss and 0 C leave the ota's PMOS pair no headroom.
+     - medium
+     - Balancing nodes at or below 0.8 V at ss_1v62_0c, pfet_01v8_lvt ota input pair.
+     - ``benches/stability.sp`` prints ``tail_margin_mv`` of the balancing ota.
+     - met (216 mV and 83.7 degrees at ss_1v62_0c)
+   * - 6
+     - pfet_01v8 core pairs leave 0.12 V for a 0.25 V tail, and the feedback gate moves 75 mV in the 40 dB range.
+     - medium
+     - All four core pairs pfet_01v8_lvt in weak inversion.
+     - Row ``gain_40`` at ss_1v62_0c.
+     - met (39.64 dB); the crossing run from a railed OUT_IA is not run yet
+   * - 7
+     - Wrong noise transfer factors; 5 uVrms fails at 70 C with R1 = 20 kOhm and undegenerated sinks.
+     - high
+     - R1 near 10 kOhm, sinks degenerated to gm x R_S of at least 4, 400 um2 input pair.
+     - Row ``noise`` at 0, 27 and 70 C, with the largest contributions printed.
+     - met (1.48 uVrms worst)
+   * - 8
+     - The biquad's share of the gain error was a quarter of its size.
+     - medium
+     - Biquad ota gain of 70 dB at ss_1v62_0c, G_core = 24.9.
+     - Rows ``gain_40`` and ``gain_52`` at every corner; ``benches/biquad.sp`` prints the droop.
+     - met at every corner; Q 0.707 to 0.708
+   * - 9
+     - The 150 Hz channel run is too long for the CI aim.
+     - medium
+     - 8 ms of settling, 2 ns clock edges, a timed 1 ms slice, CPU time in every log.
+     - Each bench's log keeps ngspice's ``rusage`` figures.
+     - open: the 150 Hz run takes about 36 CPU minutes, so CI takes about 45
+   * - 10
+     - With its own core for VREF, the startup row no longer sees a beta multiplier stuck at zero.
+     - medium
+     - The startup bench prints the later of VREF and the beta multiplier's current settling.
+     - Fault ``startup_branch_cut`` must fail row ``startup``.
+     - caught (the row fails at ss_1v62_0c and at tt after the 10 us ramp; at ff_1v98_70c the pair starts by itself)
+   * - 11
+     - The bandgap core has no start-up of its own: with a few mV of amplifier offset of the wrong sign it rests at zero current while the beta multiplier runs.
+     - high
+     - A start-up branch in the core forces current until a PNP conducts, then releases.
+     - Row ``startup_core_offset`` runs the start-up with a worst-case core amplifier offset of each sign.
+     - open at ff_1v98_70c, where VREF settles 10.15% low

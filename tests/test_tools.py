@@ -1,0 +1,105 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import break_loop  # noqa: E402
+import cells2spice  # noqa: E402
+import results  # noqa: E402
+
+AMPLIFIER = """
+.subckt amp VDD VSS IN OUT
+xdrive gate IN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1
+xload gate gate VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1
+xsource OUT gate VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 $ driven side
+.ends
+"""
+
+
+def test_break_splits_the_net_between_drivers_and_loads():
+    header, body = break_loop.subcircuit(AMPLIFIER, "amp")
+    text = break_loop.split(header, body, "gate", {"xdrive"}, "amp_broken_gate")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt amp_broken_gate VDD VSS IN OUT GATE_DRIVE GATE_LOAD"
+    assert "xdrive gate_drive IN VSS VSS" in text
+    assert "xload gate_load gate_load VDD VDD" in text
+    assert "xsource OUT gate_load VDD VDD" in text
+    assert " gate " not in text
+
+
+def test_break_refuses_a_wrong_driver_or_a_port():
+    header, body = break_loop.subcircuit(AMPLIFIER, "amp")
+    with pytest.raises(break_loop.BreakError):
+        break_loop.split(header, body, "gate", {"xnone"}, "x")
+    with pytest.raises(break_loop.BreakError):
+        break_loop.split(header, body, "OUT", {"xsource"}, "x")
+    with pytest.raises(break_loop.BreakError):
+        break_loop.subcircuit(AMPLIFIER, "absent")
+
+
+KIT = """
+.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
+.ends
+.subckt sky130_fd_sc_hd__conb_1 HI LO VGND VNB VPB VPWR
+.ends
+"""
+
+
+def design(cells):
+    return {"modules": {"top": {
+        "ports": {"a": {"direction": "input", "bits": [2]}, "b": {"direction": "input", "bits": [3]},
+                  "y": {"direction": "output", "bits": [4]}},
+        "netnames": {"inner": {"bits": [5], "hide_name": 0}},
+        "cells": cells,
+    }}}
+
+
+def test_cells_take_the_kit_pin_order_and_supplies():
+    cells = {"g1": {"type": "sky130_fd_sc_hd__nand2_1", "connections": {"Y": [4], "B": [3], "A": [2]}}}
+    text = cells2spice.convert(design(cells), "top", KIT, ["a", "b", "y"])
+    assert text.splitlines()[0] == ".subckt top_cells A B Y VDD VSS"
+    assert "x0 A B VSS VSS VDD VDD Y sky130_fd_sc_hd__nand2_1" in text
+
+
+def test_cells_refuse_unknown_cells_and_open_inputs():
+    unknown = {"g1": {"type": "sky130_fd_sc_hd__nokit_1", "connections": {"A": [2]}}}
+    with pytest.raises(cells2spice.NetlistError):
+        cells2spice.convert(design(unknown), "top", KIT, ["a", "b", "y"])
+    open_input = {"g1": {"type": "sky130_fd_sc_hd__nand2_1", "connections": {"Y": [4], "A": [2]}}}
+    with pytest.raises(cells2spice.NetlistError):
+        cells2spice.convert(design(open_input), "top", KIT, ["a", "b", "y"])
+    with pytest.raises(cells2spice.NetlistError):
+        cells2spice.convert(design({}), "top", KIT, ["a", "nope"])
+
+
+def test_tie_cell_may_leave_its_other_output_open():
+    tie = {"t1": {"type": "sky130_fd_sc_hd__conb_1", "connections": {"LO": [5]}}}
+    text = cells2spice.convert(design(tie), "top", KIT, ["a", "b", "y"])
+    assert "x0 unused0_hi inner VSS VSS VDD VDD sky130_fd_sc_hd__conb_1" in text
+
+
+RUN_TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Noise | at most 5 | 1.44 | uVrms | tt temp=70 | 1.41 | 1.44 | met on the schematic |
+"""
+
+
+def test_results_table_goes_between_the_markers():
+    document = "# Title\n\nintro\n<!-- RESULTS BEGIN -->\nold\n<!-- RESULTS END -->\n\n## Next\n"
+    text = results.insert(document, "From the run.\n\n" + results.table(RUN_TABLE))
+    assert "old" not in text
+    assert "| Noise | at most 5 | 1.44 |" in text
+    assert text.startswith("# Title\n\nintro\n<!-- RESULTS BEGIN -->\nFrom the run.")
+    assert text.endswith("<!-- RESULTS END -->\n\n## Next\n")
+
+
+def test_results_refuse_a_missing_table_or_markers():
+    with pytest.raises(results.ResultsError):
+        results.table("no table here\n")
+    with pytest.raises(results.ResultsError):
+        results.insert("# no markers\n", "x")
+    with pytest.raises(results.ResultsError):
+        results.insert("<!-- RESULTS END -->\n<!-- RESULTS BEGIN -->\n", "x")

@@ -1,0 +1,148 @@
+# Rovelle datasheet
+
+Rovelle is a biopotential input channel on SKY130 for a wearable ECG and EEG sensor chip. It takes an AC-coupled electrode pair at a 0.6 V common mode, amplifies it by 40 or 52 dB in a current-balancing instrumentation amplifier (IA), and band-limits it to 150 Hz or 1 kHz in a switched-capacitor Butterworth biquad. A 5-bit current DAC trims the IA offset in production. The channel runs from one 1.62 to 1.98 V supply over 0 to 70 C and needs a 1.2 MHz master clock.
+
+This is the first transistor-level cut. Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the clock logic is SystemVerilog.
+
+## Block diagram
+
+The drawing is in the opening section of the project readme. In words, the signal path is as follows.
+
+- The electrodes are coupled off chip at 0.5 Hz and biased to 0.6 V, and reach INP and INN.
+- The IA core holds an input pair (M1, M2, gates on INP and INN) with R1 between their sources, and a feedback pair (M3, M4, gates on FB and VREF) with R2 between theirs. Both pairs are pfet_01v8_lvt in weak inversion on high-swing cascode tails.
+- A two-stage Miller OTA drives OUT_IA until the drain currents of the two pairs balance at BALP and BALN. The core gain is then (R2 + 2/gm_fb)/(R1 + 2/gm_in), about 24.9.
+- A res_high_po string from OUT_IA to VREF feeds FB from its 1/4 tap (40 dB) or its 1/16 tap (52 dB), chosen by GAIN.
+- The trim DAC steers 31 unit currents between BALP and BALN.
+- The biquad (two more OTAs of the same design, cap_mim_m3_1 capacitors, bottom-plate transmission-gate switches) filters OUT_IA onto OUT. It is clocked at 100 times its corner.
+- A beta multiplier with a start-up branch biases every block. A bandgap core beside it makes VREF_RAW, which a unity-gain OTA buffers to VREF, and the flat reference current for the trim DAC.
+- The clock logic divides CLK by 80 or 12 and makes the non-overlapping phases, which the phase buffer drives onto the switch gates.
+
+The IA is non-inverting from INP - INN to OUT_IA - VREF, and so is the biquad in its passband.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | one supply for analog and logic |
+| VSS | supply | 0 V | ground |
+| INP, INN | input | 0.6 V common mode, AC-coupled off chip | electrode pair |
+| OUT | output | VREF +/- 0.3 V | biquad output, for a 2 pF load (later the ADC) |
+| OUT_IA | output | VREF +/- 0.3 V | IA output, for trim and test |
+| VREF | output | 0.6 V +/- 3% | analog ground of the IA and biquad, for the ADC |
+| CLK | input | CMOS, 1.2 MHz | master clock |
+| RST_N | input | CMOS | asynchronous reset, active low |
+| BAND | input | CMOS | 0 selects the 150 Hz band, 1 the 1 kHz band |
+| GAIN | input | CMOS | 0 selects 40 dB, 1 selects 52 dB |
+| TRIM[4:0] | input | CMOS | offset trim code |
+
+Note that the transistor-level top cell (rovelle_top) stops at the clock logic. It brings out the buffered clock CLKI and takes the logic's phases P1, P2, P1E and P2E, because the logic runs as SystemVerilog in the channel testbench and as synthesised kit cells in the supply testbench. RST_N and BAND are pins of the logic.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply VDD | 1.62 to 1.98 V |
+| Temperature | 0 to 70 C |
+| Input common mode | 0.6 V, set by the off-chip bias resistors |
+| Electrode coupling | 0.5 Hz high-pass off chip (100 nF and 3.18 MOhm in the testbenches) |
+| Electrode source impedance | 10 kOhm each, balanced, in the testbenches |
+| Differential input for +/- 0.3 V at OUT_IA | +/- 3 mV in the 40 dB range, +/- 0.75 mV in the 52 dB range |
+| CLK | 1.2 MHz, CMOS levels |
+| Load on OUT | 2 pF |
+| Load on OUT_IA | the biquad input, about 2 pF |
+
+Sign-off runs the typical corner (tt, 1.8 V, 27 C) and two extremes: ss_1v62_0c (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_1v98_70c (ff, 1.98 V, 70 C, resistors and capacitors low).
+
+## Ranges and bands
+
+| GAIN | Range | FB tap | IA gain, design | Channel gain at 500 Hz, design |
+|---|---|---|---|---|
+| 0 | 40 dB | 1/4 | 39.97 dB | 39.70 dB |
+| 1 | 52 dB | 1/16 | 52.01 dB | 51.74 dB |
+
+The channel figure includes the biquad's droop of 0.26 dB at 500 Hz in the 1 kHz band.
+
+| BAND | Band | Division of CLK | Sample rate | Use |
+|---|---|---|---|---|
+| 0 | 150 Hz | 80 | 15 kHz | EEG, with the 52 dB range |
+| 1 | 1 kHz | 12 | 100 kHz | ECG and EMG, with the 40 dB range |
+
+The biquad runs at 100 times its corner in both bands, so one set of capacitor ratios serves both. In each clock period ph1 and ph2 last just under half, with one master cycle (833 ns) between them, and the early phases fall one master cycle ahead. A BAND change takes effect at the end of the current period. RST_N low drives every phase low at once, and the first period after its release is whole.
+
+## Offset trim
+
+The trim DAC corrects the input offset by (code - 15.5) steps, with a step of 0.4 mV referred to the input. A larger code steers more units to BALP, which lowers OUT_IA. Codes 15 and 16 are therefore -0.5 and +0.5 steps, and the correction spans +/- 6.2 mV, so an offset within +/- 6.4 mV is brought to at most half a step. The unit current comes from the bandgap core rather than the beta multiplier, so the step is designed to hold within 3% from 0 to 70 C.
+
+Production trim (trim/trim.py) runs once per part at 1.8 V and 27 C, in the 52 dB range:
+
+1. Five successive-approximation decisions, most significant bit first, on the sign of OUT_IA - VREF. A bit is kept while the output stays above VREF with it set.
+2. OUT_IA - VREF is read at the final code and at its neighbour on the other side of zero. One step is 160 mV at the output, so both readings fall in the linear range, and the procedure requires them within +/- 0.25 V of VREF.
+3. The code with the smaller reading is kept. The difference of the two readings is the step of that part.
+4. The offset before trim is reported. It is the remaining error less the correction of the kept code, both referred to the input.
+
+The search stops with an error, rather than keeping a code, when a reading is missing or not a number, when the two final readings do not straddle zero, or when the offset lies beyond the trim range. The kept code is then held while supply and temperature move. An untrimmed part can rail OUT_IA in the 52 dB range, which the sign-only search tolerates.
+
+## Electrical characteristics
+
+The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI, as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view. In this cut every block is simulated as its schematic, with junction areas on every MOSFET.
+
+| Parameter | Conditions | Limit | Value | Unit | Source |
+|---|---|---|---|---|---|
+| Input-referred noise | 0.5 to 150 Hz, 52 dB range, every corner at 0, 27 and 70 C | at most 5.0 (stretch 3.0) | 1.39 to 1.48 | uVrms | row noise, .noise of the IA with its bias, schematic |
+| Filter noise, sampled and folded | input-referred, 52 dB range | reported | 0.58 to 0.78 (estimate) | uVrms | row filter_noise, estimate from .noise, schematic |
+| CMRR | 50 Hz at OUT_IA, 52 dB range, balanced electrodes, worst of 10 trimmed mismatch samples, tt | at least 85 (stretch 100) | 75.95 (missed, 3 of 10 samples below 85) | dB | row cmrr, .ac, schematic |
+| PSRR, input-referred | 50 Hz on VDD, read on OUT_IA - VREF, 52 dB range, every corner at 0, 27 and 70 C | at least 70 | 104.8 to 115.2 | dB | row psrr, .ac, schematic |
+| Offset after trim | 52 dB range, trimmed at 1.8 V and 27 C, read at 1.62 and 1.98 V and at 0 and 70 C, 8 mismatch samples, every corner | at most 0.5 | 0.007 to 0.217 | mV | row offset_trimmed, operating point, schematic |
+| Offset before trim | as above | reported | -0.53 to +1.28 | mV | row offset_untrimmed, operating point, schematic |
+| Channel gain, 40 dB range | 500 Hz, 1 kHz band, every corner | 39.2 to 40.2 | 39.64 to 39.93 | dB | row gain_40, whole-channel transient with its logic, schematic |
+| Channel gain, 52 dB range | 500 Hz, 1 kHz band, every corner | 51.2 to 52.2 | 51.65 to 51.94 | dB | row gain_52, whole-channel transient with its logic, schematic |
+| Channel gain, EEG use | 100 Hz, 150 Hz band, 52 dB range, tt | 50.5 to 51.8 | 51.21 | dB | row eeg_gain, whole-channel transient with its logic, schematic |
+| Supply current | logic running, both bands, tt | at most 90 | 36.9 (150 Hz band), 37.0 (1 kHz band) | uA | row supply_current, transient with the logic as kit cells, schematic |
+| Start-up time | from the end of a 10 us or 1 ms supply ramp until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, every corner | at most 100 | 10.0 worst (ss_1v62_0c, 10 us ramp) | us | row startup, transient, schematic |
+| Phase margin | balancing loop in both ranges, each biquad integrator, reference buffer, every corner | at least 45 | 68.1 worst (bandgap core, ss_1v62_0c) | deg | row stability, .ac with the loop broken, schematic |
+
+The plot run (tools/plots.py, schematic, tt, 1.8 V, 27 C) adds the following figures.
+
+| Parameter | Conditions | Value | Unit |
+|---|---|---|---|
+| IA gain, electrodes to OUT_IA - VREF | 500 Hz, trim code 16, 40 dB and 52 dB range | 39.97 and 51.99 | dB |
+| IA upper -3 dB frequency | 40 dB and 52 dB range | 64.1 and 14.5 | kHz |
+| Lower -3 dB frequency | set by the off-chip coupling, both ranges | 0.50 | Hz |
+| Input-referred noise density | 1 kHz, 52 dB range | 34.5 | nV/rtHz |
+| Biquad -3 dB frequency | 1 kHz band, block transient | 1001 | Hz |
+| Biquad gain | 500 Hz, 1 kHz band, block transient | -0.26 | dB |
+| VREF after start-up | 300 us after a 10 us ramp | 0.600 | V |
+| Peak of VREF during start-up | 10 us ramp | 1.28 | V |
+
+## Typical performance
+
+We make these plots with `make plots`, which runs tools/plots.py. It writes its own ngspice decks around the blocks of design/, runs them on the schematic at tt, 1.8 V and 27 C, two at a time, and draws from their results. It stops with an error when any result is missing. The whole set takes about three and a half minutes.
+
+![IA gain against frequency in both ranges](img/ia_gain.png)
+
+Gain from the electrode sources to OUT_IA - VREF, with 10 kOhm electrodes, the off-chip coupling and trim code 16. The low corner is the coupling's 0.5 Hz. The upper corner is set by the balancing loop and falls as the range rises (64.1 kHz at 40 dB, 14.5 kHz at 52 dB).
+
+![Input-referred noise density in the 52 dB range](img/ia_noise.png)
+
+Input-referred noise density of the IA with its bias and reference buffer in the 52 dB range, with a noiseless electrode network. Flicker noise dominates the 0.5 to 150 Hz band (shaded), and the white floor is near 35 nV/rtHz. This run integrates to 1.43 uVrms over the band at tt and 27 C. The specified figure is the noise row above, at the worst corner.
+
+![Reference start-up after a 10 us supply ramp](img/startup.png)
+
+VREF and the beta multiplier's current (the current of R_B) after a 10 us supply ramp from zero state. The dotted line marks the later of the two settling times, 8.4 us after the end of the ramp in this run. VREF overshoots to 1.28 V while the bandgap core starts, then settles at 0.600 V.
+
+![Biquad magnitude in the 1 kHz band against the ideal Butterworth response](img/biquad.png)
+
+Biquad magnitude from its block transient at six tones in the 1 kHz band, driven through 10 kOhm and loaded by 2 pF, against an ideal second-order Butterworth response at 1 kHz. Each gain is the ratio of the Fourier terms of OUT and IN at the tone, over whole periods after 1 ms of settling. The -3 dB frequency, read between the 950 Hz and 1050 Hz tones, is 1001 Hz.
+
+## Known limits
+
+- The CMRR row is missed under mismatch: 75.95 dB on the worst of ten samples at tt against 85 dB. The balancing ota's offset turns the input common mode into a difference through the input pair's gds (see the design failures note).
+- With a 9.4 mV offset on the bandgap core's amplifier, of the sign that holds the core off, VREF settles 10.15% low at ff_1v98_70c. The core starts at every corner with either sign.
+- Schematics are simulated with junction areas on every MOSFET but without estimated wire loads yet.
+- The input stage is not drawn yet. The noise and CMRR rows therefore run on its schematic, while the specification asks for the extracted core, and both stand in the pending list until the layout lands.
+- The filter corner rows (150 Hz and 1 kHz within 5%) come from the real-number model, which is not built yet. The biquad corner above is from the transistor block transient and covers the 1 kHz band at tt only. The model's agreement with the transistors, the logic testbench, the reset test and the OpenROAD flow of the clock logic are not built yet either.
+- The IA's own roll-off is the only filtering ahead of the sampled biquad. In the 150 Hz band (sampled at 15 kHz) the 52 dB range is 3 dB down only at 14.5 kHz, and in the 1 kHz band (sampled at 100 kHz) the 40 dB range reaches 64 kHz. Interference near multiples of the sample rate folds into the band, and so does the IA's white noise. The filter noise row estimates the latter.
+- ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the clocked filter is an estimate from .noise.
+- VREF rises to about 1.3 V for a few microseconds during start-up. A load hung on VREF (the later ADC) must tolerate this.
+- The trim code is found once at 1.8 V and 27 C and then held. An offset beyond +/- 6.4 mV cannot be trimmed, and the procedure reports it as an error.
+- OUT_IA is a test output and is verified only with the biquad's input, about 2 pF, as its load.

@@ -1,0 +1,54 @@
+# Design failures
+
+Each entry is a failure met while building the channel, with its cause and the fix that went in. Every figure here comes from the schematic, in a run of the bench that the entry names (with `signoff sim` at the corner given, tt where none is given) or in a scratch deck of that block at tt.
+
+## Clock logic counted every master cycle twice under d_cosim
+
+- Failed: in the channel bench, ph1 lasted 2.5 master cycles instead of 5 and the period was 6 cycles in the 1 kHz band. With a 10 ns time step the count was wrong in another way.
+- Cause: the adc_bridge had in_low = 0.6 V and in_high = 1.2 V. An edge that crosses that band passes through the unknown state, and Icarus takes both 0 to X and X to 1 as rising edges.
+- Fix: in_low and in_high both at vdd/2, so the bridge has no unknown band. The same RTL in Icarus alone gave the right sequence, which located the fault in the bridge.
+
+## Bias
+
+- Failed: the DC operating point landed on a low state with about 40 nA in the beta multiplier. Cause: the self-biased loop has a second, degenerate solution. Fix: the start-up branch was rebuilt (below), and the characterisation of the bias uses a transient from zero state.
+- Failed: the beta multiplier stuck at 30 nA. Cause: pfet_01v8 cascodes on the lvt pair could not conduct. Fix: lvt cascodes, and R_CA raised to 320 kOhm, which also lifted the K devices' V_SD from 83 to 120 mV.
+- Failed: a capacitive start-up kick coupled 37 nA on the 10 us ramp and about 0.4 nA on the 1 ms ramp, and its switch on VBN already conducted in the low state. Fix: a DC inverter gated by VBNC, with its pull-up hung from the pair gate so that it is cut off once the pair conducts.
+- Failed: the VBP unit sourced 7% more than the VBN unit. Cause: the VBP reference sink ran at a V_DS of 0.46 V while the VBN reference sat near the triode edge. Fix: an lvt cascode at VBN on that sink, and R_C and R_P set for V_dsat + 50 mV.
+- Failed: a W=4 mirror against a W=8 branch gave 0.73 uA instead of 0.62 uA. Cause: the kit's threshold depends on width at narrow widths, so W scaling does not mirror. Fix: every mirror is a set of repeated identical units.
+- Failed: the bandgap start-up release node stuck at mid-rail and left VREF 5% high at ff. Cause: a W=0.5 L=8 pull-up sourced 125 nA, twice the estimate. Fix: an 8-high pull-up stack against a 4-high detector stack.
+- Failed: VREF spread 3.6% (one sigma) under mismatch. Fix: four times the area on the current source units and a larger core amplifier pair. A 32 x 8 pair cut the bandgap loop's phase margin to 38 degrees through its gate capacitance, so the pair went back to 16 x 4 and the compensation capacitor went from 2 to 3 pF. The spread is now 1.8%.
+- Failed: the trim unit moved 3.3% over supply. Cause: the mirror's V_DS followed VBT. Fix: lvt cascodes on the trim diode and mirror, which bring it to 0.6%.
+- Failed: the start-up fault first planted as a misspelt drain of the start-up device was not caught at tt, because the weak pull-up still pumped enough charge through the pair to start it. The fault patch therefore cuts the pull-up's source. At ff, 70 C the lvt pair conducts about 0.4 uA at zero gate drive and starts itself, so that corner does not see the fault.
+
+## Amplifier
+
+- Failed: the tails gave 3.2 uA instead of 5 uA. Cause: narrow-width binning breaks W scaling. Fix: repeated unit instances.
+- Failed: the gain sat 8% off the prediction. Cause: body effect with the pair wells at VDD scaled R1 and R2 unequally. Fix: each pair's well is tied to its source.
+- Failed: the 52 dB range read 0.09 dB low against the 40 dB range. Cause: the DC loop gain was only about 40 dB, because a 400 kOhm divider loaded the ota's second stage and BALP's impedance was about 0.55 MOhm. Fix: a 1.6 MOhm divider string, R_AB of 2 MOhm and the input pair at L = 2.
+- Failed: bandwidth and ota noise could not both be met through R_AB. With R_AB at 1 MOhm the 52 dB range crossed near 150 kHz with poor margin, and R_AB near 90 kOhm brought in the ota's own noise (about 8 uVrms input-referred). Fix: a 1.48 pF Miller capacitor from OUT to BALP in the gain divider, so that the crossover is set by N, R2_eff and that capacitor.
+- Failed: a 5 uA feedback-pair tail of plain units gave about 6 uVrms of input noise per tail. Fix: 1 uA feedback tails made of four series strings of four units.
+- Failed: G_core rose 0.41 dB at ff, 70 C. Cause: gds of the L = 1 feedback pair scaled R2_eff. Fix: L = 4, which brings the corner spread to -0.12 and +0.17 dB.
+- Failed: the trim step was 0.44 mV. Cause: R1_eff is 31.5 kOhm (R1 of 10 kOhm plus 2/gm of 21.5 kOhm), not 28 kOhm. Fix: the trim unit is W = 0.5, L = 8.8.
+- Failed: the sinks' gm x R_S was 3.3 with 25 kOhm. Fix: R_S of 31 kOhm.
+- Failed: in the noise bench a `save` ahead of `.noise` aborted the analysis. Fix: no `save` in that deck.
+
+## Ota, biquad and clocks
+
+- Failed: a cascoded ota tail did not fit above a 0.8 V input at ss, 1.62 V, 0 C (0.07 V left). Fix: one tail device at VBP, which leaves 0.10 V of margin there.
+- Failed: ota gain of 74 dB at ss (56 dB into 300 kOhm). Fix: input pair at L = 2 and mirror load at L = 8, giving 81 dB and 62.5 dB.
+- Failed: the NMOS load's flicker noise was about ten times the pair's. Fix: W = 4, L = 8 load, which cut the in-band noise fourteenfold. Its mirror pole cost about 5 degrees, won back with a 43 kOhm nulling resistor.
+- Failed: the first capacitor scaling of the biquad let int1 swing 1.45 times OUT. Fix: every switched capacitor at one unit, with integrating capacitors of 22.5 and 10.8 units.
+- Failed: standard-threshold switches reached 200 kOhm near 0.9 V at ss. Fix: lvt transmission gates, under 20 kOhm.
+- Failed: the first 1 ms slice of the whole channel took 373 s of CPU, which put the 150 Hz run near 110 minutes. Cause: the 2 ns master clock edges into the clock buffer drew about 110 time points per master cycle, a fifth of them rejected. Fix: `.option klu chgtol=1e-12` in the channel and supply benches, 115 s for the same slice with the output moved by less than 2 mV. A tighter chgtol of 1e-13 made the Icarus shim report time reversals after rejected steps, so it is not used.
+
+## CMRR under mismatch (open)
+
+- Failed: the cmrr row at tt reads 75.95 dB on its worst sample (sample 8), and three of the ten samples are below 85 dB. The same amplifier without mismatch reads 103.1 dB.
+- Cause: the balancing ota's own offset holds BALP and BALN a few mV apart, so M1 and M2 run at different V_DS. Their sources follow the input common mode while their drains sit at the balancing nodes, and each branch's gds then carries about 1.2 uA per volt of common mode. The gm term nearly cancels it, but the unequal V_DS leaves a difference. Switching mismatch on one group at a time showed the ota alone at 80.7 dB on sample 8 and every other group (bias, pairs, tails, sinks, resistors, divider, DAC, VREF buffer) at 98 to 104.5 dB. A planted 5 mV on the ota's input device or mirror load gave 82.9 and 82.3 dB.
+- Attempts, each on the ten tt samples or on sample 8 (the worst):
+  1. Input pair at L = 4 (W = 700): 77.3 dB on sample 8.
+  2. A cascode on each input drain whose gate follows INP - 0.25 V (a scratch test with an ideal source for the gate): 71.8 dB, because the cascode keeps only 0.09 V of V_DS with BALP at 0.71 V.
+  3. A wide device on the same gate above each input device (4 x W = 1000, L = 1): 86.7 dB on sample 8.
+  4. The same at L = 2: worst 90.3 dB over the ten samples at tt and 100.8 dB at ss_1v62_0c. It was not adopted, because the stability bench then reads the balancing loop's phase at 1 Hz as -172 degrees in both ranges (a wrong loop sign), and its cause was not found.
+- At ff_1v98_70c (run outside the row, which holds at typical only) the amplifier reads 52 to 54 dB with or without attempt 4. There the lvt pair's V_SG falls to about 0.26 V while the balancing nodes stay near 0.69 V, which leaves the input device about 0.17 V of V_SD.
+- State: the row stays in `signoff/pending` with its best figure.
