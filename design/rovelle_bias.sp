@@ -67,6 +67,8 @@ xsource_out4 VREF_RAW core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=
 xsource_trim trim_gate core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BANDGAP CORE
+* Q1 sits at the centre of a 5 x 5 common-centroid array with the 24 units of Q2 around it. The ratio of 24
+* gives a delta VBE of 82 mV, so an amplifier offset moves the PTAT current by 1.2% per mV instead of 1.9%.
 xq1 VSS VSS core_a sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_1 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_2 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -76,9 +78,25 @@ xq2_5 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_6 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_7 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_8 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xr1 core_b emitter_b VSS sky130_fd_pr__res_high_po w=0.35 l=115 $ R2/R1 sets the zero temperature coefficient
-xr2a core_a VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1255
-xr2b core_b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1255
+xq2_9 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_10 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_11 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_12 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_13 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_14 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_15 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_16 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_17 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_18 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_19 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_20 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_21 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_22 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_23 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_24 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xr1 core_b emitter_b VSS sky130_fd_pr__res_high_po w=0.35 l=178 $ R2/R1 sets the zero temperature coefficient
+xr2a core_a VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1245
+xr2b core_b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1245
 xrout VREF_RAW VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1205 $ R_OUT, 0.60 V at 0.5 uA
 xvref_cap VREF_RAW VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
@@ -95,7 +113,9 @@ xload1 core_gate amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58
 xload2 core_gate amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload3 core_gate amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload4 core_gate amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcomp VDD core_gate sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ dominant pole, 3 pF
+* The 1:24 core has about 1.4 times the loop gain of a 1:8 core, so the capacitor is 5 pF to hold the
+* crossover near 0.5 MHz, where the 21 source gates already add about 2 pF.
+xcomp VDD core_gate sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ dominant pole, 5 pF
 
 * TRIM UNIT GATE
 * Both lower devices sit under lvt cascodes at trim_gate, so VBT moving with the supply does not reach them.

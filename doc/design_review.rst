@@ -29,8 +29,8 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - A PTAT trim unit over-corrects a 3 mV offset by 0.43 mV at 70 C.
      - high
      - Trim unit from the bandgap core's flat IREF over res_high_po.
-     - ``benches/trim.py`` prints ``step_mv`` at every corner at 0 and 70 C; row ``offset_trimmed``.
-     - met (0.217 mV worst); the +5 mV case at 0 and 70 C is not run yet
+     - ``benches/trim.py`` prints ``step_mv`` at every corner at 0 and 70 C; row ``offset_trimmed``, and row ``offset_trimmed_planted`` for a part with +5 mV planted on the electrode bias, trimmed at 27 C and read at 0 and 70 C.
+     - met (0.217 mV worst; the planted part reads 0.028 mV worst, with the step 0.3998 mV at 0 C and 0.4007 mV at 70 C)
    * - 4
      - VREF from a supply divider misses +/-10% and puts a third of the ripple on OUT_IA.
      - high
@@ -47,8 +47,8 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - pfet_01v8 core pairs leave 0.12 V for a 0.25 V tail, and the feedback gate moves 75 mV in the 40 dB range.
      - medium
      - All four core pairs pfet_01v8_lvt in weak inversion.
-     - Row ``gain_40`` at ss_1v62_0c.
-     - met (39.64 dB); the crossing run from a railed OUT_IA is not run yet
+     - Row ``gain_40`` at ss_1v62_0c, and ``benches/recovery.sp`` (row ``ia_recovery``), which rails OUT_IA either way for 1 ms in the 40 dB range.
+     - met (39.64 dB); at ss_1v62_0c the railed output comes back within 10 mV 13.4 and 14.9 us after the step
    * - 7
      - Wrong noise transfer factors; 5 uVrms fails at 70 C with R1 = 20 kOhm and undegenerated sinks.
      - high
@@ -76,6 +76,6 @@ The plan of the channel was reviewed before any circuit was designed, and again 
    * - 11
      - The bandgap core has no start-up of its own: with a few mV of amplifier offset of the wrong sign it rests at zero current while the beta multiplier runs.
      - high
-     - A start-up branch in the core forces current until a PNP conducts, then releases.
-     - Row ``startup_core_offset`` runs the start-up with a worst-case core amplifier offset of each sign.
-     - open at ff_1v98_70c, where VREF settles 10.15% low
+     - A start-up branch in the core forces current until a PNP conducts, then releases. An emitter ratio of 24 (delta VBE of 82 mV) keeps VREF inside its band with that offset.
+     - Row ``startup_core_offset`` runs the start-up with a core amplifier offset of about 9.4 to 9.7 mV of each sign.
+     - met (10.9 us worst, VREF error -7.0 to +6.7% over the three corners)

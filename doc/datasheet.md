@@ -137,7 +137,7 @@ Biquad magnitude from its block transient at six tones in the 1 kHz band, driven
 ## Known limits
 
 - The CMRR row is missed under mismatch: 75.95 dB on the worst of ten samples at tt against 85 dB. The balancing ota's offset turns the input common mode into a difference through the input pair's gds (see the design failures note).
-- With a 9.4 mV offset on the bandgap core's amplifier, of the sign that holds the core off, VREF settles 10.15% low at ff_1v98_70c. The core starts at every corner with either sign.
+- An offset of about 9.5 mV on the bandgap core's amplifier moves VREF by up to 7.0% (ff_1v98_70c, startup_offset bench on the schematic). The core starts at every corner with either sign.
 - Schematics are simulated with junction areas on every MOSFET but without estimated wire loads yet.
 - The input stage is not drawn yet. The noise and CMRR rows therefore run on its schematic, while the specification asks for the extracted core, and both stand in the pending list until the layout lands.
 - The filter corner rows (150 Hz and 1 kHz within 5%) come from the real-number model, which is not built yet. The biquad corner above is from the transistor block transient and covers the 1 kHz band at tt only. The model's agreement with the transistors, the logic testbench, the reset test and the OpenROAD flow of the clock logic are not built yet either.

@@ -17,6 +17,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Failed: a W=4 mirror against a W=8 branch gave 0.73 uA instead of 0.62 uA. Cause: the kit's threshold depends on width at narrow widths, so W scaling does not mirror. Fix: every mirror is a set of repeated identical units.
 - Failed: the bandgap start-up release node stuck at mid-rail and left VREF 5% high at ff. Cause: a W=0.5 L=8 pull-up sourced 125 nA, twice the estimate. Fix: an 8-high pull-up stack against a 4-high detector stack.
 - Failed: VREF spread 3.6% (one sigma) under mismatch. Fix: four times the area on the current source units and a larger core amplifier pair. A 32 x 8 pair cut the bandgap loop's phase margin to 38 degrees through its gate capacitance, so the pair went back to 16 x 4 and the compensation capacitor went from 2 to 3 pF. The spread is now 1.8%.
+- Failed: at ff_1v98_70c the startup_offset bench's 9.7 mV core amplifier offset left VREF 10.15% low, outside the 10% band, so the startup_core_offset row read the run's 300 us. Cause: with an emitter ratio of 8 (delta VBE of 54 mV at 27 C) the PTAT half of the core current moved about 1.9% per mV of offset. Fix: a ratio of 24 in a 5 x 5 common-centroid array (delta VBE of 82 mV), R1 and R2 at l = 178 and 1245 um, which hold the core current and VREF_RAW and bring the error to -7.0 and +6.4% at that corner. The loop gain rose by about 1.4 and cut the bandgap loop's phase margin from 68 to 57 degrees, so the compensation capacitor went from 3 to 5 pF (66 degrees at tt). The VREF spread under mismatch went from 2.2 to 1.7% (one sigma, ten samples of the startup bench at tt).
 - Failed: the trim unit moved 3.3% over supply. Cause: the mirror's V_DS followed VBT. Fix: lvt cascodes on the trim diode and mirror, which bring it to 0.6%.
 - Failed: the start-up fault first planted as a misspelt drain of the start-up device was not caught at tt, because the weak pull-up still pumped enough charge through the pair to start it. The fault patch therefore cuts the pull-up's source. At ff, 70 C the lvt pair conducts about 0.4 uA at zero gate drive and starts itself, so that corner does not see the fault.
 
