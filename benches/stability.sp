@@ -133,12 +133,12 @@ rbal40_v_trim3 0 bal40_v_trim3 1k
 rbal40_v_trim2 0 bal40_v_trim2 1k
 rbal40_v_trim1 0 bal40_v_trim1 1k
 rbal40_v_trim0 0 bal40_v_trim0 1k
-xbal40_v_core bal_vdd 0 bal40_v_inp bal40_v_inn bal40_v_fb_core bal40_v_vref bal40_v_balp bal40_v_baln bal40_v_vbp bal40_v_vbpc rovelle_ia_core
-xbal40_v_ota bal_vdd 0 bal40_v_baln bal40_v_balp bal40_v_out bal40_v_vbp bal40_v_vbpc rovelle_ota
-xbal40_v_div bal_vdd 0 bal40_v_out bal40_v_vref bal40_v_fb_div bal40_v_gain bal40_v_balp rovelle_gain_div
+xbal40_v_core bal_vdd 0 bal40_v_inp bal40_v_inn bal40_v_fb bal40_v_vref bal40_v_balp bal40_v_baln bal40_v_vbp bal40_v_vbpc rovelle_ia_core
+xbal40_v_ota bal_vdd 0 bal40_v_baln bal40_v_balp bal40_v_ota_out bal40_v_vbp bal40_v_vbpc rovelle_ota
+xbal40_v_div bal_vdd 0 bal40_v_out bal40_v_vref bal40_v_fb bal40_v_gain bal40_v_balp rovelle_gain_div
 xbal40_v_trim bal_vdd 0 bal40_v_balp bal40_v_baln bal40_v_vbt bal40_v_trim4 bal40_v_trim3 bal40_v_trim2 bal40_v_trim1 bal40_v_trim0 rovelle_trim_dac
 xbal40_v_load bal40_v_out 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-vbal40_v_inject bal40_v_fb_core bal40_v_fb_div dc 0 ac 1
+vbal40_v_inject bal40_v_out bal40_v_ota_out dc 0 ac 1
 
 * 40 DB RANGE, CURRENT INJECTION
 xbal40_i_bias bal_vdd 0 bal40_i_vbp bal40_i_vbpc bal40_i_vbn bal40_i_vbnc bal40_i_vbt bal40_i_vref_raw rovelle_bias
@@ -157,13 +157,13 @@ rbal40_i_trim3 0 bal40_i_trim3 1k
 rbal40_i_trim2 0 bal40_i_trim2 1k
 rbal40_i_trim1 0 bal40_i_trim1 1k
 rbal40_i_trim0 0 bal40_i_trim0 1k
-xbal40_i_core bal_vdd 0 bal40_i_inp bal40_i_inn bal40_i_fb_core bal40_i_vref bal40_i_balp bal40_i_baln bal40_i_vbp bal40_i_vbpc rovelle_ia_core
-xbal40_i_ota bal_vdd 0 bal40_i_baln bal40_i_balp bal40_i_out bal40_i_vbp bal40_i_vbpc rovelle_ota
-xbal40_i_div bal_vdd 0 bal40_i_out bal40_i_vref bal40_i_fb_div bal40_i_gain bal40_i_balp rovelle_gain_div
+xbal40_i_core bal_vdd 0 bal40_i_inp bal40_i_inn bal40_i_fb bal40_i_vref bal40_i_balp bal40_i_baln bal40_i_vbp bal40_i_vbpc rovelle_ia_core
+xbal40_i_ota bal_vdd 0 bal40_i_baln bal40_i_balp bal40_i_ota_out bal40_i_vbp bal40_i_vbpc rovelle_ota
+xbal40_i_div bal_vdd 0 bal40_i_out bal40_i_vref bal40_i_fb bal40_i_gain bal40_i_balp rovelle_gain_div
 xbal40_i_trim bal_vdd 0 bal40_i_balp bal40_i_baln bal40_i_vbt bal40_i_trim4 bal40_i_trim3 bal40_i_trim2 bal40_i_trim1 bal40_i_trim0 rovelle_trim_dac
 xbal40_i_load bal40_i_out 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-vbal40_i_sense bal40_i_fb_div bal40_i_fb_core dc 0
-ibal40_i_inject 0 bal40_i_fb_core dc 0 ac 1
+vbal40_i_sense bal40_i_ota_out bal40_i_out dc 0
+ibal40_i_inject 0 bal40_i_out dc 0 ac 1
 
 * 52 DB RANGE, VOLTAGE INJECTION
 xbal52_v_bias bal_vdd 0 bal52_v_vbp bal52_v_vbpc bal52_v_vbn bal52_v_vbnc bal52_v_vbt bal52_v_vref_raw rovelle_bias
@@ -182,12 +182,12 @@ rbal52_v_trim3 0 bal52_v_trim3 1k
 rbal52_v_trim2 0 bal52_v_trim2 1k
 rbal52_v_trim1 0 bal52_v_trim1 1k
 rbal52_v_trim0 0 bal52_v_trim0 1k
-xbal52_v_core bal_vdd 0 bal52_v_inp bal52_v_inn bal52_v_fb_core bal52_v_vref bal52_v_balp bal52_v_baln bal52_v_vbp bal52_v_vbpc rovelle_ia_core
-xbal52_v_ota bal_vdd 0 bal52_v_baln bal52_v_balp bal52_v_out bal52_v_vbp bal52_v_vbpc rovelle_ota
-xbal52_v_div bal_vdd 0 bal52_v_out bal52_v_vref bal52_v_fb_div bal52_v_gain bal52_v_balp rovelle_gain_div
+xbal52_v_core bal_vdd 0 bal52_v_inp bal52_v_inn bal52_v_fb bal52_v_vref bal52_v_balp bal52_v_baln bal52_v_vbp bal52_v_vbpc rovelle_ia_core
+xbal52_v_ota bal_vdd 0 bal52_v_baln bal52_v_balp bal52_v_ota_out bal52_v_vbp bal52_v_vbpc rovelle_ota
+xbal52_v_div bal_vdd 0 bal52_v_out bal52_v_vref bal52_v_fb bal52_v_gain bal52_v_balp rovelle_gain_div
 xbal52_v_trim bal_vdd 0 bal52_v_balp bal52_v_baln bal52_v_vbt bal52_v_trim4 bal52_v_trim3 bal52_v_trim2 bal52_v_trim1 bal52_v_trim0 rovelle_trim_dac
 xbal52_v_load bal52_v_out 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-vbal52_v_inject bal52_v_fb_core bal52_v_fb_div dc 0 ac 1
+vbal52_v_inject bal52_v_out bal52_v_ota_out dc 0 ac 1
 
 * 52 DB RANGE, CURRENT INJECTION
 xbal52_i_bias bal_vdd 0 bal52_i_vbp bal52_i_vbpc bal52_i_vbn bal52_i_vbnc bal52_i_vbt bal52_i_vref_raw rovelle_bias
@@ -206,13 +206,13 @@ rbal52_i_trim3 0 bal52_i_trim3 1k
 rbal52_i_trim2 0 bal52_i_trim2 1k
 rbal52_i_trim1 0 bal52_i_trim1 1k
 rbal52_i_trim0 0 bal52_i_trim0 1k
-xbal52_i_core bal_vdd 0 bal52_i_inp bal52_i_inn bal52_i_fb_core bal52_i_vref bal52_i_balp bal52_i_baln bal52_i_vbp bal52_i_vbpc rovelle_ia_core
-xbal52_i_ota bal_vdd 0 bal52_i_baln bal52_i_balp bal52_i_out bal52_i_vbp bal52_i_vbpc rovelle_ota
-xbal52_i_div bal_vdd 0 bal52_i_out bal52_i_vref bal52_i_fb_div bal52_i_gain bal52_i_balp rovelle_gain_div
+xbal52_i_core bal_vdd 0 bal52_i_inp bal52_i_inn bal52_i_fb bal52_i_vref bal52_i_balp bal52_i_baln bal52_i_vbp bal52_i_vbpc rovelle_ia_core
+xbal52_i_ota bal_vdd 0 bal52_i_baln bal52_i_balp bal52_i_ota_out bal52_i_vbp bal52_i_vbpc rovelle_ota
+xbal52_i_div bal_vdd 0 bal52_i_out bal52_i_vref bal52_i_fb bal52_i_gain bal52_i_balp rovelle_gain_div
 xbal52_i_trim bal_vdd 0 bal52_i_balp bal52_i_baln bal52_i_vbt bal52_i_trim4 bal52_i_trim3 bal52_i_trim2 bal52_i_trim1 bal52_i_trim0 rovelle_trim_dac
 xbal52_i_load bal52_i_out 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-vbal52_i_sense bal52_i_fb_div bal52_i_fb_core dc 0
-ibal52_i_inject 0 bal52_i_fb_core dc 0 ac 1
+vbal52_i_sense bal52_i_ota_out bal52_i_out dc 0
+ibal52_i_inject 0 bal52_i_out dc 0 ac 1
 
 .control
 set num_threads=1
@@ -285,11 +285,14 @@ let pm_deg = 180 + int2_cross
 print pm_deg
 
 * LOOP GAIN
-* Middlebrook's double injection at FB, between the tap switch and the feedback pair's gate.
-let bal40_tv = -v(bal40_v_fb_div) / v(bal40_v_fb_core)
+* Middlebrook's double injection at the ota's output, ahead of the divider, the Miller capacitor and the load.
+* It is not at FB, because OUT also reaches M4's gate through the string and the VREF buffer's output
+* impedance. With FB held, that path is a loop of its own, and once BALP is high impedance its gain exceeds
+* one, so T at FB gets a right half-plane pole and reads -180 degrees at DC although the amplifier settles.
+let bal40_tv = -v(bal40_v_ota_out) / v(bal40_v_out)
 let bal40_ti = -i(vbal40_i_sense) / (1 + i(vbal40_i_sense))
 let bal40_loop = (bal40_tv * bal40_ti - 1) / (bal40_tv + bal40_ti + 2)
-let bal52_tv = -v(bal52_v_fb_div) / v(bal52_v_fb_core)
+let bal52_tv = -v(bal52_v_ota_out) / v(bal52_v_out)
 let bal52_ti = -i(vbal52_i_sense) / (1 + i(vbal52_i_sense))
 let bal52_loop = (bal52_tv * bal52_ti - 1) / (bal52_tv + bal52_ti + 2)
 let bal40_loop_db = db(bal40_loop)

@@ -32,8 +32,20 @@ xr1n centre src_n VSS sky130_fd_pr__res_high_po w=2 l=29.52
 * INPUT PAIR
 * Wells tied to the sources, so body effect does not scale R1 and R2 unequally and |VGS| stays near 0.5 V
 * at ss, 0 C. 2/gm is 21.5 kOhm, so R1_eff is 31.5 kOhm.
-xm1 BALP INP src_p src_p sky130_fd_pr__pfet_01v8_lvt W=400 L=2 nf=1 ad=116 as=116 pd=800.58 ps=800.58 $ gm/ID 18.1 at 0.0125 uA/um, tt 27C
-xm2 BALN INN src_n src_n sky130_fd_pr__pfet_01v8_lvt W=400 L=2 nf=1 ad=116 as=116 pd=800.58 ps=800.58
+xm1 drain_p INP src_p src_p sky130_fd_pr__pfet_01v8_lvt W=400 L=2 nf=1 ad=116 as=116 pd=800.58 ps=800.58 $ gm/ID 18.1 at 0.0125 uA/um, tt 27C
+xm2 drain_n INN src_n src_n sky130_fd_pr__pfet_01v8_lvt W=400 L=2 nf=1 ad=116 as=116 pd=800.58 ps=800.58
+
+* INPUT CASCODES
+* Gate on the same input at ten times the width, so V_SG is about 0.12 V smaller. The input device's drain
+* then follows the input, and its V_SD no longer depends on BALP and BALN, which the ota's offset holds apart.
+xm1c_1 BALP INP drain_p drain_p sky130_fd_pr__pfet_01v8_lvt W=1000 L=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58 $ gm/ID 21.8 at 0.00125 uA/um, V_SG 0.245 V against 0.361 V, tt 27C
+xm1c_2 BALP INP drain_p drain_p sky130_fd_pr__pfet_01v8_lvt W=1000 L=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
+xm1c_3 BALP INP drain_p drain_p sky130_fd_pr__pfet_01v8_lvt W=1000 L=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
+xm1c_4 BALP INP drain_p drain_p sky130_fd_pr__pfet_01v8_lvt W=1000 L=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
+xm2c_1 BALN INN drain_n drain_n sky130_fd_pr__pfet_01v8_lvt W=1000 L=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
+xm2c_2 BALN INN drain_n drain_n sky130_fd_pr__pfet_01v8_lvt W=1000 L=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
+xm2c_3 BALN INN drain_n drain_n sky130_fd_pr__pfet_01v8_lvt W=1000 L=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
+xm2c_4 BALN INN drain_n drain_n sky130_fd_pr__pfet_01v8_lvt W=1000 L=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
 
 * FEEDBACK PAIR TAILS
 * 1 uA each, from four strings of four units in series. Their noise reaches the input as i x R1_eff/2, and
@@ -82,9 +94,11 @@ xm3 BALN FB src_fb src_fb sky130_fd_pr__pfet_01v8_lvt W=100 L=4 nf=1 ad=29 as=29
 xm4 BALP VREF src_ref src_ref sky130_fd_pr__pfet_01v8_lvt W=100 L=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * BALANCING SINKS
-* gm x R_S is 4.1. The balancing nodes sit at 0.67 V at ss, 1.62 V, 0 C.
-xm5 BALN BALN sink_n VSS sky130_fd_pr__nfet_01v8_lvt W=160 L=8 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ gm/ID 21.5 at 0.035 uA/um, tt 27C
-xm6 BALP BALN sink_p VSS sky130_fd_pr__nfet_01v8_lvt W=160 L=8 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* The gate area of W=160, L=8 at sixteen times its W/L, because a VGS 0.1 V lower leaves the input device and
+* its cascode 0.32 V between src_p and BALP at ff, 1.98 V, 70 C. gm x R_S is 5.2, and the balancing nodes
+* sit at 0.60 V at ss, 1.62 V, 0 C.
+xm5 BALN BALN sink_n VSS sky130_fd_pr__nfet_01v8_lvt W=640 L=2 nf=1 ad=185.6 as=185.6 pd=1280.58 ps=1280.58 $ gm/ID 27.1 at 0.0095 uA/um, VGS 0.35 V, tt 27C
+xm6 BALP BALN sink_p VSS sky130_fd_pr__nfet_01v8_lvt W=640 L=2 nf=1 ad=185.6 as=185.6 pd=1280.58 ps=1280.58
 xrs5 sink_n VSS VSS sky130_fd_pr__res_high_po w=1 l=94.12 $ R_S, 31 kOhm
 xrs6 sink_p VSS VSS sky130_fd_pr__res_high_po w=1 l=94.12
 

@@ -9,7 +9,7 @@ This is the first transistor-level cut. Every analog block is a hand-written SPI
 The drawing is in the opening section of the project readme. In words, the signal path is as follows.
 
 - The electrodes are coupled off chip at 0.5 Hz and biased to 0.6 V, and reach INP and INN.
-- The IA core holds an input pair (M1, M2, gates on INP and INN) with R1 between their sources, and a feedback pair (M3, M4, gates on FB and VREF) with R2 between theirs. Both pairs are pfet_01v8_lvt in weak inversion on high-swing cascode tails.
+- The IA core holds an input pair (M1, M2, gates on INP and INN) with R1 between their sources, and a feedback pair (M3, M4, gates on FB and VREF) with R2 between theirs. Both pairs are pfet_01v8_lvt in weak inversion on high-swing cascode tails. Each input device has a wide cascode with its gate on the same input, so its V_SD follows the input and does not depend on the balancing nodes.
 - A two-stage Miller OTA drives OUT_IA until the drain currents of the two pairs balance at BALP and BALN. The core gain is then (R2 + 2/gm_fb)/(R1 + 2/gm_in), about 24.9.
 - A res_high_po string from OUT_IA to VREF feeds FB from its 1/4 tap (40 dB) or its 1/16 tap (52 dB), chosen by GAIN.
 - The trim DAC steers 31 unit currents between BALP and BALN.
@@ -105,14 +105,14 @@ The plot run (tools/plots.py, schematic, tt, 1.8 V, 27 C) adds the following fig
 
 | Parameter | Conditions | Value | Unit |
 |---|---|---|---|
-| IA gain, electrodes to OUT_IA - VREF | 500 Hz, trim code 16, 40 dB and 52 dB range | 39.97 and 51.99 | dB |
-| IA upper -3 dB frequency | 40 dB and 52 dB range | 64.1 and 14.5 | kHz |
+| IA gain, electrodes to OUT_IA - VREF | 500 Hz, trim code 16, 40 dB and 52 dB range | 40.01 and 52.04 | dB |
+| IA upper -3 dB frequency | 40 dB and 52 dB range | 70.7 and 15.4 | kHz |
 | Lower -3 dB frequency | set by the off-chip coupling, both ranges | 0.50 | Hz |
-| Input-referred noise density | 1 kHz, 52 dB range | 34.5 | nV/rtHz |
+| Input-referred noise density | 1 kHz, 52 dB range | 32.4 | nV/rtHz |
 | Biquad -3 dB frequency | 1 kHz band, block transient | 1001 | Hz |
 | Biquad gain | 500 Hz, 1 kHz band, block transient | -0.26 | dB |
 | VREF after start-up | 300 us after a 10 us ramp | 0.600 | V |
-| Peak of VREF during start-up | 10 us ramp | 1.28 | V |
+| Peak of VREF during start-up | 10 us ramp | 1.35 | V |
 
 ## Typical performance
 
@@ -120,15 +120,15 @@ We make these plots with `make plots`, which runs tools/plots.py. It writes its 
 
 ![IA gain against frequency in both ranges](img/ia_gain.png)
 
-Gain from the electrode sources to OUT_IA - VREF, with 10 kOhm electrodes, the off-chip coupling and trim code 16. The low corner is the coupling's 0.5 Hz. The upper corner is set by the balancing loop and falls as the range rises (64.1 kHz at 40 dB, 14.5 kHz at 52 dB).
+Gain from the electrode sources to OUT_IA - VREF, with 10 kOhm electrodes, the off-chip coupling and trim code 16. The low corner is the coupling's 0.5 Hz. The upper corner is set by the balancing loop and falls as the range rises (70.7 kHz at 40 dB, 15.4 kHz at 52 dB).
 
 ![Input-referred noise density in the 52 dB range](img/ia_noise.png)
 
-Input-referred noise density of the IA with its bias and reference buffer in the 52 dB range, with a noiseless electrode network. Flicker noise dominates the 0.5 to 150 Hz band (shaded), and the white floor is near 35 nV/rtHz. This run integrates to 1.43 uVrms over the band at tt and 27 C. The specified figure is the noise row above, at the worst corner.
+Input-referred noise density of the IA with its bias and reference buffer in the 52 dB range, with a noiseless electrode network. Flicker noise dominates the 0.5 to 150 Hz band (shaded), and the white floor is near 32 nV/rtHz. This run integrates to 1.30 uVrms over the band at tt and 27 C. The specified figure is the noise row above, at the worst corner.
 
 ![Reference start-up after a 10 us supply ramp](img/startup.png)
 
-VREF and the beta multiplier's current (the current of R_B) after a 10 us supply ramp from zero state. The dotted line marks the later of the two settling times, 8.4 us after the end of the ramp in this run. VREF overshoots to 1.28 V while the bandgap core starts, then settles at 0.600 V.
+VREF and the beta multiplier's current (the current of R_B) after a 10 us supply ramp from zero state. The dotted line marks the later of the two settling times, 12.4 us after the end of the ramp in this run. VREF overshoots to 1.35 V while the bandgap core starts, then settles at 0.600 V.
 
 ![Biquad magnitude in the 1 kHz band against the ideal Butterworth response](img/biquad.png)
 
@@ -136,13 +136,13 @@ Biquad magnitude from its block transient at six tones in the 1 kHz band, driven
 
 ## Known limits
 
-- The CMRR row is missed under mismatch: 75.95 dB on the worst of ten samples at tt against 85 dB. The balancing ota's offset turns the input common mode into a difference through the input pair's gds (see the design failures note).
+- CMRR falls at the fast, hot corner, where the input stack has the least headroom: 79.9 dB on the worst of ten samples at ff_1v98_70c against 99.4 dB at tt (cmrr bench on the schematic). The specification holds CMRR at the typical corner.
 - An offset of about 9.5 mV on the bandgap core's amplifier moves VREF by up to 7.0% (ff_1v98_70c, startup_offset bench on the schematic). The core starts at every corner with either sign.
 - Schematics are simulated with junction areas on every MOSFET but without estimated wire loads yet.
 - The input stage is not drawn yet. The noise and CMRR rows therefore run on its schematic, while the specification asks for the extracted core, and both stand in the pending list until the layout lands.
 - The filter corner rows (150 Hz and 1 kHz within 5%) come from the real-number model, which is not built yet. The biquad corner above is from the transistor block transient and covers the 1 kHz band at tt only. The model's agreement with the transistors, the logic testbench, the reset test and the OpenROAD flow of the clock logic are not built yet either.
-- The IA's own roll-off is the only filtering ahead of the sampled biquad. In the 150 Hz band (sampled at 15 kHz) the 52 dB range is 3 dB down only at 14.5 kHz, and in the 1 kHz band (sampled at 100 kHz) the 40 dB range reaches 64 kHz. Interference near multiples of the sample rate folds into the band, and so does the IA's white noise. The filter noise row estimates the latter.
+- The IA's own roll-off is the only filtering ahead of the sampled biquad. In the 150 Hz band (sampled at 15 kHz) the 52 dB range is 3 dB down only at 15.4 kHz, and in the 1 kHz band (sampled at 100 kHz) the 40 dB range reaches 71 kHz. Interference near multiples of the sample rate folds into the band, and so does the IA's white noise. The filter noise row estimates the latter.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the clocked filter is an estimate from .noise.
-- VREF rises to about 1.3 V for a few microseconds during start-up. A load hung on VREF (the later ADC) must tolerate this.
+- VREF rises to about 1.35 V for a few microseconds during start-up. A load hung on VREF (the later ADC) must tolerate this.
 - The trim code is found once at 1.8 V and 27 C and then held. An offset beyond +/- 6.4 mV cannot be trimmed, and the procedure reports it as an error.
 - OUT_IA is a test output and is verified only with the biquad's input, about 2 pF, as its load.

@@ -42,14 +42,15 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Failed: standard-threshold switches reached 200 kOhm near 0.9 V at ss. Fix: lvt transmission gates, under 20 kOhm.
 - Failed: the first 1 ms slice of the whole channel took 373 s of CPU, which put the 150 Hz run near 110 minutes. Cause: the 2 ns master clock edges into the clock buffer drew about 110 time points per master cycle, a fifth of them rejected. Fix: `.option klu chgtol=1e-12` in the channel and supply benches, 115 s for the same slice with the output moved by less than 2 mV. A tighter chgtol of 1e-13 made the Icarus shim report time reversals after rejected steps, so it is not used.
 
-## CMRR under mismatch (open)
+## CMRR under mismatch
 
-- Failed: the cmrr row at tt reads 75.95 dB on its worst sample (sample 8), and three of the ten samples are below 85 dB. The same amplifier without mismatch reads 103.1 dB.
+- Failed: the cmrr row at tt read 75.95 dB on its worst sample (sample 8), and three of the ten samples were below 85 dB. The same amplifier without mismatch read 103.1 dB.
 - Cause: the balancing ota's own offset holds BALP and BALN a few mV apart, so M1 and M2 run at different V_DS. Their sources follow the input common mode while their drains sit at the balancing nodes, and each branch's gds then carries about 1.2 uA per volt of common mode. The gm term nearly cancels it, but the unequal V_DS leaves a difference. Switching mismatch on one group at a time showed the ota alone at 80.7 dB on sample 8 and every other group (bias, pairs, tails, sinks, resistors, divider, DAC, VREF buffer) at 98 to 104.5 dB. A planted 5 mV on the ota's input device or mirror load gave 82.9 and 82.3 dB.
 - Attempts, each on the ten tt samples or on sample 8 (the worst):
   1. Input pair at L = 4 (W = 700): 77.3 dB on sample 8.
   2. A cascode on each input drain whose gate follows INP - 0.25 V (a scratch test with an ideal source for the gate): 71.8 dB, because the cascode keeps only 0.09 V of V_DS with BALP at 0.71 V.
   3. A wide device on the same gate above each input device (4 x W = 1000, L = 1): 86.7 dB on sample 8.
-  4. The same at L = 2: worst 90.3 dB over the ten samples at tt and 100.8 dB at ss_1v62_0c. It was not adopted, because the stability bench then reads the balancing loop's phase at 1 Hz as -172 degrees in both ranges (a wrong loop sign), and its cause was not found.
-- At ff_1v98_70c (run outside the row, which holds at typical only) the amplifier reads 52 to 54 dB with or without attempt 4. There the lvt pair's V_SG falls to about 0.26 V while the balancing nodes stay near 0.69 V, which leaves the input device about 0.17 V of V_SD.
-- State: the row stays in `signoff/pending` with its best figure.
+  4. The same at L = 2: worst 90.3 dB over the ten samples at tt and 100.8 dB at ss_1v62_0c. The stability bench then read the balancing loop's phase at 1 Hz as -172 degrees in both ranges, so it was not adopted at first.
+  5. Attempt 4 rebuilt, with the stability reading traced. The bench broke the balancing loop at FB, which left a second loop closed, from OUT through the gain string and the VREF buffer's output impedance to M4's gate, BALP and the ota. In the amplifier that path is common mode at M3 and M4 and cancels, but with FB held it is a loop of its own. The cascode takes M1's gds off BALP and raises that loop's gain from 0.84 to 1.32, so the loop gain at FB gets a right half-plane pole near 3 Hz and reads -180 degrees at DC. A closed-loop step of 0.5 mV settles to 50.0 and 199.9 mV in the two ranges with 0.1% overshoot, as on the old core. Fix: the stability bench breaks the balancing loop at the ota's output, which every path passes through (76 and 81 degrees at tt). At ff_1v98_70c, outside the row, the CMRR was then only 54 dB, because the stack from src_p to BALP was 0.21 V and left the cascode 0.09 V.
+  6. Sinks M5 and M6 at W = 640, L = 2 in place of W = 160, L = 8, the same gate area with gm x R_S of 5.2. Their VGS is 0.1 V lower, which gives the input stack 0.32 V at ff_1v98_70c.
+- State: attempt 6 is in the design. The cmrr row reads 99.38 dB worst over the ten samples at tt (sample 5), 102.2 dB at ss_1v62_0c and 79.9 dB at ff_1v98_70c (both outside the row, which holds at typical only), from `signoff sim` of the cmrr bench on the schematic. The 100 dB stretch row misses by 0.6 dB on sample 5. At ff the composite's output conductance still limits the figure; more stack voltage there would need a still lower sink VGS or a higher V_SG on the input devices, and neither was tried.
