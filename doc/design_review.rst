@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the channel was reviewed before any circuit was designed, and again for the bandgap core's start-up. Each finding below has the failing case that showed it, its severity, the fix that went into the design, and the run or test that covers it. A state of "open" means that the covering run exists and misses, or that the part it needs is not built yet; it is then listed in ``signoff/pending``. Figures in the state column come from ``signoff run signoff/rovelle.toml`` on the schematic.
+The plan of the channel was reviewed before any circuit was designed, and again for the bandgap core's start-up. Each finding below has the failing case that showed it, its severity, the fix that went into the design, and the run or test that covers it. A state of "open" means that the covering run exists and misses, or that the part it needs is not built yet; it is then listed in ``signoff/pending``. Figures in the state column come from ``signoff run signoff/rovelle.toml`` in a ``.ci/run`` of commit 7564472, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - high
      - The cmrr and psrr benches trim each sample first and fail one whose OUT_IA is then more than 0.2 V from VREF.
      - ``benches/cmrr.py`` prints each code and trimmed output; row ``cmrr_planted_offset`` trims a part with +3 mV planted on the electrode bias.
-     - met (see the results table of the project readme for the cmrr and cmrr_planted_offset figures)
+     - met (97.3 dB worst of ten samples at tt; the planted part reads 115.4 dB)
    * - 2
      - Sign-only search with (code - 16) steps leaves up to a whole step, and +6.3 mV is out of range.
      - high
@@ -30,31 +30,31 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - high
      - Trim unit from the bandgap core's flat IREF over res_high_po.
      - ``benches/trim.py`` prints ``step_mv`` at every corner at 0 and 70 C; row ``offset_trimmed``, and row ``offset_trimmed_planted`` for a part with +5 mV planted on the electrode bias, trimmed at 27 C and read at 0 and 70 C.
-     - met (0.217 mV worst; the planted part reads 0.028 mV worst, with the step 0.3998 mV at 0 C and 0.4007 mV at 70 C)
+     - met (0.207 mV worst; the planted part reads 0.057 mV worst)
    * - 4
      - VREF from a supply divider misses +/-10% and puts a third of the ripple on OUT_IA.
      - high
      - Banba bandgap core for VREF_RAW, buffered; PSRR read on OUT_IA - VREF.
      - ``benches/startup.sp`` prints ``vref_err_pct``; row ``psrr``.
-     - met (0.05% and 104.8 dB worst)
+     - met (VREF error -0.21 to +0.15%, PSRR 105.5 dB worst)
    * - 5
      - Balancing nodes near 1.0 V at ss and 0 C leave the ota's PMOS pair no headroom.
      - medium
      - Balancing nodes at or below 0.8 V at ss_1v62_0c, pfet_01v8_lvt ota input pair.
      - ``benches/stability.sp`` prints ``tail_margin_mv`` of the balancing ota.
-     - met (216 mV and 83.7 degrees at ss_1v62_0c)
+     - met (296 mV of tail margin at ss_1v62_0c, and 78.5 and 84.3 degrees for the balancing loop there)
    * - 6
      - pfet_01v8 core pairs leave 0.12 V for a 0.25 V tail, and the feedback gate moves 75 mV in the 40 dB range.
      - medium
      - All four core pairs pfet_01v8_lvt in weak inversion.
      - Row ``gain_40`` at ss_1v62_0c, and ``benches/recovery.sp`` (row ``ia_recovery``), which rails OUT_IA either way for 1 ms in the 40 dB range.
-     - met (39.64 dB); at ss_1v62_0c the railed output comes back within 10 mV 13.4 and 14.9 us after the step
+     - met (39.71 dB at ss_1v62_0c); over the three corners the railed output comes back within 10 mV 8.4 to 14.7 us after the step
    * - 7
      - Wrong noise transfer factors; 5 uVrms fails at 70 C with R1 = 20 kOhm and undegenerated sinks.
      - high
      - R1 near 10 kOhm, sinks degenerated to gm x R_S of at least 4, 400 um2 input pair.
      - Row ``noise`` at 0, 27 and 70 C, with the largest contributions printed.
-     - met (1.48 uVrms worst)
+     - met (1.35 uVrms worst)
    * - 8
      - The biquad's share of the gain error was a quarter of its size.
      - medium
@@ -66,7 +66,7 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - medium
      - 8 ms of settling, 2 ns clock edges, a timed 1 ms slice, CPU time in every log.
      - Each bench's log keeps ngspice's ``rusage`` figures.
-     - open: the 150 Hz run takes about 36 CPU minutes, so CI takes about 45
+     - open: the 150 Hz run takes 28 minutes of analysis time, so CI takes 32
    * - 10
      - With its own core for VREF, the startup row no longer sees a beta multiplier stuck at zero.
      - medium
@@ -78,4 +78,4 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - high
      - A start-up branch in the core forces current until a PNP conducts, then releases. An emitter ratio of 24 (delta VBE of 82 mV) keeps VREF inside its band with that offset.
      - Row ``startup_core_offset`` runs the start-up with a core amplifier offset of about 9.4 to 9.7 mV of each sign.
-     - met (10.9 us worst, VREF error -7.0 to +6.7% over the three corners)
+     - met (10.9 us worst, VREF error -7.0 to +6.7% over the three corners with offsets of 9.4 to 9.7 mV)

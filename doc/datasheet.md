@@ -55,10 +55,12 @@ Sign-off runs the typical corner (tt, 1.8 V, 27 C) and two extremes: ss_1v62_0c 
 
 ## Ranges and bands
 
-| GAIN | Range | FB tap | IA gain, design | Channel gain at 500 Hz, design |
+| GAIN | Range | FB tap | IA gain at 500 Hz, tt | Channel gain at 500 Hz, tt |
 |---|---|---|---|---|
-| 0 | 40 dB | 1/4 | 39.97 dB | 39.70 dB |
-| 1 | 52 dB | 1/16 | 52.01 dB | 51.74 dB |
+| 0 | 40 dB | 1/4 | 40.01 dB | 39.80 dB |
+| 1 | 52 dB | 1/16 | 52.04 dB | 51.82 dB |
+
+The IA gains come from the plot run (tools/plots.py) and the channel gains from the sign-off run below, both on the schematic.
 
 The channel figure includes the biquad's droop of 0.26 dB at 500 Hz in the 1 kHz band.
 
@@ -84,22 +86,22 @@ The search stops with an error, rather than keeping a code, when a reading is mi
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI, as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view. In this cut every block is simulated as its schematic, with junction areas on every MOSFET.
+The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI (a `.ci/run` of commit 7564472 on a clean clone), as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view. In this cut every block is simulated as its schematic, with junction areas on every MOSFET.
 
 | Parameter | Conditions | Limit | Value | Unit | Source |
 |---|---|---|---|---|---|
-| Input-referred noise | 0.5 to 150 Hz, 52 dB range, every corner at 0, 27 and 70 C | at most 5.0 (stretch 3.0) | 1.39 to 1.48 | uVrms | row noise, .noise of the IA with its bias, schematic |
-| Filter noise, sampled and folded | input-referred, 52 dB range | reported | 0.58 to 0.78 (estimate) | uVrms | row filter_noise, estimate from .noise, schematic |
-| CMRR | 50 Hz at OUT_IA, 52 dB range, balanced electrodes, worst of 10 trimmed mismatch samples, tt | at least 85 (stretch 100) | 75.95 (missed, 3 of 10 samples below 85) | dB | row cmrr, .ac, schematic |
-| PSRR, input-referred | 50 Hz on VDD, read on OUT_IA - VREF, 52 dB range, every corner at 0, 27 and 70 C | at least 70 | 104.8 to 115.2 | dB | row psrr, .ac, schematic |
-| Offset after trim | 52 dB range, trimmed at 1.8 V and 27 C, read at 1.62 and 1.98 V and at 0 and 70 C, 8 mismatch samples, every corner | at most 0.5 | 0.007 to 0.217 | mV | row offset_trimmed, operating point, schematic |
-| Offset before trim | as above | reported | -0.53 to +1.28 | mV | row offset_untrimmed, operating point, schematic |
-| Channel gain, 40 dB range | 500 Hz, 1 kHz band, every corner | 39.2 to 40.2 | 39.64 to 39.93 | dB | row gain_40, whole-channel transient with its logic, schematic |
-| Channel gain, 52 dB range | 500 Hz, 1 kHz band, every corner | 51.2 to 52.2 | 51.65 to 51.94 | dB | row gain_52, whole-channel transient with its logic, schematic |
-| Channel gain, EEG use | 100 Hz, 150 Hz band, 52 dB range, tt | 50.5 to 51.8 | 51.21 | dB | row eeg_gain, whole-channel transient with its logic, schematic |
+| Input-referred noise | 0.5 to 150 Hz, 52 dB range, every corner at 0, 27 and 70 C | at most 5.0 (stretch 3.0) | 1.24 to 1.35 | uVrms | row noise, .noise of the IA with its bias, schematic |
+| Filter noise, sampled and folded | input-referred, 52 dB range | reported | 0.56 to 0.75 (estimate) | uVrms | row filter_noise, estimate from .noise, schematic |
+| CMRR | 50 Hz at OUT_IA, 52 dB range, balanced electrodes, worst of 10 trimmed mismatch samples, tt | at least 85 (stretch 100) | 97.3 worst (sample 6), 3 of 10 samples below the stretch figure | dB | row cmrr, .ac, schematic |
+| PSRR, input-referred | 50 Hz on VDD, read on OUT_IA - VREF, 52 dB range, every corner at 0, 27 and 70 C | at least 70 | 105.5 to 111.4 | dB | row psrr, .ac, schematic |
+| Offset after trim | 52 dB range, trimmed at 1.8 V and 27 C, read at 1.62 and 1.98 V and at 0 and 70 C, 8 mismatch samples, every corner | at most 0.5 | 0.001 to 0.207 | mV | row offset_trimmed, operating point, schematic |
+| Offset before trim | as above | reported | -0.81 to +0.67 | mV | row offset_untrimmed, operating point, schematic |
+| Channel gain, 40 dB range | 500 Hz, 1 kHz band, every corner | 39.2 to 40.2 | 39.71 to 39.92 | dB | row gain_40, whole-channel transient with its logic, schematic |
+| Channel gain, 52 dB range | 500 Hz, 1 kHz band, every corner | 51.2 to 52.2 | 51.73 to 51.93 | dB | row gain_52, whole-channel transient with its logic, schematic |
+| Channel gain, EEG use | 100 Hz, 150 Hz band, 52 dB range, tt | 50.5 to 51.8 | 51.26 | dB | row eeg_gain, whole-channel transient with its logic, schematic |
 | Supply current | logic running, both bands, tt | at most 90 | 36.9 (150 Hz band), 37.0 (1 kHz band) | uA | row supply_current, transient with the logic as kit cells, schematic |
-| Start-up time | from the end of a 10 us or 1 ms supply ramp until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, every corner | at most 100 | 10.0 worst (ss_1v62_0c, 10 us ramp) | us | row startup, transient, schematic |
-| Phase margin | balancing loop in both ranges, each biquad integrator, reference buffer, every corner | at least 45 | 68.1 worst (bandgap core, ss_1v62_0c) | deg | row stability, .ac with the loop broken, schematic |
+| Start-up time | from the end of a 10 us or 1 ms supply ramp until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, every corner | at most 100 | 10.4 worst (ss_1v62_0c) | us | row startup, transient, schematic |
+| Phase margin | balancing loop in both ranges, each biquad integrator, reference buffer, every corner | at least 45 | 65.8 worst (bandgap core, ss_1v62_0c) | deg | row stability, .ac with the loop broken, schematic |
 
 The plot run (tools/plots.py, schematic, tt, 1.8 V, 27 C) adds the following figures.
 
@@ -136,7 +138,7 @@ Biquad magnitude from its block transient at six tones in the 1 kHz band, driven
 
 ## Known limits
 
-- CMRR falls at the fast, hot corner, where the input stack has the least headroom: 79.9 dB on the worst of ten samples at ff_1v98_70c against 99.4 dB at tt (cmrr bench on the schematic). The specification holds CMRR at the typical corner.
+- CMRR falls at the fast, hot corner, where the input stack has the least headroom: 76.7 dB on the worst of ten samples at ff_1v98_70c (two of ten below 85 dB) against 97.3 dB at tt, from the cmrr bench on the schematic (`signoff sim` at ff_1v98_70c, and the sign-off run at tt). The specification holds CMRR at the typical corner.
 - An offset of about 9.5 mV on the bandgap core's amplifier moves VREF by up to 7.0% (ff_1v98_70c, startup_offset bench on the schematic). The core starts at every corner with either sign.
 - Schematics are simulated with junction areas on every MOSFET but without estimated wire loads yet.
 - The input stage is not drawn yet. The noise and CMRR rows therefore run on its schematic, while the specification asks for the extracted core, and both stand in the pending list until the layout lands.
