@@ -1,5 +1,6 @@
 """The amplifier with its bias and reference buffer, balanced electrodes, in one ngspice session a part."""
 
+import argparse
 import math
 import os
 import sys
@@ -156,6 +157,28 @@ class Part:
             raise PartError(f"OUT_IA sits {trimmed * 1e3:.0f} mV from VREF after trim, "
                             f"beyond {TRIMMED_LIMIT_V * 1e3:.0f} mV")
         return found, trimmed
+
+
+def open_part(description):
+    """A part in the run's folder, with the bench's optional planted input offset."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--planted-offset-mv", type=float, default=0.0,
+                        help="DC difference on the electrode bias, which acts as an input offset")
+    args = parser.parse_args()
+    return Part(environment("SIGNOFF_DIR"), planted_v=args.planted_offset_mv * 1e-3)
+
+
+def trimmed_rejection(part, source):
+    """Trim the part and hold its code, then give its 52 dB gain and the response to one AC source."""
+    try:
+        found, trimmed = part.trim_and_hold()
+        differential = part.gain()
+        unwanted, _ = part.response(source)
+    finally:
+        part.close()
+    figure("code", found["code"])
+    figure("trimmed_out_mv", trimmed * 1e3)
+    return differential, unwanted
 
 
 def ratio_db(wanted, unwanted):

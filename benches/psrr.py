@@ -9,16 +9,7 @@ import ia_fixture as fixture  # noqa: E402
 
 
 def main():
-    part = fixture.Part(fixture.environment("SIGNOFF_DIR"))
-    try:
-        found, trimmed = part.trim_and_hold()
-        differential = part.gain()
-        supply, _ = part.response("sup")
-    finally:
-        part.close()
-
-    fixture.figure("code", found["code"])
-    fixture.figure("trimmed_out_mv", trimmed * 1e3)
+    differential, supply = fixture.trimmed_rejection(fixture.open_part(__doc__), "sup")
     fixture.figure("psrr_db", fixture.ratio_db(differential, supply))
 
 

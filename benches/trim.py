@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Trim one part at 1.8 V and 27 C, then read its offset at the point's supply and temperature."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -11,12 +10,7 @@ from ia_fixture import trim  # noqa: E402
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--planted-offset-mv", type=float, default=0.0,
-                        help="DC difference on the electrode bias, which acts as an input offset")
-    args = parser.parse_args()
-
-    part = fixture.Part(fixture.environment("SIGNOFF_DIR"), planted_v=args.planted_offset_mv * 1e-3)
+    part = fixture.open_part(__doc__)
     try:
         found = part.trim()
         print(f"trim at {fixture.TRIM_VDD} V, {fixture.TRIM_TEMP:g} C: code {found['code']}, "
