@@ -94,13 +94,13 @@ xm3 BALN FB src_fb src_fb sky130_fd_pr__pfet_01v8_lvt W=100 L=4 nf=1 ad=29 as=29
 xm4 BALP VREF src_ref src_ref sky130_fd_pr__pfet_01v8_lvt W=100 L=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * BALANCING SINKS
-* The gate area of W=160, L=8 at sixteen times its W/L, because a VGS 0.1 V lower leaves the input device and
-* its cascode 0.32 V between src_p and BALP at ff, 1.98 V, 70 C. gm x R_S is 5.2, and the balancing nodes
-* sit at 0.60 V at ss, 1.62 V, 0 C.
-xm5 BALN BALN sink_n VSS sky130_fd_pr__nfet_01v8_lvt W=640 L=2 nf=1 ad=185.6 as=185.6 pd=1280.58 ps=1280.58 $ gm/ID 27.1 at 0.0095 uA/um, VGS 0.35 V, tt 27C
-xm6 BALP BALN sink_p VSS sky130_fd_pr__nfet_01v8_lvt W=640 L=2 nf=1 ad=185.6 as=185.6 pd=1280.58 ps=1280.58
-xrs5 sink_n VSS VSS sky130_fd_pr__res_high_po w=1 l=94.12 $ R_S, 31 kOhm
-xrs6 sink_p VSS VSS sky130_fd_pr__res_high_po w=1 l=94.12
+* Four fingers of W=640 a side, because the models stop at W=1000. VGS and R_S are as low as gm x R_S of 4
+* allows (4.3 at tt, 4.1 at ff, 70 C), and what they give up goes to the input cascode, which then keeps
+* 0.42 V from src_p to BALP at ff, 1.98 V, 70 C. BALP and BALN sit at 0.52 V at ss, 1.62 V, 0 C.
+xm5 BALN BALN sink_n VSS sky130_fd_pr__nfet_01v8_lvt W=2560 L=2 nf=4 ad=371.2 as=556.8 pd=1281.16 ps=1921.74 $ gm/ID 29 at 0.0028 uA/um, VGS 0.33 V, tt 27C
+xm6 BALP BALN sink_p VSS sky130_fd_pr__nfet_01v8_lvt W=2560 L=2 nf=4 ad=371.2 as=556.8 pd=1281.16 ps=1921.74
+xrs5 sink_n VSS VSS sky130_fd_pr__res_high_po w=1 l=72.86 $ R_S, 20.5 kOhm
+xrs6 sink_p VSS VSS sky130_fd_pr__res_high_po w=1 l=72.86
 
 * R_AB
 * 2 MOhm keeps the ota's own noise below 0.3 uVrms at the input, since the loop bandwidth is set by the

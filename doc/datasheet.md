@@ -138,7 +138,7 @@ Biquad magnitude from its block transient at six tones in the 1 kHz band, driven
 
 ## Known limits
 
-- CMRR falls at the fast, hot corner, where the input stack has the least headroom: 76.7 dB on the worst of ten samples at ff_1v98_70c (two of ten below 85 dB) against 97.3 dB at tt, from the cmrr bench on the schematic (`signoff sim` at ff_1v98_70c, and the sign-off run at tt). The specification holds CMRR at the typical corner.
+- CMRR is lowest at the fast, hot corner, where the input stack has the least headroom: 93.6 dB on the worst of ten samples at ff_1v98_70c, from `signoff sim` of the cmrr bench on the schematic. The specification holds CMRR at the typical corner, and the 100 dB stretch figure is missed on four of those ten samples.
 - An offset of about 9.5 mV on the bandgap core's amplifier moves VREF by up to 7.0% (ff_1v98_70c, startup_offset bench on the schematic). The core starts at every corner with either sign.
 - Schematics are simulated with junction areas on every MOSFET but without estimated wire loads yet.
 - The input stage is not drawn yet. The noise and CMRR rows therefore run on its schematic, while the specification asks for the extracted core, and both stand in the pending list until the layout lands.

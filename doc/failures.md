@@ -53,4 +53,8 @@ Each entry is a failure met while building the channel, with its cause and the f
   4. The same at L = 2: worst 90.3 dB over the ten samples at tt and 100.8 dB at ss_1v62_0c. The stability bench then read the balancing loop's phase at 1 Hz as -172 degrees in both ranges, so it was not adopted at first.
   5. Attempt 4 rebuilt, with the stability reading traced. The bench broke the balancing loop at FB, which left a second loop closed, from OUT through the gain string and the VREF buffer's output impedance to M4's gate, BALP and the ota. In the amplifier that path is common mode at M3 and M4 and cancels, but with FB held it is a loop of its own. The cascode takes M1's gds off BALP and raises that loop's gain from 0.84 to 1.32, so the loop gain at FB gets a right half-plane pole near 3 Hz and reads -180 degrees at DC. A closed-loop step of 0.5 mV settles to 50.0 and 199.9 mV in the two ranges with 0.1% overshoot, as on the old core. Fix: the stability bench breaks the balancing loop at the ota's output, which every path passes through (76 and 81 degrees at tt). At ff_1v98_70c, outside the row, the CMRR was then only 54 dB, because the stack from src_p to BALP was 0.21 V and left the cascode 0.09 V.
   6. Sinks M5 and M6 at W = 640, L = 2 in place of W = 160, L = 8, the same gate area with gm x R_S of 5.2. Their VGS is 0.1 V lower, which gives the input stack 0.32 V at ff_1v98_70c.
-- State: attempt 6 is in the design. In the sign-off run of `.ci/run` on commit 7564472 the cmrr row reads 97.3 dB worst over the ten samples at tt (sample 6), and the 100 dB stretch row misses on three samples. Before the bandgap core's emitter ratio went to 24, which redraws the mismatch samples, `signoff sim` of the cmrr bench read 99.4 dB worst at tt, 102.2 dB at ss_1v62_0c and 79.9 dB at ff_1v98_70c (the last two outside the row, which holds at typical only). With the ratio of 24, `signoff sim` at ff_1v98_70c reads 76.7 dB worst (sample 8, two of ten below 85 dB). At ff the composite's output conductance still limits the figure; more stack voltage there would need a still lower sink VGS or a higher V_SG on the input devices, and neither was tried.
+  7. For more headroom at ff_1v98_70c, a single W = 1280, L = 1 sink: ngspice stopped with no valid model, because the lvt nfet's bins end near W = 1 mm. Fix: fingers.
+  8. Sinks of 2 x W = 640 at L = 1: at L = 1 the lvt nfet's threshold is 0.49 V against 0.46 V at L = 2, so four times the W/L bought little VGS. With R_S shortened to l = 72.86 the stack at ff reached 0.37 V and sample 8 read 95.3 dB in a scratch deck, but L = 1 was dropped for the lower threshold at L = 2.
+  9. Sinks of W = 2560, L = 2 in four fingers, with R_S at l = 72.86 (about 20.5 kOhm). gm x R_S is 4.3 at tt, 4.6 at ss_1v62_0c and 4.1 at ff_1v98_70c, and the stack from src_p to BALP at ff is 0.42 V.
+  10. Input devices at L = 4 on top of attempt 9 raised M1's V_SD at ff to 0.16 V, but gm fell, R1_eff rose and gain52 dropped by 0.56 dB at ff. Not adopted, since it would need R1 re-sized and the trim step checked again.
+- State: attempt 9 is in the design. With it, `signoff sim` of the cmrr bench on the schematic reads 99.7 dB worst over the ten samples at tt (sample 5), 100.9 dB at ss_1v62_0c and 93.6 dB at ff_1v98_70c, where it read 76.7 dB before (the last two outside the row, which holds at typical only). The 100 dB stretch figure is missed on one sample at tt and four at ff. The figure of the sign-off run is in the results table of the project readme.
