@@ -66,7 +66,7 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - medium
      - 8 ms of settling, 2 ns clock edges, a timed 1 ms slice, CPU time in every log.
      - Each bench's log keeps ngspice's ``rusage`` figures.
-     - open: the 150 Hz run takes 28 minutes of analysis time, so CI takes 32
+     - over the aim: the 150 Hz run takes 28 minutes of analysis time, so CI takes 32 against its 30 minute aim
    * - 10
      - With its own core for VREF, the startup row no longer sees a beta multiplier stuck at zero.
      - medium
