@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the channel was reviewed before any circuit was designed, and again for the bandgap core's start-up. Each finding below has the failing case that showed it, its severity, the fix that went into the design, and the run or test that covers it. A state of "open" means that the covering run exists and misses, or that the part it needs is not built yet; it is then listed in ``signoff/pending``. Figures in the state column come from ``signoff run signoff/rovelle.toml`` in a ``.ci/run`` of commit 7564472, on the schematic.
+The plan of the channel was reviewed before any circuit was designed, and again for the bandgap core's start-up. Each finding below has the failing case that showed it, its severity, the fix that went into the design, and the run or test that covers it. A state of "open" means that the covering run exists and misses, or that the part it needs is not built yet; it is then listed in ``signoff/pending``. Figures in the state column come from ``signoff run signoff/rovelle.toml`` in a ``.ci/run`` of commit b9048ea, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - high
      - The cmrr and psrr benches trim each sample first and fail one whose OUT_IA is then more than 0.2 V from VREF.
      - ``benches/cmrr.py`` prints each code and trimmed output; row ``cmrr_planted_offset`` trims a part with +3 mV planted on the electrode bias.
-     - met (97.3 dB worst of ten samples at tt; the planted part reads 115.4 dB)
+     - met (99.7 dB worst of ten samples at tt; the planted part reads 123.1 dB)
    * - 2
      - Sign-only search with (code - 16) steps leaves up to a whole step, and +6.3 mV is out of range.
      - high
@@ -30,31 +30,31 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - high
      - Trim unit from the bandgap core's flat IREF over res_high_po.
      - ``benches/trim.py`` prints ``step_mv`` at every corner at 0 and 70 C; row ``offset_trimmed``, and row ``offset_trimmed_planted`` for a part with +5 mV planted on the electrode bias, trimmed at 27 C and read at 0 and 70 C.
-     - met (0.207 mV worst; the planted part reads 0.057 mV worst)
+     - met (0.220 mV worst; the planted part reads 0.059 mV worst)
    * - 4
      - VREF from a supply divider misses +/-10% and puts a third of the ripple on OUT_IA.
      - high
      - Banba bandgap core for VREF_RAW, buffered; PSRR read on OUT_IA - VREF.
      - ``benches/startup.sp`` prints ``vref_err_pct``; row ``psrr``.
-     - met (VREF error -0.21 to +0.15%, PSRR 105.5 dB worst)
+     - met (VREF error -0.21 to +0.15%, PSRR 98.8 dB worst)
    * - 5
      - Balancing nodes near 1.0 V at ss and 0 C leave the ota's PMOS pair no headroom.
      - medium
      - Balancing nodes at or below 0.8 V at ss_1v62_0c, pfet_01v8_lvt ota input pair.
      - ``benches/stability.sp`` prints ``tail_margin_mv`` of the balancing ota.
-     - met (296 mV of tail margin at ss_1v62_0c, and 78.5 and 84.3 degrees for the balancing loop there)
+     - met (388 mV of tail margin at ss_1v62_0c, and 85.8 and 91.6 degrees for the balancing loop there)
    * - 6
      - pfet_01v8 core pairs leave 0.12 V for a 0.25 V tail, and the feedback gate moves 75 mV in the 40 dB range.
      - medium
      - All four core pairs pfet_01v8_lvt in weak inversion.
      - Row ``gain_40`` at ss_1v62_0c, and ``benches/recovery.sp`` (row ``ia_recovery``), which rails OUT_IA either way for 1 ms in the 40 dB range.
-     - met (39.71 dB at ss_1v62_0c); over the three corners the railed output comes back within 10 mV 8.4 to 14.7 us after the step
+     - met (39.71 dB at ss_1v62_0c); over the three corners the railed output comes back within 10 mV 6.3 to 12.9 us after the step
    * - 7
      - Wrong noise transfer factors; 5 uVrms fails at 70 C with R1 = 20 kOhm and undegenerated sinks.
      - high
      - R1 near 10 kOhm, sinks degenerated to gm x R_S of at least 4, 400 um2 input pair.
      - Row ``noise`` at 0, 27 and 70 C, with the largest contributions printed.
-     - met (1.35 uVrms worst)
+     - met (1.33 uVrms worst)
    * - 8
      - The biquad's share of the gain error was a quarter of its size.
      - medium
@@ -66,7 +66,7 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - medium
      - 8 ms of settling, 2 ns clock edges, a timed 1 ms slice, CPU time in every log.
      - Each bench's log keeps ngspice's ``rusage`` figures.
-     - over the aim: the 150 Hz run takes 28 minutes of analysis time, so CI takes 32 against its 30 minute aim
+     - over the aim: the 150 Hz run takes 33 minutes of analysis time, so CI takes 37 against its 30 minute aim
    * - 10
      - With its own core for VREF, the startup row no longer sees a beta multiplier stuck at zero.
      - medium

@@ -22,24 +22,24 @@ Rovelle is a two-range biopotential input channel on SKY130 for a wearable ECG a
 ## Results
 
 <!-- RESULTS BEGIN -->
-The table below is the spec check that `signoff run signoff/rovelle.toml` (the sign-off step of CI) wrote in a `.ci/run` of commit 7564472 on a clean clone. Every figure comes from the schematic, since no block is drawn yet. Rows that are not measured yet are listed in `signoff/pending`, so the verdict is SIGNOFF OPEN.
+The table below is the spec check that `signoff run signoff/rovelle.toml` (the sign-off step of CI) wrote in a `.ci/run` of commit b9048ea on a clean clone. Every figure comes from the schematic, since no block is drawn yet. Rows that are not measured yet are listed in `signoff/pending`, so the verdict is SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input-referred noise 0.5-150 Hz, 52 dB range, amplifier with its bias, core extracted | at most 5 | 1.3487 | uVrms | ss_1v62_0c temp=70 | 1.2429 | 1.3487 | met on the schematic |
-| Input-referred noise 0.5-150 Hz, 52 dB range, stretch | at most 3 | 1.3487 | uVrms | ss_1v62_0c temp=70 | 1.2429 | 1.3487 | met on the schematic (stretch) |
-| Sampled and folded noise of the biquad, input-referred, 52 dB range, estimated from .noise | no limit | 0.64539 | uVrms | tt | 0.55744 | 0.7513 | measured on the schematic (stretch) |
-| CMRR at 50 Hz at the amplifier output, 52 dB range, balanced source impedance, worst mismatch sample, core extracted | at least 85 | 97.328 | dB | tt sample 6 | 97.328 | 119.34 | met on the schematic |
-| CMRR at 50 Hz, stretch | at least 100 | 97.328 | dB | tt sample 6 | 97.328 | 119.34 | missed on the schematic (stretch) |
-| Input-referred PSRR at 50 Hz, 52 dB range, transistors | at least 70 | 105.5 | dB | ss_1v62_0c temp=0 | 105.5 | 111.42 | met on the schematic |
-| Input-referred offset after trim, 52 dB range, over supply and temperature; each process corner trimmed once at 1.8 V and 27 C | at most 0.5 | 0.20681 | mV | ff_1v98_70c temp=70 vdd=1.98 sample 6 | 0.00066007 | 0.20681 | met on the schematic |
-| Input-referred offset before trim, 52 dB range, reported | no limit | 0.64863 | mV | tt temp=0 vdd=1.62 sample 1 | -0.81457 | 0.67397 | measured on the schematic (stretch) |
+| Input-referred noise 0.5-150 Hz, 52 dB range, amplifier with its bias, core extracted | at most 5 | 1.3276 | uVrms | ss_1v62_0c temp=70 | 1.2206 | 1.3276 | met on the schematic |
+| Input-referred noise 0.5-150 Hz, 52 dB range, stretch | at most 3 | 1.3276 | uVrms | ss_1v62_0c temp=70 | 1.2206 | 1.3276 | met on the schematic (stretch) |
+| Sampled and folded noise of the biquad, input-referred, 52 dB range, estimated from .noise | no limit | 1.0706 | uVrms | tt | 0.94278 | 1.2074 | measured on the schematic (stretch) |
+| CMRR at 50 Hz at the amplifier output, 52 dB range, balanced source impedance, worst mismatch sample, core extracted | at least 85 | 99.739 | dB | tt sample 5 | 99.739 | 139.65 | met on the schematic |
+| CMRR at 50 Hz, stretch | at least 100 | 99.739 | dB | tt sample 5 | 99.739 | 139.65 | missed on the schematic (stretch) |
+| Input-referred PSRR at 50 Hz, 52 dB range, transistors | at least 70 | 98.793 | dB | ff_1v98_70c temp=70 | 98.793 | 110.27 | met on the schematic |
+| Input-referred offset after trim, 52 dB range, over supply and temperature; each process corner trimmed once at 1.8 V and 27 C | at most 0.5 | 0.21987 | mV | ss_1v62_0c temp=0 vdd=1.62 sample 6 | 1.7958e-05 | 0.21987 | met on the schematic |
+| Input-referred offset before trim, 52 dB range, reported | no limit | 0.55156 | mV | tt temp=0 vdd=1.62 sample 1 | -0.90808 | 0.70795 | measured on the schematic (stretch) |
 | Phase margin of every feedback amplifier in its own loop: balancing loop in both ranges, each biquad integrator, reference buffer | at least 45 | 65.768 | deg | ss_1v62_0c | 65.768 | 96.873 | met on the schematic |
 | Reference start-up after fast and slow supply ramps: time from the end of the ramp until VREF stays within 10% of 0.6 V and the bias current within 10% of its final value | at most 100 | 10.385 | us | ss_1v62_0c | 0 | 10.385 | met on the schematic |
-| Channel gain at 500 Hz, 1 kHz band, 40 dB range, whole circuit with its logic | at least 39.2, at most 40.2 | 39.917 | dB | ff_1v98_70c band_hz=1000 range_db=40 tone_hz=500 | 39.712 | 39.917 | met on the schematic |
-| Channel gain at 500 Hz, 1 kHz band, 52 dB range, whole circuit with its logic | at least 51.2, at most 52.2 | 51.931 | dB | ff_1v98_70c band_hz=1000 range_db=52 tone_hz=500 | 51.731 | 51.931 | met on the schematic |
-| Channel gain at 100 Hz, 150 Hz band, 52 dB range, whole circuit with its logic | at least 50.5, at most 51.8 | 51.258 | dB | tt band_hz=150 range_db=52 tone_hz=100 | 51.258 | 51.258 | met on the schematic |
-| Supply current with the logic running, both bands | at most 90 | 36.988 | uA | tt | 36.911 | 36.988 | met on the schematic |
+| Channel gain at 500 Hz, 1 kHz band, 40 dB range, whole circuit with its logic | at least 39.2, at most 40.2 | 39.881 | dB | ff_1v98_70c band_hz=1000 range_db=40 tone_hz=500 | 39.713 | 39.881 | met on the schematic |
+| Channel gain at 500 Hz, 1 kHz band, 52 dB range, whole circuit with its logic | at least 51.2, at most 52.2 | 51.815 | dB | tt band_hz=1000 range_db=52 tone_hz=500 | 51.732 | 51.815 | met on the schematic |
+| Channel gain at 100 Hz, 150 Hz band, 52 dB range, whole circuit with its logic | at least 50.5, at most 51.8 | 51.254 | dB | tt band_hz=150 range_db=52 tone_hz=100 | 51.254 | 51.254 | met on the schematic |
+| Supply current with the logic running, both bands | at most 90 | 36.989 | uA | tt | 36.912 | 36.989 | met on the schematic |
 | Filter -3 dB corner, 150 Hz band, model from block simulations | at least 142.5, at most 157.5 |  | Hz |  |  |  | not measured |
 | Filter -3 dB corner, 1 kHz band, model from block simulations | at least 950, at most 1050 |  | Hz |  |  |  | not measured |
 | Model gain at 500 Hz, 1 kHz band, against the whole circuit on transistors, both ranges | at most 0.2 |  | dB |  |  |  | not measured |
@@ -49,12 +49,12 @@ The table below is the spec check that `signoff run signoff/rovelle.toml` (the s
 | Worst setup slack at the slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Reference start-up with a worst-case offset of each sign on the bandgap core's amplifier | at most 100 | 10.891 | us | ss_1v62_0c | 0 | 10.891 | met on the schematic |
-| CMRR at 50 Hz of a part with a planted +3 mV input offset, trimmed first | at least 85 | 115.43 | dB | tt | 115.43 | 115.43 | met on the schematic |
-| Offset after trim of a part with a planted +5 mV input offset, trimmed at 1.8 V and 27 C, read over supply and temperature | at most 0.5 | 0.05719 | mV | tt temp=0 vdd=1.62 | 0.036932 | 0.05719 | met on the schematic |
+| CMRR at 50 Hz of a part with a planted +3 mV input offset, trimmed first | at least 85 | 123.05 | dB | tt | 123.05 | 123.05 | met on the schematic |
+| Offset after trim of a part with a planted +5 mV input offset, trimmed at 1.8 V and 27 C, read over supply and temperature | at most 0.5 | 0.058697 | mV | tt temp=0 vdd=1.62 | 0.045463 | 0.058697 | met on the schematic |
 | Biquad Q from its block transient, 1 kHz band, recorded at every corner | no limit | 0.70701 |  | tt | 0.70701 | 0.70846 | measured on the schematic (stretch) |
 | Biquad gain at 500 Hz from its block transient, 1 kHz band, recorded at every corner | no limit | -0.26294 | dB | tt | -0.26294 | -0.25907 | measured on the schematic (stretch) |
-| Amplifier recovery after a 1 ms differential step that rails OUT_IA either way, 40 dB range | no limit | 10.943 | us | tt | 8.4437 | 14.653 | measured on the schematic (stretch) |
-| Amplifier gain at 500 Hz from the electrodes to OUT_IA, 52 dB range, small-signal | no limit | 52.038 | dB | tt | 51.956 | 52.147 | measured on the schematic (stretch) |
+| Amplifier recovery after a 1 ms differential step that rails OUT_IA either way, 40 dB range | no limit | 9.385 | us | tt | 6.3309 | 12.866 | measured on the schematic (stretch) |
+| Amplifier gain at 500 Hz from the electrodes to OUT_IA, 52 dB range, small-signal | no limit | 52.034 | dB | tt | 51.956 | 52.034 | measured on the schematic (stretch) |
 <!-- RESULTS END -->
 
 The real-number model, the logic testbench and the logic's OpenROAD flow are not built yet, and the input stage is not drawn yet.
@@ -70,7 +70,7 @@ make channel
 make check
 ```
 
-CI runs `.ci/run`, which installs the Python packages and calls `make check`. On a clean clone with 8 cores the whole run took 32 minutes, of which the 18 ms transient of the 150 Hz channel run took 28 (1697 s of ngspice analysis time). Every other bench had finished after about 13 minutes, so CI is just over its 30 minute aim because of that one run. `make plots` redraws the datasheet's plots.
+CI runs `.ci/run`, which installs the Python packages and calls `make check`. On a clean clone with 8 cores the whole run took 37 minutes, of which the 18 ms transient of the 150 Hz channel run took 33 (1988 s of ngspice analysis time). Every other bench had finished after about 14 minutes, so CI is over its 30 minute aim because of that one run. `make plots` redraws the datasheet's plots.
 
 ## Layout of the project
 

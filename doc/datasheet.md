@@ -58,7 +58,7 @@ Sign-off runs the typical corner (tt, 1.8 V, 27 C) and two extremes: ss_1v62_0c 
 | GAIN | Range | FB tap | IA gain at 500 Hz, tt | Channel gain at 500 Hz, tt |
 |---|---|---|---|---|
 | 0 | 40 dB | 1/4 | 40.01 dB | 39.80 dB |
-| 1 | 52 dB | 1/16 | 52.04 dB | 51.82 dB |
+| 1 | 52 dB | 1/16 | 52.03 dB | 51.81 dB |
 
 The IA gains come from the plot run (tools/plots.py) and the channel gains from the sign-off run below, both on the schematic.
 
@@ -86,19 +86,19 @@ The search stops with an error, rather than keeping a code, when a reading is mi
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI (a `.ci/run` of commit 7564472 on a clean clone), as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view. In this cut every block is simulated as its schematic, with junction areas on every MOSFET.
+The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI (a `.ci/run` of commit b9048ea on a clean clone), as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view. In this cut every block is simulated as its schematic, with junction areas on every MOSFET.
 
 | Parameter | Conditions | Limit | Value | Unit | Source |
 |---|---|---|---|---|---|
-| Input-referred noise | 0.5 to 150 Hz, 52 dB range, every corner at 0, 27 and 70 C | at most 5.0 (stretch 3.0) | 1.24 to 1.35 | uVrms | row noise, .noise of the IA with its bias, schematic |
-| Filter noise, sampled and folded | input-referred, 52 dB range | reported | 0.56 to 0.75 (estimate) | uVrms | row filter_noise, estimate from .noise, schematic |
-| CMRR | 50 Hz at OUT_IA, 52 dB range, balanced electrodes, worst of 10 trimmed mismatch samples, tt | at least 85 (stretch 100) | 97.3 worst (sample 6), 3 of 10 samples below the stretch figure | dB | row cmrr, .ac, schematic |
-| PSRR, input-referred | 50 Hz on VDD, read on OUT_IA - VREF, 52 dB range, every corner at 0, 27 and 70 C | at least 70 | 105.5 to 111.4 | dB | row psrr, .ac, schematic |
-| Offset after trim | 52 dB range, trimmed at 1.8 V and 27 C, read at 1.62 and 1.98 V and at 0 and 70 C, 8 mismatch samples, every corner | at most 0.5 | 0.001 to 0.207 | mV | row offset_trimmed, operating point, schematic |
-| Offset before trim | as above | reported | -0.81 to +0.67 | mV | row offset_untrimmed, operating point, schematic |
-| Channel gain, 40 dB range | 500 Hz, 1 kHz band, every corner | 39.2 to 40.2 | 39.71 to 39.92 | dB | row gain_40, whole-channel transient with its logic, schematic |
-| Channel gain, 52 dB range | 500 Hz, 1 kHz band, every corner | 51.2 to 52.2 | 51.73 to 51.93 | dB | row gain_52, whole-channel transient with its logic, schematic |
-| Channel gain, EEG use | 100 Hz, 150 Hz band, 52 dB range, tt | 50.5 to 51.8 | 51.26 | dB | row eeg_gain, whole-channel transient with its logic, schematic |
+| Input-referred noise | 0.5 to 150 Hz, 52 dB range, every corner at 0, 27 and 70 C | at most 5.0 (stretch 3.0) | 1.22 to 1.33 | uVrms | row noise, .noise of the IA with its bias, schematic |
+| Filter noise, sampled and folded | input-referred, 52 dB range | reported | 0.94 to 1.21 (estimate) | uVrms | row filter_noise, estimate from .noise, schematic |
+| CMRR | 50 Hz at OUT_IA, 52 dB range, balanced electrodes, worst of 10 trimmed mismatch samples, tt | at least 85 (stretch 100) | 99.7 worst (sample 5), 1 of 10 samples below the stretch figure | dB | row cmrr, .ac, schematic |
+| PSRR, input-referred | 50 Hz on VDD, read on OUT_IA - VREF, 52 dB range, every corner at 0, 27 and 70 C | at least 70 | 98.8 to 110.3 | dB | row psrr, .ac, schematic |
+| Offset after trim | 52 dB range, trimmed at 1.8 V and 27 C, read at 1.62 and 1.98 V and at 0 and 70 C, 8 mismatch samples, every corner | at most 0.5 | 0.000 to 0.220 | mV | row offset_trimmed, operating point, schematic |
+| Offset before trim | as above | reported | -0.91 to +0.71 | mV | row offset_untrimmed, operating point, schematic |
+| Channel gain, 40 dB range | 500 Hz, 1 kHz band, every corner | 39.2 to 40.2 | 39.71 to 39.88 | dB | row gain_40, whole-channel transient with its logic, schematic |
+| Channel gain, 52 dB range | 500 Hz, 1 kHz band, every corner | 51.2 to 52.2 | 51.73 to 51.82 | dB | row gain_52, whole-channel transient with its logic, schematic |
+| Channel gain, EEG use | 100 Hz, 150 Hz band, 52 dB range, tt | 50.5 to 51.8 | 51.25 | dB | row eeg_gain, whole-channel transient with its logic, schematic |
 | Supply current | logic running, both bands, tt | at most 90 | 36.9 (150 Hz band), 37.0 (1 kHz band) | uA | row supply_current, transient with the logic as kit cells, schematic |
 | Start-up time | from the end of a 10 us or 1 ms supply ramp until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, every corner | at most 100 | 10.4 worst (ss_1v62_0c) | us | row startup, transient, schematic |
 | Phase margin | balancing loop in both ranges, each biquad integrator, reference buffer, every corner | at least 45 | 65.8 worst (bandgap core, ss_1v62_0c) | deg | row stability, .ac with the loop broken, schematic |
@@ -107,10 +107,10 @@ The plot run (tools/plots.py, schematic, tt, 1.8 V, 27 C) adds the following fig
 
 | Parameter | Conditions | Value | Unit |
 |---|---|---|---|
-| IA gain, electrodes to OUT_IA - VREF | 500 Hz, trim code 16, 40 dB and 52 dB range | 40.01 and 52.04 | dB |
-| IA upper -3 dB frequency | 40 dB and 52 dB range | 70.7 and 15.4 | kHz |
+| IA gain, electrodes to OUT_IA - VREF | 500 Hz, trim code 16, 40 dB and 52 dB range | 40.01 and 52.03 | dB |
+| IA upper -3 dB frequency | 40 dB and 52 dB range | 79.7 and 15.9 | kHz |
 | Lower -3 dB frequency | set by the off-chip coupling, both ranges | 0.50 | Hz |
-| Input-referred noise density | 1 kHz, 52 dB range | 32.4 | nV/rtHz |
+| Input-referred noise density | 1 kHz, 52 dB range | 33.6 | nV/rtHz |
 | Biquad -3 dB frequency | 1 kHz band, block transient | 1001 | Hz |
 | Biquad gain | 500 Hz, 1 kHz band, block transient | -0.26 | dB |
 | VREF after start-up | 300 us after a 10 us ramp | 0.600 | V |
@@ -122,11 +122,11 @@ We make these plots with `make plots`, which runs tools/plots.py. It writes its 
 
 ![IA gain against frequency in both ranges](img/ia_gain.png)
 
-Gain from the electrode sources to OUT_IA - VREF, with 10 kOhm electrodes, the off-chip coupling and trim code 16. The low corner is the coupling's 0.5 Hz. The upper corner is set by the balancing loop and falls as the range rises (70.7 kHz at 40 dB, 15.4 kHz at 52 dB).
+Gain from the electrode sources to OUT_IA - VREF, with 10 kOhm electrodes, the off-chip coupling and trim code 16. The low corner is the coupling's 0.5 Hz. The upper corner is set by the balancing loop and falls as the range rises (79.7 kHz at 40 dB, 15.9 kHz at 52 dB).
 
 ![Input-referred noise density in the 52 dB range](img/ia_noise.png)
 
-Input-referred noise density of the IA with its bias and reference buffer in the 52 dB range, with a noiseless electrode network. Flicker noise dominates the 0.5 to 150 Hz band (shaded), and the white floor is near 32 nV/rtHz. This run integrates to 1.30 uVrms over the band at tt and 27 C. The specified figure is the noise row above, at the worst corner.
+Input-referred noise density of the IA with its bias and reference buffer in the 52 dB range, with a noiseless electrode network. Flicker noise dominates the 0.5 to 150 Hz band (shaded), and the white floor is near 34 nV/rtHz. This run integrates to 1.28 uVrms over the band at tt and 27 C. The specified figure is the noise row above, at the worst corner.
 
 ![Reference start-up after a 10 us supply ramp](img/startup.png)
 
@@ -143,7 +143,7 @@ Biquad magnitude from its block transient at six tones in the 1 kHz band, driven
 - Schematics are simulated with junction areas on every MOSFET but without estimated wire loads yet.
 - The input stage is not drawn yet. The noise and CMRR rows therefore run on its schematic, while the specification asks for the extracted core, and both stand in the pending list until the layout lands.
 - The filter corner rows (150 Hz and 1 kHz within 5%) come from the real-number model, which is not built yet. The biquad corner above is from the transistor block transient and covers the 1 kHz band at tt only. The model's agreement with the transistors, the logic testbench, the reset test and the OpenROAD flow of the clock logic are not built yet either.
-- The IA's own roll-off is the only filtering ahead of the sampled biquad. In the 150 Hz band (sampled at 15 kHz) the 52 dB range is 3 dB down only at 15.4 kHz, and in the 1 kHz band (sampled at 100 kHz) the 40 dB range reaches 71 kHz. Interference near multiples of the sample rate folds into the band, and so does the IA's white noise. The filter noise row estimates the latter.
+- The IA's own roll-off is the only filtering ahead of the sampled biquad. In the 150 Hz band (sampled at 15 kHz) the 52 dB range is 3 dB down only at 15.9 kHz, and in the 1 kHz band (sampled at 100 kHz) the 40 dB range reaches 80 kHz. Interference near multiples of the sample rate folds into the band, and so does the IA's white noise. The filter noise row estimates the latter.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the clocked filter is an estimate from .noise.
 - VREF rises to about 1.35 V for a few microseconds during start-up. A load hung on VREF (the later ADC) must tolerate this.
 - The trim code is found once at 1.8 V and 27 C and then held. An offset beyond +/- 6.4 mV cannot be trimmed, and the procedure reports it as an error.

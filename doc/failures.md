@@ -57,4 +57,4 @@ Each entry is a failure met while building the channel, with its cause and the f
   8. Sinks of 2 x W = 640 at L = 1: at L = 1 the lvt nfet's threshold is 0.49 V against 0.46 V at L = 2, so four times the W/L bought little VGS. With R_S shortened to l = 72.86 the stack at ff reached 0.37 V and sample 8 read 95.3 dB in a scratch deck, but L = 1 was dropped for the lower threshold at L = 2.
   9. Sinks of W = 2560, L = 2 in four fingers, with R_S at l = 72.86 (about 20.5 kOhm). gm x R_S is 4.3 at tt, 4.6 at ss_1v62_0c and 4.1 at ff_1v98_70c, and the stack from src_p to BALP at ff is 0.42 V.
   10. Input devices at L = 4 on top of attempt 9 raised M1's V_SD at ff to 0.16 V, but gm fell, R1_eff rose and gain52 dropped by 0.56 dB at ff. Not adopted, since it would need R1 re-sized and the trim step checked again.
-- State: attempt 9 is in the design. With it, `signoff sim` of the cmrr bench on the schematic reads 99.7 dB worst over the ten samples at tt (sample 5), 100.9 dB at ss_1v62_0c and 93.6 dB at ff_1v98_70c, where it read 76.7 dB before (the last two outside the row, which holds at typical only). The 100 dB stretch figure is missed on one sample at tt and four at ff. The figure of the sign-off run is in the results table of the project readme.
+- State: attempt 9 is in the design. With it, `signoff sim` of the cmrr bench on the schematic reads 99.7 dB worst over the ten samples at tt (sample 5), 100.9 dB at ss_1v62_0c and 93.6 dB at ff_1v98_70c, where it read 76.7 dB before (the last two outside the row, which holds at typical only). The 100 dB stretch figure is missed on one sample at tt and four at ff. The figure of the sign-off run is in the results table of the project readme. The lower R_S costs white noise: the filter noise estimate, which folds the IA's white noise at the sample rate, rose from 0.56 to 0.75 uVrms to 0.94 to 1.21 uVrms between the sign-off runs of commits 7564472 and b9048ea, while the noise row fell slightly (1.35 to 1.33 uVrms worst).
