@@ -32,20 +32,22 @@ xr1n centre src_n VSS sky130_fd_pr__res_high_po w=2 l=29.52
 * INPUT PAIR
 * Wells tied to the sources, so body effect does not scale R1 and R2 unequally and |VGS| stays near 0.5 V
 * at ss, 0 C. 2/gm is 21.5 kOhm, so R1_eff is 31.5 kOhm.
-xm1 drain_p INP src_p src_p sky130_fd_pr__pfet_01v8_lvt W=400 L=2 nf=1 ad=116 as=116 pd=800.58 ps=800.58 $ gm/ID 18.1 at 0.0125 uA/um, tt 27C
-xm2 drain_n INN src_n src_n sky130_fd_pr__pfet_01v8_lvt W=400 L=2 nf=1 ad=116 as=116 pd=800.58 ps=800.58
+xm1 drain_p INP src_p src_p sky130_fd_pr__pfet_01v8_lvt W=400 L=2 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ gm/ID 18.1 at 0.0125 uA/um, tt 27C
+xm2 drain_n INN src_n src_n sky130_fd_pr__pfet_01v8_lvt W=400 L=2 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 
 * INPUT CASCODES
-* Gate on the same input at ten times the width, so V_SG is about 0.12 V smaller. The input device's drain
+* Gate on the same input at ten times the W/L, so V_SG is about 0.12 V smaller. The input device's drain
 * then follows the input, and its V_SD no longer depends on BALP and BALN, which the ota's offset holds apart.
-xm1c_1 BALP INP drain_p drain_p sky130_fd_pr__pfet_01v8_lvt W=1000 L=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58 $ gm/ID 21.8 at 0.00125 uA/um, V_SG 0.245 V against 0.361 V, tt 27C
-xm1c_2 BALP INP drain_p drain_p sky130_fd_pr__pfet_01v8_lvt W=1000 L=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
-xm1c_3 BALP INP drain_p drain_p sky130_fd_pr__pfet_01v8_lvt W=1000 L=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
-xm1c_4 BALP INP drain_p drain_p sky130_fd_pr__pfet_01v8_lvt W=1000 L=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
-xm2c_1 BALN INN drain_n drain_n sky130_fd_pr__pfet_01v8_lvt W=1000 L=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
-xm2c_2 BALN INN drain_n drain_n sky130_fd_pr__pfet_01v8_lvt W=1000 L=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
-xm2c_3 BALN INN drain_n drain_n sky130_fd_pr__pfet_01v8_lvt W=1000 L=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
-xm2c_4 BALN INN drain_n drain_n sky130_fd_pr__pfet_01v8_lvt W=1000 L=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
+* L=1 holds a quarter of the gate area of L=2. Worst CMRR of ten samples at tt went from 99.7 to 95.2 dB
+* (93.7 at L=0.5).
+xm1c_1 BALP INP drain_p drain_p sky130_fd_pr__pfet_01v8_lvt W=500 L=1 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08 $ 0.0025 uA/um, ten times the W/L of M1
+xm1c_2 BALP INP drain_p drain_p sky130_fd_pr__pfet_01v8_lvt W=500 L=1 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08
+xm1c_3 BALP INP drain_p drain_p sky130_fd_pr__pfet_01v8_lvt W=500 L=1 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08
+xm1c_4 BALP INP drain_p drain_p sky130_fd_pr__pfet_01v8_lvt W=500 L=1 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08
+xm2c_1 BALN INN drain_n drain_n sky130_fd_pr__pfet_01v8_lvt W=500 L=1 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08
+xm2c_2 BALN INN drain_n drain_n sky130_fd_pr__pfet_01v8_lvt W=500 L=1 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08
+xm2c_3 BALN INN drain_n drain_n sky130_fd_pr__pfet_01v8_lvt W=500 L=1 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08
+xm2c_4 BALN INN drain_n drain_n sky130_fd_pr__pfet_01v8_lvt W=500 L=1 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08
 
 * FEEDBACK PAIR TAILS
 * 1 uA each, from four strings of four units in series. Their noise reaches the input as i x R1_eff/2, and
@@ -90,15 +92,15 @@ xr2 src_fb src_ref VSS sky130_fd_pr__res_high_po w=0.35 l=670.8 $ 668 kOhm, G_co
 
 * FEEDBACK PAIR
 * L=4, because gds/gm of this pair scales R2 and at L=1 it moved G_core by 0.4 dB at ff, 70 C.
-xm3 BALN FB src_fb src_fb sky130_fd_pr__pfet_01v8_lvt W=100 L=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ gm/ID 17.7 at 0.0095 uA/um, tt 27C
-xm4 BALP VREF src_ref src_ref sky130_fd_pr__pfet_01v8_lvt W=100 L=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xm3 BALN FB src_fb src_fb sky130_fd_pr__pfet_01v8_lvt W=100 L=4 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ gm/ID 17.7 at 0.0095 uA/um, tt 27C
+xm4 BALP VREF src_ref src_ref sky130_fd_pr__pfet_01v8_lvt W=100 L=4 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
 * BALANCING SINKS
-* Four fingers of W=640 a side, because the models stop at W=1000. VGS and R_S are as low as gm x R_S of 4
+* Fingers of W=20, in the same model bin (7 um and up) as the single device they replace. VGS and R_S are as low as gm x R_S of 4
 * allows (4.3 at tt, 4.1 at ff, 70 C), and what they give up goes to the input cascode, which then keeps
 * 0.42 V from src_p to BALP at ff, 1.98 V, 70 C. BALP and BALN sit at 0.52 V at ss, 1.62 V, 0 C.
-xm5 BALN BALN sink_n VSS sky130_fd_pr__nfet_01v8_lvt W=2560 L=2 nf=4 ad=371.2 as=556.8 pd=1281.16 ps=1921.74 $ gm/ID 29 at 0.0028 uA/um, VGS 0.33 V, tt 27C
-xm6 BALP BALN sink_p VSS sky130_fd_pr__nfet_01v8_lvt W=2560 L=2 nf=4 ad=371.2 as=556.8 pd=1281.16 ps=1921.74
+xm5 BALN BALN sink_n VSS sky130_fd_pr__nfet_01v8_lvt W=2560 L=2 nf=128 ad=371.2 as=377 pd=2597.12 ps=2637.7 $ gm/ID 29 at 0.0028 uA/um, VGS 0.33 V, tt 27C
+xm6 BALP BALN sink_p VSS sky130_fd_pr__nfet_01v8_lvt W=2560 L=2 nf=128 ad=371.2 as=377 pd=2597.12 ps=2637.7
 xrs5 sink_n VSS VSS sky130_fd_pr__res_high_po w=1 l=72.86 $ R_S, 20.5 kOhm
 xrs6 sink_p VSS VSS sky130_fd_pr__res_high_po w=1 l=72.86
 
