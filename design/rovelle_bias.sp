@@ -150,4 +150,43 @@ xrelease3 release_down2 trim_gate release_down3 VSS sky130_fd_pr__nfet_01v8 W=1 
 xrelease4 release_down3 trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcore_kick core_gate release VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outdrives the amplifier's 1 uA
 
+* WIRE LOADS
+* Written by tools/wire_loads.py from the instances of this subcircuit; do not edit
+cw_pair_drain_a pair_drain_a VSS 4f
+cw_pair_gate pair_gate VSS 14f
+cw_pair_drain_b pair_drain_b VSS 11f
+cw_pair_source pair_source VSS 19f
+cw_pair_cascode pair_cascode VSS 7f
+cw_vbnc VBNC VSS 8f
+cw_vbn VBN VSS 9f
+cw_sink_b sink_b VSS 4f
+cw_sink_a sink_a VSS 4f
+cw_unit_mid unit_mid VSS 4f
+cw_vbp VBP VSS 13f
+cw_vbpc VBPC VSS 5f
+cw_sink_c sink_c VSS 4f
+cw_kick kick VSS 5f
+cw_core_a core_a VSS 13f
+cw_core_gate core_gate VSS 30f
+cw_core_b core_b VSS 13f
+cw_vref_raw VREF_RAW VSS 8f
+cw_trim_gate trim_gate VSS 12f
+cw_emitter_b emitter_b VSS 27f
+cw_amp_tail amp_tail VSS 5f
+cw_amp_mirror amp_mirror VSS 15f
+cw_trim_diode_mid trim_diode_mid VSS 4f
+cw_vbt VBT VSS 21f
+cw_trim_mirror_mid trim_mirror_mid VSS 4f
+cw_release_up1 release_up1 VSS 4f
+cw_release_up2 release_up2 VSS 4f
+cw_release_up3 release_up3 VSS 4f
+cw_release_up4 release_up4 VSS 4f
+cw_release_up5 release_up5 VSS 4f
+cw_release_up6 release_up6 VSS 4f
+cw_release_up7 release_up7 VSS 4f
+cw_release release VSS 5f
+cw_release_down1 release_down1 VSS 4f
+cw_release_down2 release_down2 VSS 4f
+cw_release_down3 release_down3 VSS 4f
+* END OF WIRE LOADS
 .ends rovelle_bias

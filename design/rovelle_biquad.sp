@@ -83,4 +83,30 @@ xdamp_ref_n damp_bottom PH1 VREF VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1
 xdamp_ref_p damp_bottom PH1B VREF VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdamp_out_n damp_bottom PH2 OUT VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdamp_out_p damp_bottom PH2B OUT VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE LOADS
+* Written by tools/wire_loads.py from the instances of this subcircuit; do not edit
+cw_vref VREF VSS 34f
+cw_sum1 sum1 VSS 37f
+cw_int1 int1 VSS 37f
+cw_vbp VBP VSS 22f
+cw_vbpc VBPC VSS 22f
+cw_sum2 sum2 VSS 25f
+cw_out OUT VSS 27f
+cw_top1 top1 VSS 8f
+cw_in_bottom in_bottom VSS 7f
+cw_feedback_bottom feedback_bottom VSS 7f
+cw_top2 top2 VSS 8f
+cw_couple_bottom couple_bottom VSS 7f
+cw_damp_bottom damp_bottom VSS 7f
+cw_ph1e PH1E VSS 4f
+cw_ph1eb PH1EB VSS 4f
+cw_ph2e PH2E VSS 4f
+cw_ph2eb PH2EB VSS 4f
+cw_ph1 PH1 VSS 6f
+cw_in IN VSS 4f
+cw_ph1b PH1B VSS 6f
+cw_ph2 PH2 VSS 6f
+cw_ph2b PH2B VSS 6f
+* END OF WIRE LOADS
 .ends rovelle_biquad

@@ -34,4 +34,29 @@ xsel16_p FB gain_b tap16 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=
 * Miller capacitor from OUT to the ota's inverting input. The loop then crosses over at 2/(2 pi N R2_eff C),
 * 14 kHz in the 52 dB range, whatever the ota's own bandwidth.
 xmiller OUT BALP sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.48 pF
+
+* WIRE LOADS
+* Written by tools/wire_loads.py from the instances of this subcircuit; do not edit
+cw_vref VREF VSS 3f
+cw_tap16 tap16 VSS 6f
+cw_string2 string2 VSS 4f
+cw_string3 string3 VSS 4f
+cw_tap4 tap4 VSS 6f
+cw_string5 string5 VSS 4f
+cw_string6 string6 VSS 4f
+cw_string7 string7 VSS 4f
+cw_string8 string8 VSS 4f
+cw_string9 string9 VSS 4f
+cw_string10 string10 VSS 4f
+cw_string11 string11 VSS 4f
+cw_string12 string12 VSS 4f
+cw_string13 string13 VSS 4f
+cw_string14 string14 VSS 4f
+cw_string15 string15 VSS 4f
+cw_out OUT VSS 4f
+cw_gain_b gain_b VSS 6f
+cw_gain GAIN VSS 6f
+cw_fb FB VSS 6f
+cw_balp BALP VSS 3f
+* END OF WIRE LOADS
 .ends rovelle_gain_div

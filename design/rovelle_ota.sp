@@ -22,4 +22,18 @@ xsource OUT VBPC source_mid VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=4 ad=0.58
 * COMPENSATION
 xnull first zero VSS sky130_fd_pr__res_high_po w=0.35 l=45 $ 43 kOhm, zero in the left half-plane near 4 MHz
 xmiller zero OUT sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+
+* WIRE LOADS
+* Written by tools/wire_loads.py from the instances of this subcircuit; do not edit
+cw_tail tail VSS 7f
+cw_vbp VBP VSS 7f
+cw_first first VSS 13f
+cw_inp INP VSS 3f
+cw_mirror mirror VSS 6f
+cw_inn INN VSS 3f
+cw_out OUT VSS 15f
+cw_source_mid source_mid VSS 10f
+cw_vbpc VBPC VSS 6f
+cw_zero zero VSS 4f
+* END OF WIRE LOADS
 .ends rovelle_ota

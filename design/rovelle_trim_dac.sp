@@ -67,4 +67,26 @@ xsteer3_n BALN TRIM3 group3 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.14
 xsteer3_p BALP trim3_b group3 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsteer4_n BALN TRIM4 group4 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.41 uA/um, gm/ID 15.1 at 0.48 uA/um, tt 27C
 xsteer4_p BALP trim4_b group4 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* WIRE LOADS
+* Written by tools/wire_loads.py from the instances of this subcircuit; do not edit
+cw_group0 group0 VSS 5f
+cw_vbt VBT VSS 33f
+cw_group1 group1 VSS 6f
+cw_group2 group2 VSS 8f
+cw_group3 group3 VSS 12f
+cw_group4 group4 VSS 20f
+cw_trim0_b trim0_b VSS 5f
+cw_trim0 TRIM0 VSS 5f
+cw_trim1_b trim1_b VSS 5f
+cw_trim1 TRIM1 VSS 5f
+cw_trim2_b trim2_b VSS 5f
+cw_trim2 TRIM2 VSS 5f
+cw_trim3_b trim3_b VSS 5f
+cw_trim3 TRIM3 VSS 5f
+cw_trim4_b trim4_b VSS 5f
+cw_trim4 TRIM4 VSS 5f
+cw_baln BALN VSS 7f
+cw_balp BALP VSS 7f
+* END OF WIRE LOADS
 .ends rovelle_trim_dac

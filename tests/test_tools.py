@@ -64,6 +64,16 @@ def test_cells_take_the_kit_pin_order_and_supplies():
     assert "x0 A B VSS VSS VDD VDD Y sky130_fd_sc_hd__nand2_1" in text
 
 
+def test_cells_carry_their_wire_loads():
+    cells = {"g1": {"type": "sky130_fd_sc_hd__nand2_1", "connections": {"Y": [5], "B": [3], "A": [2]}},
+             "g2": {"type": "sky130_fd_sc_hd__nand2_1", "connections": {"Y": [4], "B": [5], "A": [5]}}}
+    lines = cells2spice.convert(design(cells), "top", KIT, ["a", "b", "y"]).splitlines()
+    assert lines[-1] == ".ends"
+    assert "cw_inner inner VSS 5f" in lines
+    assert "cw_a A VSS 3f" in lines
+    assert not [line for line in lines if line.startswith(("cw_vdd", "cw_vss"))]
+
+
 def test_cells_refuse_unknown_cells_and_open_inputs():
     unknown = {"g1": {"type": "sky130_fd_sc_hd__nokit_1", "connections": {"A": [2]}}}
     with pytest.raises(cells2spice.NetlistError):
