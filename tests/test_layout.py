@@ -1,0 +1,76 @@
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+import rovelle_ia_core as core  # noqa: E402
+
+
+def area(cell, layer):
+    return sum(polygon.area() for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]))
+
+
+def gate_area(cell):
+    diffusion = cell.get_polygons(layer=core.DIFF[0], datatype=core.DIFF[1])
+    poly = cell.get_polygons(layer=core.POLY[0], datatype=core.POLY[1])
+    return sum(polygon.area() for polygon in gdstk.boolean(diffusion, poly, "and"))
+
+
+def test_strip_draws_its_fingers():
+    cell = gdstk.Cell("strip")
+    strip = core.Strip(0, 0, 10, 2, core.finger_regions("s", "d", 4), "g", "pfet_01v8_lvt")
+    core.draw_strip(cell, strip)
+    assert strip.gates == 6                                   # four fingers and two dummies
+    assert gate_area(cell) == pytest.approx(6 * 10 * 2)
+    assert strip.x1 == pytest.approx(7 * core.SD + 6 * 2)
+    assert area(cell, core.DIFF) == pytest.approx(strip.x1 * 10)
+    assert area(cell, core.LVTN) > 0 and area(cell, core.NSDM) == 0
+
+
+def test_nfet_strip_takes_n_implant_and_no_lvt_mark():
+    cell = gdstk.Cell("strip")
+    core.draw_strip(cell, core.Strip(0, 0, 2, 1, ["a", "b", "a"], "g", "nfet_01v8", dummies=False))
+    assert area(cell, core.NSDM) > 0 and area(cell, core.PSDM) == 0 and area(cell, core.LVTN) == 0
+    assert gate_area(cell) == pytest.approx(2 * 2 * 1)
+
+
+def test_finger_regions_start_on_the_source_with_dummy_ends():
+    assert core.finger_regions("s", "d", 4) == ["s", "s", "d", "s", "d", "s", "s"]
+    assert core.finger_regions("s", "d", 5) == ["s", "s", "d", "s", "d", "s", "d", "d"]
+
+
+def test_segment_body_is_l_less_the_heads():
+    cell = gdstk.Cell("segment")
+    top = core.draw_segment(cell, 0, 0, 0.36, 48.56)
+    assert top == pytest.approx(2 * core.RES_HEAD + 48.56 - 0.16)
+    # the resistor marker covers the body and 0.08 of each head, which Magic reads as l
+    assert area(cell, core.POLYRES) == pytest.approx(0.36 * 48.56)
+    assert area(cell, core.POLY) == pytest.approx(0.36 * top)
+
+
+def test_resistor_array_ends_every_chain_on_top():
+    array = core.resistor_array(1.0, 10, 4, [([0, 3], "a", "b", "met2"), ([1, 2], "c", "d", "met2")])
+    assert array.segments == [None, "a", "c", "d", "b", None]
+    assert array.joins == [(1, 4, "bottom", "met2"), (2, 3, "bottom", "met1")]
+    array = core.resistor_array(1.0, 10, 4, [([0, 1, 2, 3], "a", "b", "outer")])
+    assert array.segments == [None, "a", "", "", "b", None]
+    assert [join[2] for join in array.joins] == ["bottom", "top", "bottom"]
+    with pytest.raises(AssertionError):
+        core.resistor_array(1.0, 10, 3, [([0, 1, 2], "a", "b", "met1")])
+
+
+def test_core_holds_the_schematic_gate_area(tmp_path):
+    cell = core.build(str(tmp_path / "core.gds"))
+    lvt = gdstk.boolean(cell.get_polygons(layer=core.LVTN[0], datatype=core.LVTN[1]),
+                        gdstk.boolean(cell.get_polygons(layer=core.DIFF[0], datatype=core.DIFF[1]),
+                                      cell.get_polygons(layer=core.POLY[0], datatype=core.POLY[1]), "and"),
+                        "and")
+    drawn = sum(polygon.area() for polygon in lvt)
+    # M1, M2, eight input cascodes, M3, M4, M5, M6, and the dummy at each end of every block
+    wanted = 2 * 800 + 8 * 500 + 2 * 400 + 2 * 5120
+    dummies = 2 * (8 * 20 * 2 + 16 * 10 * 1 + 4 * 10 * 2 + 4 * 10 * 4)
+    assert drawn == pytest.approx(wanted + dummies)
+    labels = {label.text for label in cell.labels}
+    assert labels == set(core.PORTS)
