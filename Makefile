@@ -3,11 +3,11 @@ PYTHON ?= python3
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIGS := $(wildcard signoff/*.toml)
-LOCKED := signoff/rovelle.limits.toml
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all benches deps gmid rtl synth test signoff check channel clean
 
-all: gmid rtl synth benches
+all: gmid rtl synth benches layout
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -40,7 +40,7 @@ build/clkgen/rovelle_clkgen.json: rtl/rovelle_clkgen.sv
 	  -p 'stat -liberty $(LIBERTY)' \
 	  -p 'write_json $@'
 
-build/clkgen/rovelle_clkgen_cells.sp: build/clkgen/rovelle_clkgen.json tools/cells2spice.py
+build/clkgen/rovelle_clkgen_cells.sp: build/clkgen/rovelle_clkgen.json tools/cells2spice.py tools/wire_loads.py
 	$(PYTHON) tools/cells2spice.py $< --top rovelle_clkgen --kit-spice $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
 	  --ports clk,rst_n,band,ph1,ph2,ph1e,ph2e --out $@
 
@@ -55,20 +55,60 @@ build/benches/rovelle_bias_broken_core_gate.sp: design/rovelle_bias.sp tools/bre
 test: deps all
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because the models configuration spends most of its time on one core.
+# Each log is printed whole once every run has ended, with the run's wall time at its end.
 signoff: all
-	@set -eo pipefail; for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	done
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status; \
+	    echo "$$name took $$(( $$(date +%s) - start )) s" >> build/signoff-$$name.log ) & \
+	done; wait; \
+	failed=0; for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/signoff-$$name.log; \
+	  [ "$$(cat build/signoff-$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed" >&2; failed=1; }; \
+	done; exit $$failed
 
 check: test signoff
 
-channel: deps rtl
-	signoff sim signoff/rovelle.toml channel --corner tt
+# CHANNEL AT THE TYPICAL CORNER
+# channel_sim is the channel deck under a bench entry that no row uses, so these runs print their figures and
+# judge no row.
+channel: deps rtl layout
+	signoff sim sim/rovelle_sim.toml channel_sim --corner tt -j 2 --at band_hz=1000 --at range_db=40,52 \
+	  --at tone_hz=500 --out build/channel
+
+.PHONY: channel-eeg
+channel-eeg: deps rtl layout
+	signoff sim sim/rovelle_sim.toml channel_sim --corner tt --at band_hz=150 --at range_db=52 --at tone_hz=100 \
+	  --out build/channel-eeg
+
+# LAYOUT
+.PHONY: layout layout-image
+layout: build/gds/rovelle_ia_core.gds
+
+build/gds/rovelle_ia_core.gds: layout/rovelle_ia_core.py
+	$(PYTHON) layout/rovelle_ia_core.py --out $@
+
+layout-image: doc/img/ia_core_layout.png
+
+doc/img/ia_core_layout.png: build/gds/rovelle_ia_core.gds layout/rovelle_ia_core.py
+	$(PYTHON) layout/rovelle_ia_core.py --plot $< --out $@
 
 # DATASHEET PLOTS
 .PHONY: plots
-plots:
-	$(PYTHON) tools/plots.py
+plots: deps layout
+	signoff sim signoff/rovelle.toml ia_ac noise biquad startup --corner tt --at temp=27 --at plot_data=1 -j 2 \
+	  --out build/plots
+	$(PYTHON) tools/plots.py build/plots
+
+# CROSSINGS
+# Two runs at a time on two cores each. Outside CI: the record is doc/crossings.md.
+CROSSINGS_OUT ?= build/crossings
+.PHONY: crossings
+crossings: deps synth benches
+	$(PYTHON) tools/crossings.py --config crossings/rovelle_crossings.toml --out $(CROSSINGS_OUT) \
+	  --doc doc/crossings.md --parallel 2
 
 clean:
 	rm -rf build

@@ -2,6 +2,8 @@ Biquad in the 1 kHz band, gain at 500 Hz and 1 kHz through the phase drivers
 .include ../design/rovelle_biquad.sp
 
 .param vdd=1.8
+.param plot_data=0
+.csparam plot_data={plot_data}
 .param tm=833.33n period={12*tm} edge=2n
 
 * SUPPLY AND BIAS
@@ -72,5 +74,29 @@ let v = (g500 - 1)/2.5e5 + 2*u - 2.5e5*u^2
 let f0_hz = 1/sqrt(u)
 let q = sqrt(u/v)
 print f0_hz q
+
+* PLOT DATA
+* plot_data=1 writes the gain at six tones into the run's folder for tools/plots.py, each over whole periods
+* after 1 ms.
+if plot_data > 0.5
+  echo "frequency gain_db" > biquad_tones.dat
+  foreach tone 500 800 950 1050 1500 3000
+    alter @vtone[sin] = [ 0 0.3 $tone ]
+    let stop = 1m + ceil(1e-3 * $tone) / $tone
+    set stop_s = $&stop
+    tran 100n $stop_s 0 500n
+    let arg = 2*pi*$tone*time
+    let in_c = v(IN)*cos(arg)
+    let in_s = v(IN)*sin(arg)
+    let out_c = v(OUT)*cos(arg)
+    let out_s = v(OUT)*sin(arg)
+    meas tran tone_in_c integ in_c from=1m to=$stop_s
+    meas tran tone_in_s integ in_s from=1m to=$stop_s
+    meas tran tone_out_c integ out_c from=1m to=$stop_s
+    meas tran tone_out_s integ out_s from=1m to=$stop_s
+    let tone_db = 20*log10(sqrt(tone_out_c^2 + tone_out_s^2)/sqrt(tone_in_c^2 + tone_in_s^2))
+    echo "$tone $&tone_db" >> biquad_tones.dat
+  end
+end
 .endc
 .end

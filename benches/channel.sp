@@ -27,7 +27,7 @@ rbp INP vcm 3.18meg
 rbn INN vcm 3.18meg
 
 * CONTROL INPUTS
-vclk clk_src 0 pulse(0 {vdd} 100n 2n 2n 414.67n 833.33n)
+vclk clk_src 0 pulse(0 {vdd} 100n 10n 10n 406.67n 833.33n)
 rclk clk_src CLK 100
 vrst rst_src 0 pwl(0 0 5u 0 5.002u {vdd})
 rrst rst_src RST_N 1k
@@ -43,7 +43,7 @@ vtrim0 TRIM0 0 0
 
 * CHANNEL
 xtop VDD 0 INP INN OUT OUT_IA VREF CLK CLKI P1 P2 P1E P2E GAIN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rovelle_top
-cload OUT 0 2p
+xload OUT 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF
 
 * CLOCK LOGIC
 * Bridge thresholds sit together at mid-supply, because an unknown band between them reads as a second clock edge.
@@ -52,21 +52,22 @@ abridge_in [CLKI RST_N BAND] [dclk drst dband] logic_in
 aclkgen [dclk drst dband] [dph1 dph2 dph1e dph2e] clkgen
 .model clkgen d_cosim simulation="ivlng" sim_args=["$ROOT/build/clkgen/rovelle_clkgen.vvp"]
 abridge_out [dph1 dph2 dph1e dph2e] [P1 P2 P1E P2E] logic_out
-.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
 
 * TONE FREQUENCY
 vtone tone 0 {tone_hz}
 rtone tone 0 1meg
 
-* KLU and a looser charge tolerance cut the time points at each 2 ns clock edge about threefold. The default
+* KLU and a looser charge tolerance cut the time points at each clock edge about threefold. The default
 * chgtol also rejects many steps around the edges, and a rejected step after a logic event makes the Icarus
-* shim report a time reversal.
+* shim report a time reversal. 10 ns clock edges and a 1 us step take 16 to 22% fewer time points than 2 ns and
+* 100 ns, and move the gains by less than 0.001 dB.
 .option klu chgtol=1e-12
-.tran 100n {stop}
+.tran 1u {stop}
 
 .control
 set num_threads=1
-save v(OUT) v(VREF) v(sigp) v(sign) v(tone)
+save v(OUT) v(VREF) v(sigp) v(sign) v(tone) v(xtop.ph1e) v(xtop.ph2e)
 run
 rusage everything
 
@@ -88,5 +89,28 @@ if (out_s = 0 and out_c = 0) or (in_s = 0 and in_c = 0)
 end
 let gain_db = 20 * log10(sqrt(out_s^2 + out_c^2) / sqrt(in_s^2 + in_c^2))
 print gain_db
+
+* VREF AT THE SAMPLING INSTANTS
+* vref_err_mv is the largest |VREF - VREF at the operating point, before the clock starts|, read at the last time
+* point before each fall of ph1e and ph2e in the tone window, where the biquad's capacitors sample. The falls are
+* found by vector compare and counted first, so that no meas is left to fail and keep an old value.
+let last = length(time) - 1
+let later = time[1, last]
+let vref_before = v(VREF)[0, last - 1]
+let level = vecmax(v(xtop.ph1e)) / 2
+let early1 = v(xtop.ph1e)
+let early2 = v(xtop.ph2e)
+let inside = (later ge tstart) * (later le tend)
+let falls1 = (early1[0, last - 1] gt level) * (early1[1, last] le level) * inside
+let falls2 = (early2[0, last - 1] gt level) * (early2[1, last] le level) * inside
+* mean times length is not exactly whole, so the counts are rounded
+let count1 = floor(mean(falls1) * length(falls1) + 0.5)
+let count2 = floor(mean(falls2) * length(falls2) + 0.5)
+if count1 < 10 or count2 < 10 or abs(count1 - count2) > 1
+  echo "channel: ph1e and ph2e do not both fall through the tone window"
+  quit 1
+end
+let vref_err_mv = vecmax(abs(vref_before - v(VREF)[0]) * (falls1 + falls2)) * 1e3
+print vref_err_mv
 .endc
 .end

@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "trim"))
-import trim  # noqa: E402
+import rovelle_trim as trim  # noqa: E402
 
 # A larger code steers more units to BALP, which pulls OUT_IA down.
 RISING = False
@@ -17,49 +17,11 @@ TRIM_TEMP = 27.0
 TRIMMED_LIMIT_V = 0.2
 TONE_HZ = 50.0
 
-CIRCUIT = """
-* SUPPLY
-vsupply vdd_src 0 dc {vdd} ac {sup_ac}
-rsupply vdd_src VDD 0.5
+FIXTURE = ROOT / "benches" / "ia_fixture.sp"
 
-* ELECTRODES
-* balanced 10 kOhm electrodes, 0.5 Hz coupling off chip, bias to 0.6 V
-vcmsig elcm 0 dc 0 ac {cm_ac}
+ELECTRODE_SIGNAL = """
 vdmp elp_src elcm dc 0 ac {dm_ac/2}
 vdmn eln_src elcm dc 0 ac {dm_ac/2} 180
-relp elp_src elp 10k
-reln eln_src eln 10k
-ccp elp INP 100n
-ccn eln INN 100n
-vbias bias 0 0.6
-vplant bias_p bias {planted}
-rbp INP bias_p 3.18meg
-rbn INN bias 3.18meg
-
-* CONTROL INPUTS
-vgain gain_src 0 {vdd}
-rgain gain_src GAIN 1k
-vtrim4 trim4_src 0 {b4*vdd}
-vtrim3 trim3_src 0 {b3*vdd}
-vtrim2 trim2_src 0 {b2*vdd}
-vtrim1 trim1_src 0 {b1*vdd}
-vtrim0 trim0_src 0 {b0*vdd}
-rtrim4 trim4_src TRIM4 1k
-rtrim3 trim3_src TRIM3 1k
-rtrim2 trim2_src TRIM2 1k
-rtrim1 trim1_src TRIM1 1k
-rtrim0 trim0_src TRIM0 1k
-
-* BIAS AND REFERENCE
-xbias VDD 0 vbp vbpc vbn vbnc vbt vref_raw rovelle_bias
-xvref_buf VDD 0 vref_raw VREF VREF vbp vbpc rovelle_ota
-xcvref1 VREF 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-xcvref2 VREF 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-
-* AMPLIFIER
-* 2 pF stands for the biquad's input branch
-xia VDD 0 INP INN OUT_IA VREF GAIN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 vbp vbpc vbt rovelle_ia
-cload OUT_IA 0 2p
 """
 
 
@@ -78,14 +40,16 @@ def write_deck(folder, planted_v=0.0):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     vdd = float(environment("SIGNOFF_VDD"))
-    params = f".param vdd={vdd} sup_ac=0 cm_ac=0 dm_ac=0 planted={planted_v} b4=1 b3=0 b2=0 b1=0 b0=0"
+    params = (f".param vdd={vdd} range52=1 b4=1 b3=0 b2=0 b1=0 b0=0 sup_ac=0 cm_ac=0 pin_ac=0 dm_ac=0 "
+              f"planted={planted_v}")
     text = "\n".join([
         "Rovelle amplifier, bias and reference buffer",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'design' / 'rovelle_ia.sp'}",
+        f".include {FIXTURE}",
         params,
-        CIRCUIT,
+        ELECTRODE_SIGNAL,
         ".end",
         "",
     ])

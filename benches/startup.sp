@@ -4,6 +4,8 @@ Reference start-up from zero state after fast and slow supply ramps
 
 .param vdd=1.8
 .param ramp=10u
+.param plot_data=0
+.csparam plot_data={plot_data}
 
 * SUPPLY
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
@@ -57,6 +59,15 @@ foreach ramp 10e-6 1e-3
   let vref_err_pct = 100 * (vref_final - 0.6) / 0.6
   echo "t_settle_us = $&t_settle_us"
   echo "vref_err_pct = $&vref_err_pct"
+
+  * plot_data=1 writes the waveforms into the run's folder for tools/plots.py
+  if plot_data > 0.5
+    let vdd_v = v(VDD)
+    let vref_v = v(VREF)
+    set wr_singlescale
+    set wr_vecnames
+    wrdata startup_{$ramp}.dat vdd_v vref_v drop
+  end
 end
 .endc
 

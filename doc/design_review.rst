@@ -79,3 +79,27 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - A start-up branch in the core forces current until a PNP conducts, then releases. An emitter ratio of 24 (delta VBE of 82 mV) keeps VREF inside its band with that offset.
      - Row ``startup_core_offset`` runs the start-up with a core amplifier offset of about 9.4 to 9.7 mV of each sign.
      - met (10.9 us worst, VREF error -7.0 to +6.7% over the three corners with offsets of 9.4 to 9.7 mV)
+   * - 12
+     - The schematics carried junction areas but no wire capacitance, so every loop's margin and every settling time was read without the wiring that a drawn block adds.
+     - medium
+     - Every block that is not drawn carries an estimated load on each net, 2 fF plus 1 fF per device pin plus 10 fF per pin of one of our own blocks (0.1 fF/um over an estimated route), written by ``tools/wire_loads.py``. The drawn input stage carries none, since its extraction gives its own.
+     - ``tests/test_wire_loads.py`` fails when a committed block differs from the generator's output; every row of ``signoff/rovelle.toml`` runs with the loads.
+     - @WIRES@
+   * - 13
+     - The input stage held devices that no layout can draw (input cascodes of W = 1000 in one finger, sinks of 640 um fingers, input pair of 400 um), and the kit's models are binned by finger width, so a drawn version would simulate in other bins than the schematic.
+     - high
+     - Fingers of 10 um on the pairs and cascodes and 20 um on the sinks, all in the bin that starts at 7 um, carried as nf in the schematic and drawn finger for finger. The input cascodes went to L = 1 at the same W/L, a quarter of the gate area.
+     - ``signoff/rovelle_ia_core.toml`` (drc, lvs and pex of the drawn core, the noise row on its extraction, and the fault ``ia_core_r1_contact`` that lvs must fail); rows ``noise`` and ``cmrr`` of ``signoff/rovelle.toml`` on the extraction.
+     - @DRAWN@
+   * - 14
+     - The three sign-off corners do not reach the other crossings of the ranges: slow and cold at 1.98 V, fast and hot at 1.62 V, and passives at the corner opposite the transistors.
+     - medium
+     - Each block's shortest testbench runs once at six crossings before the corners count as closed.
+     - ``make crossings`` with ``crossings/rovelle_crossings.toml``, which writes ``doc/crossings.md``.
+     - met at every crossing on the schematics with wire loads (worst phase margin 62.6 degrees, start-up 14.9 us, noise 1.37 uVrms, offset after trim 0.19 mV), before the input stage's resistors were split into drawn segments
+   * - 15
+     - The psrr row runs on the nominal part, while the rejection of a symmetric current-balancing stage comes from its matching.
+     - medium
+     - Own row ``psrr_mismatch``: ten fixed-seed mismatch samples at tt, each trimmed first, at least 70 dB.
+     - Row ``psrr_mismatch``.
+     - @PSRRMM@

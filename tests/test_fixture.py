@@ -1,10 +1,13 @@
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 import ia_fixture  # noqa: E402
 
 
@@ -26,3 +29,40 @@ def test_bench_needs_signoff_environment(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ia_fixture.PartError):
         ia_fixture.write_deck(tmp_path)
+
+
+def test_part_deck_pulls_the_shared_fixture(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    text = ia_fixture.write_deck(tmp_path, planted_v=3e-3).read_text()
+    assert f".include {ROOT / 'benches' / 'ia_fixture.sp'}" in text.splitlines()
+    assert "vdd=1.62" in text and "planted=0.003" in text and "range52=1" in text
+    assert not any(line.lower().startswith(("xia ", "cload", "xload")) for line in text.splitlines())
+
+
+def test_fixture_loads_the_output_with_2pf_of_mim():
+    lines = [line.split() for line in (ROOT / "benches" / "ia_fixture.sp").read_text().splitlines()]
+    loads = [words for words in lines if words and words[0].lower() == "xload"]
+    assert len(loads) == 1
+    assert loads[0][1:4] == ["OUT_IA", "0", "sky130_fd_pr__cap_mim_m3_1"]
+    sizes = dict(word.split("=") for word in loads[0][4:])
+    # 2 fF/um2 on the drawn size plus the kit's 0.15 um of edge growth at the typical corner
+    assert 2e-15 * (float(sizes["w"]) + 0.15) * (float(sizes["l"]) + 0.15) == pytest.approx(2e-12, rel=0.005)
+    assert not any(words and words[0].lower().startswith("c") and "OUT_IA" in words[1:3] for words in lines)
+
+
+@pytest.mark.parametrize("deck", ["ia_ac.sp", "recovery.sp"])
+def test_amplifier_decks_include_the_fixture(deck):
+    lines = (ROOT / "benches" / deck).read_text().splitlines()
+    assert ".include ia_fixture.sp" in lines
+    assert not [line for line in lines if line.lower().startswith(("xia ", "xload ", "xbias ", "vsupply "))]
+
+
+def test_trim_bench_runs_as_a_script_beside_the_procedure(tmp_path):
+    # benches/trim.py lies first on sys.path when run, so the procedure module must not share its name
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "trim.py")], capture_output=True, text=True,
+                            env=environment, cwd=tmp_path, timeout=60)
+    assert result.returncode == 1
+    assert "is not set; run this bench through signoff" in result.stderr

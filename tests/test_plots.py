@@ -1,4 +1,3 @@
-import cmath
 import math
 import sys
 from pathlib import Path
@@ -7,63 +6,6 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import plots  # noqa: E402
-
-
-def uneven_times(stop, count):
-    """Sample times with a fixed, uneven spacing, as a transient with a variable step gives."""
-    weights = [1.0 + 0.6 * math.sin(1.7 * index) ** 2 for index in range(count)]
-    scale = stop / sum(weights)
-    times = [0.0]
-    for weight in weights:
-        times.append(times[-1] + weight * scale)
-    return times
-
-
-# TONE
-
-@pytest.mark.parametrize("phase", [0.0, 0.7, -2.1])
-def test_tone_amplitude_and_phase(phase):
-    frequency = 500.0
-    time = uneven_times(3e-3, 6000)
-    values = [0.05 + 0.3 * math.sin(2 * math.pi * frequency * t + phase) for t in time]
-    result = plots.tone(time, values, frequency, 1e-3, 3e-3)
-    assert abs(result) == pytest.approx(0.3, rel=1e-4)
-    assert cmath.phase(result) == pytest.approx(phase, abs=1e-3)
-
-
-def test_tone_of_an_inverted_sine_turns_half_a_cycle():
-    time = uneven_times(2e-3, 4000)
-    upright = plots.tone(time, [math.sin(2 * math.pi * 1e3 * t) for t in time], 1e3, 1e-3, 2e-3)
-    inverted = plots.tone(time, [-math.sin(2 * math.pi * 1e3 * t) for t in time], 1e3, 1e-3, 2e-3)
-    assert inverted == pytest.approx(-upright, abs=1e-4)
-    assert cmath.phase(upright) == pytest.approx(0.0, abs=1e-3)
-
-
-def test_tone_ignores_other_harmonics():
-    frequency = 1050.0
-    time = uneven_times(3e-3, 8000)
-    values = [0.1 * math.sin(2 * math.pi * frequency * t) + 0.2 * math.sin(2 * math.pi * 3 * frequency * t)
-              for t in time]
-    stop = time[-1]
-    result = plots.tone(time, values, frequency, stop - 2 / frequency, stop)
-    assert abs(result) == pytest.approx(0.1, rel=1e-3)
-
-
-def test_gain_from_two_tones():
-    time = uneven_times(2e-3, 4000)
-    source = [0.3 * math.sin(2 * math.pi * 1e3 * t) for t in time]
-    output = [0.15 * math.sin(2 * math.pi * 1e3 * t - 1.0) for t in time]
-    ratio = abs(plots.tone(time, output, 1e3, 1e-3, 2e-3)) / abs(plots.tone(time, source, 1e3, 1e-3, 2e-3))
-    assert 20 * math.log10(ratio) == pytest.approx(-6.0206, abs=1e-3)
-
-
-def test_tone_needs_whole_periods_inside_the_run():
-    time = uneven_times(2e-3, 1000)
-    values = [math.sin(2 * math.pi * 1e3 * t) for t in time]
-    with pytest.raises(plots.PlotError, match="whole"):
-        plots.tone(time, values, 1e3, 1e-3, 1.7e-3)
-    with pytest.raises(plots.PlotError, match="outside"):
-        plots.tone(time, values, 1e3, 1.5e-3, 2.5e-3)
 
 
 # CORNERS
@@ -185,3 +127,139 @@ def test_garbled_wrdata_fails(tmp_path, text):
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(plots.PlotError, match="no simulation result"):
         plots.read_wrdata(tmp_path / "absent.dat", ["time"])
+
+
+# RUN FOLDERS
+
+def write_table(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def make_run(out, bench, files, first_line="* run at tt, 1.8 V, 27 C", cell="rovelle_ota", netlist="schematic"):
+    folder = out / "spec" / bench / "tt_plot_data_1.0"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(first_line + "\n.end\n")
+    (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n.subckt {cell} a b\n.ends\n")
+    (out / "netlists").mkdir(exist_ok=True)
+    suffix = ".schematic.spice" if netlist == "schematic" else ".spice"
+    (out / "netlists" / f"{cell}{suffix}").write_text("")
+    for name, (names, rows) in files.items():
+        write_table(folder / name, names, rows)
+    return folder
+
+
+def band_pass_run(out):
+    frequency = plots.decade_points(0.1, 1e5, 20)
+    tables = {}
+    for range_db, high in ((40, 80e3), (52, 16e3)):
+        gain = [range_db + band_pass_db(f, 0.5, high) for f in frequency]
+        tables[f"ia_gain_{range_db}.dat"] = (["frequency", "gain"], list(zip(frequency, gain)))
+    make_run(out, "ia_ac", tables)
+
+
+def noise_run(out):
+    frequency = plots.decade_points(0.5, 1e4, 20)
+    make_run(out, "noise", {"ia_noise.dat": (["frequency", "inoise_spectrum"], [(f, 100e-9) for f in frequency])})
+
+
+def startup_run(out, final_drop=0.1):
+    tau = 2e-6
+    rows = []
+    for index in range(3101):
+        t = index * 0.1e-6
+        vdd = 1.8 * min(t / 10e-6, 1.0)
+        settled = 1 - math.exp(-max(t - 10e-6, 0) / tau)
+        rows.append((t, vdd, 0.6 * settled, final_drop * settled))
+    make_run(out, "startup", {"startup_10e-6.dat": (["time", "vdd_v", "vref_v", "drop"], rows)})
+
+
+def biquad_run(out, corner_hz=1000.0):
+    tones = [500, 800, 950, 1050, 1500, 3000]
+    make_run(out, "biquad", {"biquad_tones.dat": (["frequency", "gain_db"],
+                                                  [(f, plots.butterworth_db(f, corner_hz)) for f in tones])})
+
+
+def figures(text):
+    return {name: float(value) for name, value in
+            (line.split()[:3:2] for line in text.splitlines() if " = " in line)}
+
+
+def test_plots_from_known_runs(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(plots, "IMAGES", tmp_path / "img")
+    out = tmp_path / "sim"
+    band_pass_run(out)
+    noise_run(out)
+    startup_run(out)
+    biquad_run(out, corner_hz=980.0)
+    assert plots.main([str(out)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["ia_gain_40_db_at_500hz"] == pytest.approx(40.0, abs=0.02)
+    assert found["ia_gain_52_db_at_500hz"] == pytest.approx(52.0, abs=0.02)
+    assert found["ia_bandwidth_52_khz"] == pytest.approx(16.0, rel=0.01)
+    assert found["ia_low_corner_40_hz"] == pytest.approx(0.5, rel=0.01)
+    assert found["ia_noise_band_uvrms"] == pytest.approx(0.1 * math.sqrt(149.5), rel=1e-4)
+    # VREF enters 10% of 0.6 V at tau ln 10 after the ramp
+    assert found["startup_settle_us"] == pytest.approx(2.0 * math.log(10), abs=0.11)
+    assert found["startup_rb_final_mv"] == pytest.approx(100.0, rel=1e-3)
+    assert found["biquad_corner_hz"] == pytest.approx(980.0, rel=1e-5)
+    assert sorted(path.name for path in (tmp_path / "img").iterdir()) == [
+        "biquad.png", "ia_gain.png", "ia_noise.png", "startup.png"]
+
+
+def test_label_names_the_run_and_its_view(tmp_path):
+    biquad_run(tmp_path)
+    run = plots.Run(tmp_path, "biquad", ["biquad_tones.dat"])
+    assert run.label == "signoff sim biquad, tt 1.8 V 27 C, schematic"
+    make_run(tmp_path, "noise", {}, first_line="* run at ss_1v62_0c, 1.62 V, 0 C", cell="rovelle_ia_core",
+             netlist="extracted")
+    run = plots.Run(tmp_path, "noise", ["ia_noise.dat"])
+    assert run.label == "signoff sim noise, ss_1v62_0c 1.62 V 0 C, rovelle_ia_core extracted, rest schematic"
+
+
+def test_a_missing_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "IMAGES", tmp_path / "img")
+    band_pass_run(tmp_path)
+    assert plots.main([str(tmp_path), "ia_gain"]) == 0
+    assert plots.main([str(tmp_path), "biquad"]) == 1
+    with pytest.raises(plots.PlotError, match="0 runs"):
+        plots.Run(tmp_path, "biquad", ["biquad_tones.dat"])
+
+
+def test_two_runs_of_one_bench_fail(tmp_path):
+    biquad_run(tmp_path)
+    (tmp_path / "spec" / "biquad" / "ff").mkdir()
+    (tmp_path / "spec" / "biquad" / "ff" / "run.sp").write_text("* run at ff, 1.98 V, 70 C\n")
+    with pytest.raises(plots.PlotError, match="2 runs"):
+        plots.Run(tmp_path, "biquad", ["biquad_tones.dat"])
+
+
+def test_a_run_without_its_data_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "IMAGES", tmp_path / "img")
+    make_run(tmp_path, "biquad", {})
+    assert plots.main([str(tmp_path), "biquad"]) == 1
+    with pytest.raises(plots.PlotError, match="no simulation result"):
+        plots.Run(tmp_path, "biquad", ["biquad_tones.dat"]).data(0, ["frequency", "gain_db"])
+
+
+@pytest.mark.parametrize("first_line", ["Biquad title", "* run at tt, 1.8V, 27 C", ""])
+def test_a_run_deck_without_its_conditions_fails(tmp_path, first_line):
+    make_run(tmp_path, "biquad", {}, first_line=first_line)
+    with pytest.raises(plots.PlotError, match="first line"):
+        plots.Run(tmp_path, "biquad", ["biquad_tones.dat"])
+
+
+def test_a_run_without_netlists_fails(tmp_path):
+    folder = make_run(tmp_path, "biquad", {})
+    for path in (tmp_path / "netlists").iterdir():
+        path.unlink()
+    with pytest.raises(plots.PlotError, match="no netlist"):
+        plots.Run(tmp_path, "biquad", ["biquad_tones.dat"])
+    assert folder.exists()
+
+
+def test_a_beta_multiplier_that_never_started_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "IMAGES", tmp_path / "img")
+    startup_run(tmp_path, final_drop=0.01)
+    with pytest.raises(plots.PlotError, match="never started"):
+        plots.plot_startup(plots.Run(tmp_path, "startup", ["startup_10e-6.dat"]))

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "trim"))
-import trim  # noqa: E402
+import rovelle_trim as trim  # noqa: E402
 
 GAIN = 398.0
 STEP = 0.4e-3

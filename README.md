@@ -57,30 +57,34 @@ The table below is the spec check that `signoff run signoff/rovelle.toml` (the s
 | Amplifier gain at 500 Hz from the electrodes to OUT_IA, 52 dB range, small-signal | no limit | 52.034 | dB | tt | 51.956 | 52.034 | measured on the schematic (stretch) |
 <!-- RESULTS END -->
 
-The real-number model, the logic testbench and the logic's OpenROAD flow are not built yet, and the input stage is not drawn yet.
+The real-number model, the logic testbench and the logic's OpenROAD flow are not built yet.
 
 ## Getting started
 
-The machine needs ngspice 45 with XSPICE and the Icarus shim (d_cosim), Icarus Verilog 13, Yosys, the sky130A PDK under `$PDK_ROOT`, Python 3.11 and `signoff`. `signoff` is the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The machine needs ngspice 45 with XSPICE and the Icarus shim (d_cosim), Icarus Verilog 13, Yosys, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3.11 and `signoff`. `signoff` is the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Two commands do all of the set-up on a fresh machine. The first builds the clock logic and runs the channel at the typical corner, printing its gain in each range and band. The second builds everything (gm/ID tables, logic, synthesised cells), runs the Python tests and then `signoff run` on each configuration in `signoff/`.
+Two commands do all of the set-up on a fresh machine. The first builds the clock logic and the drawn input stage, then runs the channel at the typical corner in the 1 kHz band, both ranges side by side, and prints the gain and VREF's error at the sampling instants in each (about 6 minutes on two cores). The second builds everything (gm/ID tables, logic, synthesised cells, layout), runs the Python tests and then `signoff run` on each configuration in `signoff/`, side by side.
 
 ```
 make channel
 make check
 ```
 
-CI runs `.ci/run`, which installs the Python packages and calls `make check`. On a clean clone with 8 cores the whole run took 37 minutes, of which the 18 ms transient of the 150 Hz channel run took 33 (1988 s of ngspice analysis time). Every other bench had finished after about 14 minutes, so CI is over its 30 minute aim because of that one run. `make plots` redraws the datasheet's plots.
+`make channel-eeg` runs the 150 Hz band in the 52 dB range the same way (about 27 minutes on one core). `make plots` redraws the datasheet's plots from bench runs, `make layout-image` redraws the layout picture, and `make crossings` runs each block's shortest testbench at the crossings of the specification's ranges and writes `doc/crossings.md`. The design runs use `sim/rovelle_sim.toml` and `crossings/rovelle_crossings.toml`, which CI does not run.
+
+CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `design/` | one SPICE subcircuit per block, `rovelle_<block>.sp` |
+| `design/` | one SPICE subcircuit per block, `rovelle_<block>.sp`, with estimated wire loads written by `tools/wire_loads.py` in every block that is not drawn |
+| `layout/` | `rovelle_ia_core.py`, the gdstk script of the drawn input stage (writes `build/gds/rovelle_ia_core.gds`) |
 | `rtl/` | `rovelle_clkgen.sv` |
-| `benches/` | ngspice decks, and the command benches that trim each part first |
-| `trim/` | `trim.py`, the production trim procedure |
-| `tools/` | `gmid.py` (gm/ID tables from ngspice sweeps), `cells2spice.py` (synthesised logic as kit-cell SPICE) |
-| `signoff/` | `rovelle.toml`, the locked `rovelle.limits.toml` and the list of open items |
+| `benches/` | ngspice decks, the amplifier fixture `ia_fixture.sp` that the amplifier benches include, and the command benches that trim each part first |
+| `trim/` | `rovelle_trim.py`, the production trim procedure |
+| `tools/` | `gmid.py` (gm/ID tables from ngspice sweeps), `cells2spice.py` (synthesised logic as kit-cell SPICE), `wire_loads.py`, `crossings.py`, `plots.py`, `results.py` |
+| `signoff/` | `rovelle.toml` (the channel, kind models) and `rovelle_ia_core.toml` (the drawn input stage, kind analog), each with its locked limits, and the list of open items |
+| `sim/`, `crossings/` | configurations for design runs outside CI |
 | `tests/` | pytest of our own Python, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review table, design failures |
+| `doc/` | datasheet, design review table, design failures, crossings |

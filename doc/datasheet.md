@@ -2,7 +2,7 @@
 
 Rovelle is a biopotential input channel on SKY130 for a wearable ECG and EEG sensor chip. It takes an AC-coupled electrode pair at a 0.6 V common mode, amplifies it by 40 or 52 dB in a current-balancing instrumentation amplifier (IA), and band-limits it to 150 Hz or 1 kHz in a switched-capacitor Butterworth biquad. A 5-bit current DAC trims the IA offset in production. The channel runs from one 1.62 to 1.98 V supply over 0 to 70 C and needs a 1.2 MHz master clock.
 
-This is the first transistor-level cut. Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the clock logic is SystemVerilog.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the clock logic is SystemVerilog. The IA's input stage is drawn, and every row that holds it simulates its extraction. The other blocks are simulated as schematics with junction areas and estimated wire loads.
 
 ## Block diagram
 
@@ -75,7 +75,7 @@ The biquad runs at 100 times its corner in both bands, so one set of capacitor r
 
 The trim DAC corrects the input offset by (code - 15.5) steps, with a step of 0.4 mV referred to the input. A larger code steers more units to BALP, which lowers OUT_IA. Codes 15 and 16 are therefore -0.5 and +0.5 steps, and the correction spans +/- 6.2 mV, so an offset within +/- 6.4 mV is brought to at most half a step. The unit current comes from the bandgap core rather than the beta multiplier, so the step is designed to hold within 3% from 0 to 70 C.
 
-Production trim (trim/trim.py) runs once per part at 1.8 V and 27 C, in the 52 dB range:
+Production trim (trim/rovelle_trim.py) runs once per part at 1.8 V and 27 C, in the 52 dB range:
 
 1. Five successive-approximation decisions, most significant bit first, on the sign of OUT_IA - VREF. A bit is kept while the output stays above VREF with it set.
 2. OUT_IA - VREF is read at the final code and at its neighbour on the other side of zero. One step is 160 mV at the output, so both readings fall in the linear range, and the procedure requires them within +/- 0.25 V of VREF.
@@ -83,6 +83,20 @@ Production trim (trim/trim.py) runs once per part at 1.8 V and 27 C, in the 52 d
 4. The offset before trim is reported. It is the remaining error less the correction of the kept code, both referred to the input.
 
 The search stops with an error, rather than keeping a code, when a reading is missing or not a number, when the two final readings do not straddle zero, or when the offset lies beyond the trim range. The kept code is then held while supply and temperature move. An untrimmed part can rail OUT_IA in the 52 dB range, which the sign-only search tolerates.
+
+## Drawn input stage
+
+The IA's input stage (rovelle_ia_core) is drawn by `layout/rovelle_ia_core.py`, a gdstk script, and the schematic carries exactly the fingers that the layout draws. It measures 207.8 by 386.9 um (80,408 um2), from the lvs figure of `signoff run signoff/rovelle_ia_core.toml`.
+
+![Layout of the input stage](img/ia_core_layout.png)
+
+- The input pair is a cross quad of 20-finger blocks, and its cascodes sit in four rows of 25-finger blocks in M1c M2c M2c M1c order, mirrored from row to row.
+- The feedback pair is drawn M3 M4 M4 M3, and the sinks in four rows of 32-finger blocks that alternate M5 M6 and M6 M5.
+- Every array has a dummy gate at each end, tied to its end diffusion.
+- Each pair device and each cascode block has its own n-well, tied to its source (pairs) or drain (cascodes), with tap strips above and below. The tails share one n-well at VDD, interdigitated unit by unit.
+- R1's halves and R_S are ABBA with dummies. R2's 14 segments are spread through R_AB's 42, so both have one centroid. R2 and R_AB are 0.36 um wide, because Magic extracts a 0.35 um resistor as the kit's fixed-width model, which reads 14% higher and makes no noise in .noise.
+
+The drawn stage passes the kit's KLayout DRC and Magic's full rules with no error and matches its schematic in LVS. Its extraction (capacitance only) is what the noise, CMRR, PSRR, trim and channel rows simulate.
 
 ## Electrical characteristics
 
@@ -103,48 +117,47 @@ The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of C
 | Start-up time | from the end of a 10 us or 1 ms supply ramp until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, every corner | at most 100 | 10.4 worst (ss_1v62_0c) | us | row startup, transient, schematic |
 | Phase margin | balancing loop in both ranges, each biquad integrator, reference buffer, every corner | at least 45 | 65.8 worst (bandgap core, ss_1v62_0c) | deg | row stability, .ac with the loop broken, schematic |
 
-The plot run (tools/plots.py, schematic, tt, 1.8 V, 27 C) adds the following figures.
+The plot run (`make plots`, tt, 1.8 V, 27 C, input stage extracted and the rest schematic) adds the following figures.
 
 | Parameter | Conditions | Value | Unit |
 |---|---|---|---|
 | IA gain, electrodes to OUT_IA - VREF | 500 Hz, trim code 16, 40 dB and 52 dB range | 40.01 and 52.03 | dB |
-| IA upper -3 dB frequency | 40 dB and 52 dB range | 79.7 and 15.9 | kHz |
+| IA upper -3 dB frequency | 40 dB and 52 dB range | 80.2 and 15.9 | kHz |
 | Lower -3 dB frequency | set by the off-chip coupling, both ranges | 0.50 | Hz |
-| Input-referred noise density | 1 kHz, 52 dB range | 33.6 | nV/rtHz |
-| Biquad -3 dB frequency | 1 kHz band, block transient | 1001 | Hz |
+| Input-referred noise density | 1 kHz, 52 dB range | 33.9 | nV/rtHz |
+| Biquad -3 dB frequency | 1 kHz band, block transient | 999 | Hz |
 | Biquad gain | 500 Hz, 1 kHz band, block transient | -0.26 | dB |
 | VREF after start-up | 300 us after a 10 us ramp | 0.600 | V |
-| Peak of VREF during start-up | 10 us ramp | 1.35 | V |
+| Peak of VREF during start-up | 10 us ramp | 1.27 | V |
 
 ## Typical performance
 
-We make these plots with `make plots`, which runs tools/plots.py. It writes its own ngspice decks around the blocks of design/, runs them on the schematic at tt, 1.8 V and 27 C, two at a time, and draws from their results. It stops with an error when any result is missing. The whole set takes about three and a half minutes.
+We make these plots with `make plots`. It runs the ia_ac, noise, biquad and startup testbenches through `signoff sim` at tt, 1.8 V and 27 C with plot_data=1, under which each deck writes its curves into its own run folder, and tools/plots.py draws them from build/plots. Each title names the testbench run and whether the input stage was extracted. A missing run or missing data stops it with an error.
 
 ![IA gain against frequency in both ranges](img/ia_gain.png)
 
-Gain from the electrode sources to OUT_IA - VREF, with 10 kOhm electrodes, the off-chip coupling and trim code 16. The low corner is the coupling's 0.5 Hz. The upper corner is set by the balancing loop and falls as the range rises (79.7 kHz at 40 dB, 15.9 kHz at 52 dB).
+Gain from the electrode sources to OUT_IA - VREF, with 10 kOhm electrodes, the off-chip coupling and trim code 16. The low corner is the coupling's 0.5 Hz. The upper corner is set by the balancing loop and falls as the range rises (80.2 kHz at 40 dB, 15.9 kHz at 52 dB).
 
 ![Input-referred noise density in the 52 dB range](img/ia_noise.png)
 
-Input-referred noise density of the IA with its bias and reference buffer in the 52 dB range, with a noiseless electrode network. Flicker noise dominates the 0.5 to 150 Hz band (shaded), and the white floor is near 34 nV/rtHz. This run integrates to 1.28 uVrms over the band at tt and 27 C. The specified figure is the noise row above, at the worst corner.
+Input-referred noise density of the IA with its bias and reference buffer in the 52 dB range, with a noiseless electrode network. Flicker noise dominates the 0.5 to 150 Hz band (shaded), and the white floor is near 34 nV/rtHz. This run integrates to 1.30 uVrms over the band at tt and 27 C, on the extracted input stage. The specified figure is the noise row above, at the worst corner.
 
 ![Reference start-up after a 10 us supply ramp](img/startup.png)
 
-VREF and the beta multiplier's current (the current of R_B) after a 10 us supply ramp from zero state. The dotted line marks the later of the two settling times, 12.4 us after the end of the ramp in this run. VREF overshoots to 1.35 V while the bandgap core starts, then settles at 0.600 V.
+VREF and the beta multiplier's current after a 10 us supply ramp from zero state. The lower panel shows the voltage across R_B (about 105 mV once settled), which is what the testbench judges. The dotted line marks the later of the two settling times, 7.5 us after the end of the ramp in this run. VREF overshoots to 1.27 V while the bandgap core starts, then settles at 0.600 V.
 
 ![Biquad magnitude in the 1 kHz band against the ideal Butterworth response](img/biquad.png)
 
-Biquad magnitude from its block transient at six tones in the 1 kHz band, driven through 10 kOhm and loaded by 2 pF, against an ideal second-order Butterworth response at 1 kHz. Each gain is the ratio of the Fourier terms of OUT and IN at the tone, over whole periods after 1 ms of settling. The -3 dB frequency, read between the 950 Hz and 1050 Hz tones, is 1001 Hz.
+Biquad magnitude from its block transient at six tones in the 1 kHz band, driven through 10 kOhm and loaded by 2 pF, against an ideal second-order Butterworth response at 1 kHz. Each gain is the ratio of the Fourier terms of OUT and IN at the tone, over whole periods after 1 ms of settling. The -3 dB frequency, read between the 950 Hz and 1050 Hz tones, is 999 Hz.
 
 ## Known limits
 
 - CMRR is lowest at the fast, hot corner, where the input stack has the least headroom: 93.6 dB on the worst of ten samples at ff_1v98_70c, from `signoff sim` of the cmrr bench on the schematic. The specification holds CMRR at the typical corner, and the 100 dB stretch figure is missed on four of those ten samples.
 - An offset of about 9.5 mV on the bandgap core's amplifier moves VREF by up to 7.0% (ff_1v98_70c, startup_offset bench on the schematic). The core starts at every corner with either sign.
-- Schematics are simulated with junction areas on every MOSFET but without estimated wire loads yet.
-- The input stage is not drawn yet. The noise and CMRR rows therefore run on its schematic, while the specification asks for the extracted core, and both stand in the pending list until the layout lands.
+- The estimated wire loads of the blocks that are not drawn are fixed capacitors, so they do not follow the capacitor corner.
 - The filter corner rows (150 Hz and 1 kHz within 5%) come from the real-number model, which is not built yet. The biquad corner above is from the transistor block transient and covers the 1 kHz band at tt only. The model's agreement with the transistors, the logic testbench, the reset test and the OpenROAD flow of the clock logic are not built yet either.
 - The IA's own roll-off is the only filtering ahead of the sampled biquad. In the 150 Hz band (sampled at 15 kHz) the 52 dB range is 3 dB down only at 15.9 kHz, and in the 1 kHz band (sampled at 100 kHz) the 40 dB range reaches 80 kHz. Interference near multiples of the sample rate folds into the band, and so does the IA's white noise. The filter noise row estimates the latter.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the clocked filter is an estimate from .noise.
-- VREF rises to about 1.35 V for a few microseconds during start-up. A load hung on VREF (the later ADC) must tolerate this.
+- VREF rises to about 1.3 V for a few microseconds during start-up. A load hung on VREF (the later ADC) must tolerate this.
 - The trim code is found once at 1.8 V and 27 C and then held. An offset beyond +/- 6.4 mV cannot be trimmed, and the procedure reports it as an error.
 - OUT_IA is a test output and is verified only with the biquad's input, about 2 pF, as its load.

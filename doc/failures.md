@@ -58,3 +58,18 @@ Each entry is a failure met while building the channel, with its cause and the f
   9. Sinks of W = 2560, L = 2 in four fingers, with R_S at l = 72.86 (about 20.5 kOhm). gm x R_S is 4.3 at tt, 4.6 at ss_1v62_0c and 4.1 at ff_1v98_70c, and the stack from src_p to BALP at ff is 0.42 V.
   10. Input devices at L = 4 on top of attempt 9 raised M1's V_SD at ff to 0.16 V, but gm fell, R1_eff rose and gain52 dropped by 0.56 dB at ff. Not adopted, since it would need R1 re-sized and the trim step checked again.
 - State: attempt 9 is in the design. With it, `signoff sim` of the cmrr bench on the schematic reads 99.7 dB worst over the ten samples at tt (sample 5), 100.9 dB at ss_1v62_0c and 93.6 dB at ff_1v98_70c, where it read 76.7 dB before (the last two outside the row, which holds at typical only). The 100 dB stretch figure is missed on one sample at tt and four at ff. The figure of the sign-off run is in the results table of the project readme. The lower R_S costs white noise: the filter noise estimate, which folds the IA's white noise at the sample rate, rose from 0.56 to 0.75 uVrms to 0.94 to 1.21 uVrms between the sign-off runs of commits 7564472 and b9048ea, while the noise row fell slightly (1.35 to 1.33 uVrms worst).
+
+## Drawing the input stage
+
+- Failed: several devices of the input stage could not be drawn. The input cascodes were single fingers of W = 1000, the sinks four fingers of 640 um and the input pair single fingers of 400 um. Fix: fingers of 10 um on the pairs and cascodes and 20 um on the sinks, all in the model bin that starts at 7 um, so the simulated bin is the one the single devices used. The input cascodes went from L = 2 to L = 1 at the same W/L, a quarter of their gate area. With `signoff sim` of the cmrr bench at tt on the schematic, the worst of ten samples went from 99.7 to 95.2 dB (93.7 dB at L = 0.5, so L = 1 was kept), and the noise row moved from 1.297 to 1.315 uVrms worst at tt.
+- Failed: Magic extracted the 0.35 um wide R2 and R_AB as the kit's fixed-width 0p35 resistor, whose model reads about 14% higher than the generic res_high_po and makes no noise in `.noise`. The extraction would have moved the gain and silently dropped the noise of both resistors. Fix: both are drawn 0.36 um wide, which extracts as the generic model, and l is set again (R2 652.7 kOhm at tt, as before).
+- Failed: LVS kept the dummy devices at the ends of each array, because their gates sat on the gate bar and only a device with gate, drain and source on one net counts as shorted. Fix: each dummy gate is tied to its end diffusion.
+- Failed: Magic's full rules found 572 p-diffusion and 280 n-diffusion points more than 15 um from a tap. Fix: a second tap strip under each band of gates.
+- Failed: vias centred off the manufacturing grid came out 0.155 um wide (KLayout rule via.1a). Fix: cut centres are snapped to the grid before drawing.
+- Failed: where a gate net was also a routing band above the devices (BALN over the sinks), only the upper band was drawn and the sink gates floated. Fix: gate bands are drawn apart from the routing bands.
+- Failed: in `signoff/rovelle_ia_core.toml`, listing the schematic-only blocks (bias, ota, gain_div, trim_dac) as cells made signoff fail the noise row with "has no layout yet". Fix: only the drawn core is listed, and the noise deck includes the schematics of the other blocks itself, which signoff records in a note.
+- Failed: the noise deck's contribution lines named schematic devices (xia.xcore.xm1 and so on), which do not exist in the extracted netlist, so the deck would stop with an error on the extraction. Fix: the deck writes its noise vectors and `benches/noise_parts.py` groups them by device, naming extracted core devices by their nets. The two input-pair tails and their cascodes have nets that cannot be told apart on the extraction, so each pair of them is reported as one group.
+
+## Crossings
+
+- Failed: the first `make crossings` ran the trim bench with `--samples 1`, which `signoff sim` refuses (it takes 0, or 2 or more), and `--samples 0` leaves the trim rows out. tools/crossings.py reported the six trim runs as "no figure" and exited 1. Fix: the trim bench runs two samples at each crossing.
