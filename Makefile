@@ -85,7 +85,11 @@ channel-eeg: deps rtl layout
 
 # LAYOUT
 .PHONY: layout layout-image
-layout: build/gds/rovelle_ia_core.gds
+layout: build/gds/rovelle_ia_core.gds build/extracted/rovelle_ia_core.merged.spice
+
+build/extracted/rovelle_ia_core.merged.spice: build/gds/rovelle_ia_core.gds design/rovelle_ia_core.sp tools/merge_fingers.py
+	signoff extract signoff/rovelle_ia_core.toml rovelle_ia_core
+	$(PYTHON) tools/merge_fingers.py build/extracted/rovelle_ia_core.spice --out $@
 
 build/gds/rovelle_ia_core.gds: layout/rovelle_ia_core.py
 	$(PYTHON) layout/rovelle_ia_core.py --out $@

@@ -66,7 +66,7 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - medium
      - 8 ms of settling, 2 ns clock edges, a timed 1 ms slice, CPU time in every log.
      - Each bench's log keeps ngspice's ``rusage`` figures.
-     - over the aim: the 150 Hz run takes 33 minutes of analysis time, so CI takes 37 against its 30 minute aim
+     - over the aim: the 150 Hz run took 33 minutes of analysis time, so CI took 37 against its 30 minute aim. 10 ns clock edges and a 1 us step cut a 1 ms slice of the 150 Hz run by 20% (1601 s for the whole run at tt). With the drawn core's 954 extracted devices a 1 kHz channel run took more than four times as long, so the channel benches now simulate the extraction with its parallel fingers merged (113 devices, every capacitor kept, the same noise and gain at tt to the printed digit); the CI time with that netlist is not measured yet
    * - 10
      - With its own core for VREF, the startup row no longer sees a beta multiplier stuck at zero.
      - medium
@@ -84,13 +84,13 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - medium
      - Every block that is not drawn carries an estimated load on each net, 2 fF plus 1 fF per device pin plus 10 fF per pin of one of our own blocks (0.1 fF/um over an estimated route), written by ``tools/wire_loads.py``. The drawn input stage carries none, since its extraction gives its own.
      - ``tests/test_wire_loads.py`` fails when a committed block differs from the generator's output; every row of ``signoff/rovelle.toml`` runs with the loads.
-     - @WIRES@
+     - met in one ``signoff sim`` run of each testbench at tt before the input stage was drawn (worst phase margin 65.4 degrees, start-up 7.5 us, noise, CMRR and trim unchanged in every printed digit); the channel and supply rows have not yet run with the loads in a completed sign-off run
    * - 13
      - The input stage held devices that no layout can draw (input cascodes of W = 1000 in one finger, sinks of 640 um fingers, input pair of 400 um), and the kit's models are binned by finger width, so a drawn version would simulate in other bins than the schematic.
      - high
      - Fingers of 10 um on the pairs and cascodes and 20 um on the sinks, all in the bin that starts at 7 um, carried as nf in the schematic and drawn finger for finger. The input cascodes went to L = 1 at the same W/L, a quarter of the gate area.
      - ``signoff/rovelle_ia_core.toml`` (drc, lvs and pex of the drawn core, the noise row on its extraction, and the fault ``ia_core_r1_contact`` that lvs must fail); rows ``noise`` and ``cmrr`` of ``signoff/rovelle.toml`` on the extraction.
-     - @DRAWN@
+     - ``signoff run signoff/rovelle_ia_core.toml`` ends in SIGNOFF PASS (drc, lvs and pex pass, noise 1.34 uVrms worst at ss_1v62_0c and 70 C on the extraction, the fault caught by lvs) in a clean-clone ``.ci/run`` of commit e37d745; CMRR on the extraction reads 93.4 dB worst of ten samples at tt (``signoff sim``)
    * - 14
      - The three sign-off corners do not reach the other crossings of the ranges: slow and cold at 1.98 V, fast and hot at 1.62 V, and passives at the corner opposite the transistors.
      - medium
@@ -102,4 +102,4 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - medium
      - Own row ``psrr_mismatch``: ten fixed-seed mismatch samples at tt, each trimmed first, at least 70 dB.
      - Row ``psrr_mismatch``.
-     - @PSRRMM@
+     - met (101.5 dB worst of ten samples at tt, ``signoff sim`` of the psrr bench with the input stage as schematic)

@@ -1,0 +1,61 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import merge_fingers  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "extracted_fingers.spice"
+
+
+def devices(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("Xmerged")}
+
+
+def params(words):
+    return {name: float(value) for name, _, value in (word.partition("=") for word in words[6:])}
+
+
+def test_parallel_fingers_become_one_device():
+    merged = devices(merge_fingers.merge(CASE.read_text()))
+    wide = [words for words in merged.values() if params(words)["nf"] == 3]
+    assert len(wide) == 1
+    found = params(wide[0])
+    assert found["w"] == pytest.approx(60)
+    assert found["l"] == pytest.approx(2)
+    # drain and source swapped on one finger: its areas follow its nets, not its pin order
+    assert (found["ad"], found["as"]) == (pytest.approx(4.5 + 4.5 + 4.5), pytest.approx(2 + 3 + 2))
+
+
+def test_other_width_and_dummy_stay_apart():
+    merged = devices(merge_fingers.merge(CASE.read_text()))
+    assert len(merged) == 3
+    assert sorted(params(words)["w"] for words in merged.values()) == [pytest.approx(2), pytest.approx(20), pytest.approx(60)]
+
+
+def test_resistors_and_capacitors_are_kept():
+    text = merge_fingers.merge(CASE.read_text())
+    assert "X5 A B VSS sky130_fd_pr__res_high_po" in text
+    assert "Cw0 A B 2.975e-13" in text
+    assert text.count("\nX0 ") == 0
+
+
+def test_suffixes():
+    assert merge_fingers.value("2.7588k") == pytest.approx(2758.8)
+    assert merge_fingers.value("594") == pytest.approx(594)
+    assert merge_fingers.value("1.5u") == pytest.approx(1.5e-6)
+
+
+def test_garbled_and_empty_netlists_fail():
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge("X0 A G B VSS sky130_fd_pr__nfet_01v8_lvt ad=x pd=1 as=1 ps=1 w=2 l=2\n")
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge("X0 A G B VSS sky130_fd_pr__nfet_01v8_lvt pd=1 as=1 ps=1 w=2 l=2\n")
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge("* nothing\nR1 A B 1k\n")
+
+
+def test_missing_file_fails(tmp_path):
+    assert merge_fingers.main([str(tmp_path / "none.spice"), "--out", str(tmp_path / "out.spice")]) == 1

@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Merge the parallel fingers of an extracted netlist into multi-finger devices, keeping every capacitor."""
+
+import argparse
+import re
+import sys
+from collections import OrderedDict
+from pathlib import Path
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+JUNCTIONS = ("ad", "as", "pd", "ps")
+
+
+class MergeError(RuntimeError):
+    pass
+
+
+def value(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise MergeError(f"not a number: {text!r}")
+    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def parameters(words, line):
+    found = {}
+    for word in words:
+        name, sep, text = word.partition("=")
+        if not sep:
+            raise MergeError(f"parameter without a value in: {line}")
+        found[name.lower()] = value(text)
+    return found
+
+
+def merge(text):
+    """Netlist text with each set of parallel MOS fingers (same model, L, W, gate, bulk and channel nets) as one device."""
+    lines = text.splitlines()
+    groups = OrderedDict()
+    kept = []
+    for line in lines:
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or len(words) < 6 or not MOS_MODEL.match(words[5]):
+            kept.append(line)
+            continue
+        drain, gate, source, bulk, model = words[1:6]
+        found = parameters(words[6:], line)
+        missing = [name for name in ("w", "l", *JUNCTIONS) if name not in found]
+        if missing:
+            raise MergeError(f"no {', '.join(missing)} in: {line}")
+        first, second = sorted((drain, source))
+        key = (model, found["l"], found["w"], gate, bulk, first, second)
+        group = groups.setdefault(key, {"fingers": 0, "ad": 0.0, "pd": 0.0, "as": 0.0, "ps": 0.0, "at": len(kept)})
+        group["fingers"] += 1
+        near, far = ("d", "s") if drain == first else ("s", "d")
+        group["ad"] += found[f"a{near}"]
+        group["pd"] += found[f"p{near}"]
+        group["as"] += found[f"a{far}"]
+        group["ps"] += found[f"p{far}"]
+    if not groups:
+        raise MergeError("no MOS device in the netlist")
+
+    devices = {}
+    for number, (key, group) in enumerate(groups.items()):
+        model, length, width, gate, bulk, first, second = key
+        fingers = group["fingers"]
+        devices.setdefault(group["at"], []).append(
+            f"Xmerged{number} {first} {gate} {second} {bulk} {model} w={width * fingers:.6g} l={length:.6g} "
+            f"nf={fingers} ad={group['ad']:.6g} as={group['as']:.6g} pd={group['pd']:.6g} ps={group['ps']:.6g}")
+    out = []
+    for index, line in enumerate(kept):
+        out.extend(devices.get(index, []))
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        merged = merge(Path(args.netlist).read_text())
+        Path(args.out).write_text(f"* {Path(args.netlist).name} with parallel fingers merged by tools/merge_fingers.py\n"
+                                  + merged)
+    except (OSError, MergeError) as error:
+        print(f"merge_fingers: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -57,6 +57,8 @@ The table below is the spec check that `signoff run signoff/rovelle.toml` (the s
 | Amplifier gain at 500 Hz from the electrodes to OUT_IA, 52 dB range, small-signal | no limit | 52.034 | dB | tt | 51.956 | 52.034 | measured on the schematic (stretch) |
 <!-- RESULTS END -->
 
+This table predates the drawn input stage and the estimated wire loads. The figures of those changes that have been run are in doc/design_review.rst, doc/failures.md and doc/crossings.md.
+
 The real-number model, the logic testbench and the logic's OpenROAD flow are not built yet.
 
 ## Getting started

@@ -73,3 +73,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 ## Crossings
 
 - Failed: the first `make crossings` ran the trim bench with `--samples 1`, which `signoff sim` refuses (it takes 0, or 2 or more), and `--samples 0` leaves the trim rows out. tools/crossings.py reported the six trim runs as "no figure" and exited 1. Fix: the trim bench runs two samples at each crossing.
+
+## Simulation time of the extracted core
+
+- Failed: in a clean-clone `.ci/run` of commit e37d745, each 1 kHz channel run had used more than 28 minutes of CPU when the run was stopped, against about 6 minutes on the schematic core, so the 150 Hz run would not have fitted in CI's time. Cause: Magic extracts every finger as its own device, 954 devices in the input stage against about 120 in its schematic. Fix: `tools/merge_fingers.py` merges parallel fingers of equal model, L, W and nets into one multi-finger device and keeps every capacitor and resistor, and `signoff/rovelle.toml` simulates that netlist (113 devices). With `signoff sim` at tt, noise (1.2871 to 1.3149 uVrms) and the ia_ac gains (40.011 and 52.033 dB) read the same on both netlists to the printed digit.
