@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the channel was reviewed before any circuit was designed, and again for the bandgap core's start-up. Each finding below has the failing case that showed it, its severity, the fix that went into the design, and the run or test that covers it. A state of "open" means that the covering run exists and misses, or that the part it needs is not built yet; it is then listed in ``signoff/pending``. Figures in the state column come from ``signoff run signoff/rovelle.toml`` in a ``.ci/run`` of commit b9048ea, on the schematic.
+The plan of the channel was reviewed before any circuit was designed, and again for the bandgap core's start-up. Each finding below has the failing case that showed it, its severity, the fix that went into the design, and the run or test that covers it. A state of "open" means that the covering run exists and misses, or that the part it needs is not built yet; it is then listed in ``signoff/pending``. Figures in the state column of findings 1 to 8 come from ``signoff run signoff/rovelle.toml`` in the clean-clone ``.ci/run`` of commit 2b3aada, with the input stage simulated from its extraction wherever a bench holds it (cmrr, psrr, trim, stability, recovery, noise and channel benches) and every other block from its schematic with estimated wire loads; the startup and biquad benches hold no input stage and are schematic. Later findings name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - high
      - The cmrr and psrr benches trim each sample first and fail one whose OUT_IA is then more than 0.2 V from VREF.
      - ``benches/cmrr.py`` prints each code and trimmed output; row ``cmrr_planted_offset`` trims a part with +3 mV planted on the electrode bias.
-     - met (99.7 dB worst of ten samples at tt; the planted part reads 123.1 dB)
+     - met (94.7 dB worst of ten samples at tt; the planted part reads 110.1 dB)
    * - 2
      - Sign-only search with (code - 16) steps leaves up to a whole step, and +6.3 mV is out of range.
      - high
@@ -30,43 +30,43 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - high
      - Trim unit from the bandgap core's flat IREF over res_high_po.
      - ``benches/trim.py`` prints ``step_mv`` at every corner at 0 and 70 C; row ``offset_trimmed``, and row ``offset_trimmed_planted`` for a part with +5 mV planted on the electrode bias, trimmed at 27 C and read at 0 and 70 C.
-     - met (0.220 mV worst; the planted part reads 0.059 mV worst)
+     - met (0.157 mV worst; the planted part reads 0.058 mV worst)
    * - 4
      - VREF from a supply divider misses +/-10% and puts a third of the ripple on OUT_IA.
      - high
      - Banba bandgap core for VREF_RAW, buffered; PSRR read on OUT_IA - VREF.
      - ``benches/startup.sp`` prints ``vref_err_pct``; row ``psrr``.
-     - met (VREF error -0.21 to +0.15%, PSRR 98.8 dB worst)
+     - met (VREF error -0.21 to +0.15%, startup bench, schematic; PSRR 98.4 dB worst)
    * - 5
      - Balancing nodes near 1.0 V at ss and 0 C leave the ota's PMOS pair no headroom.
      - medium
      - Balancing nodes at or below 0.8 V at ss_1v62_0c, pfet_01v8_lvt ota input pair.
      - ``benches/stability.sp`` prints ``tail_margin_mv`` of the balancing ota.
-     - met (388 mV of tail margin at ss_1v62_0c, and 85.8 and 91.6 degrees for the balancing loop there)
+     - met (385 mV of tail margin at ss_1v62_0c, and 88.3 and 96.7 degrees for the balancing loop there in the 40 and 52 dB ranges)
    * - 6
      - pfet_01v8 core pairs leave 0.12 V for a 0.25 V tail, and the feedback gate moves 75 mV in the 40 dB range.
      - medium
      - All four core pairs pfet_01v8_lvt in weak inversion.
      - Row ``gain_40`` at ss_1v62_0c, and ``benches/recovery.sp`` (row ``ia_recovery``), which rails OUT_IA either way for 1 ms in the 40 dB range.
-     - met (39.71 dB at ss_1v62_0c); over the three corners the railed output comes back within 10 mV 6.3 to 12.9 us after the step
+     - met (39.76 dB at ss_1v62_0c); over the three corners the railed output comes back within 10 mV 7.5 to 12.7 us after the step
    * - 7
      - Wrong noise transfer factors; 5 uVrms fails at 70 C with R1 = 20 kOhm and undegenerated sinks.
      - high
      - R1 near 10 kOhm, sinks degenerated to gm x R_S of at least 4, 400 um2 input pair.
      - Row ``noise`` at 0, 27 and 70 C, with the largest contributions printed.
-     - met (1.33 uVrms worst)
+     - met (1.34 uVrms worst)
    * - 8
      - The biquad's share of the gain error was a quarter of its size.
      - medium
      - Biquad ota gain of 70 dB at ss_1v62_0c, G_core = 24.9.
      - Rows ``gain_40`` and ``gain_52`` at every corner; ``benches/biquad.sp`` prints the droop.
-     - met at every corner; Q 0.707 to 0.708
+     - met at every corner; Q 0.708 to 0.711 (biquad block transient, schematic)
    * - 9
      - The 150 Hz channel run is too long for the CI aim.
      - medium
      - 8 ms of settling, 2 ns clock edges, a timed 1 ms slice, CPU time in every log.
      - Each bench's log keeps ngspice's ``rusage`` figures.
-     - over the aim: the 150 Hz run took 33 minutes of analysis time, so CI took 37 against its 30 minute aim. 10 ns clock edges and a 1 us step cut a 1 ms slice of the 150 Hz run by 20% (1601 s for the whole run at tt). With the drawn core's 954 extracted devices a 1 kHz channel run took more than four times as long, so the channel benches now simulate the extraction with its parallel fingers merged (113 devices, every capacitor kept, the same noise and gain at tt to the printed digit); the CI time with that netlist is not measured yet
+     - over the aim by 5.6 minutes: the clean-clone ``.ci/run`` of commit 2b3aada took 2134 s (35.6 minutes) on 8 cores. Its configurations ran side by side: ``signoff/rovelle.toml`` took 2042 s, of which the 150 Hz channel run took 1818 s on one core (each 1 kHz channel run 327 to 372 s), and ``signoff/rovelle_ia_core.toml`` took 62 s; the build and pytest took the rest. Tried: 10 ns clock edges and a 1 us step (20% less analysis time on a 1 ms slice; gains moved by under 0.001 dB), in the design; the channel benches on the extraction with its parallel fingers merged (113 devices against Magic's 954, which made a 1 kHz run more than four times as long), in the design; ``.option bypass=1`` (31% less analysis time, but the 1 kHz gains at tt moved by -0.03 and -0.05 dB), not used; tmax, trtol and gear, which changed the time points by at most 5%. CI at the landing of commit 2b3aada reported 2569 s.
    * - 10
      - With its own core for VREF, the startup row no longer sees a beta multiplier stuck at zero.
      - medium
@@ -78,19 +78,19 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - high
      - A start-up branch in the core forces current until a PNP conducts, then releases. An emitter ratio of 24 (delta VBE of 82 mV) keeps VREF inside its band with that offset.
      - Row ``startup_core_offset`` runs the start-up with a core amplifier offset of about 9.4 to 9.7 mV of each sign.
-     - met (10.9 us worst, VREF error -7.0 to +6.7% over the three corners with offsets of 9.4 to 9.7 mV)
+     - met (12.7 us worst, VREF error -7.0 to +6.7% over the three corners with offsets of 9.4 to 9.7 mV; sign-off run of commit 2b3aada, schematic)
    * - 12
      - The schematics carried junction areas but no wire capacitance, so every loop's margin and every settling time was read without the wiring that a drawn block adds.
      - medium
      - Every block that is not drawn carries an estimated load on each net, 2 fF plus 1 fF per device pin plus 10 fF per pin of one of our own blocks (0.1 fF/um over an estimated route), written by ``tools/wire_loads.py``. The drawn input stage carries none, since its extraction gives its own.
      - ``tests/test_wire_loads.py`` fails when a committed block differs from the generator's output; every row of ``signoff/rovelle.toml`` runs with the loads.
-     - met in one ``signoff sim`` run of each testbench at tt before the input stage was drawn (worst phase margin 65.4 degrees, start-up 7.5 us, noise, CMRR and trim unchanged in every printed digit); the channel and supply rows have not yet run with the loads in a completed sign-off run
+     - met: in the sign-off run of the clean-clone ``.ci/run`` of commit 2b3aada every row that was met before stayed met with the loads (phase margin 65.1 degrees worst against 65.8 without them, start-up 13.4 us worst against 10.4, supply current 37.6 uA against 37.0, gains 39.76 to 39.85 and 51.77 to 51.82 dB against 39.71 to 39.88 and 51.73 to 51.82); the rows that hold the input stage ran on its extraction in that run. Earlier, one ``signoff sim`` run of each testbench at tt before the input stage was drawn read a worst phase margin of 65.4 degrees and a start-up of 7.5 us, with noise, CMRR and trim unchanged in every printed digit
    * - 13
      - The input stage held devices that no layout can draw (input cascodes of W = 1000 in one finger, sinks of 640 um fingers, input pair of 400 um), and the kit's models are binned by finger width, so a drawn version would simulate in other bins than the schematic.
      - high
      - Fingers of 10 um on the pairs and cascodes and 20 um on the sinks, all in the bin that starts at 7 um, carried as nf in the schematic and drawn finger for finger. The input cascodes went to L = 1 at the same W/L, a quarter of the gate area.
      - ``signoff/rovelle_ia_core.toml`` (drc, lvs and pex of the drawn core, the noise row on its extraction, and the fault ``ia_core_r1_contact`` that lvs must fail); rows ``noise`` and ``cmrr`` of ``signoff/rovelle.toml`` on the extraction.
-     - ``signoff run signoff/rovelle_ia_core.toml`` ends in SIGNOFF PASS (drc, lvs and pex pass, noise 1.34 uVrms worst at ss_1v62_0c and 70 C on the extraction, the fault caught by lvs) in a clean-clone ``.ci/run`` of commit e37d745; CMRR on the extraction reads 93.4 dB worst of ten samples at tt (``signoff sim``)
+     - met: in the clean-clone ``.ci/run`` of commit 2b3aada, ``signoff run signoff/rovelle_ia_core.toml`` ended in SIGNOFF PASS (drc, lvs and pex pass, noise 1.34 uVrms worst at ss_1v62_0c and 70 C on the extraction, the fault caught by lvs), and in ``signoff run signoff/rovelle.toml`` the noise row read 1.34 uVrms worst and the cmrr row 94.7 dB worst of ten samples at tt on the merged extraction (the 100 dB stretch figure missed on 2 of 10 samples)
    * - 14
      - The three sign-off corners do not reach the other crossings of the ranges: slow and cold at 1.98 V, fast and hot at 1.62 V, and passives at the corner opposite the transistors.
      - medium
@@ -102,4 +102,4 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - medium
      - Own row ``psrr_mismatch``: ten fixed-seed mismatch samples at tt, each trimmed first, at least 70 dB.
      - Row ``psrr_mismatch``.
-     - met (101.5 dB worst of ten samples at tt, ``signoff sim`` of the psrr bench with the input stage as schematic)
+     - met (103.0 dB worst of ten samples at tt on the extracted input stage, sign-off run of the clean-clone ``.ci/run`` of commit 2b3aada; 101.5 dB earlier in ``signoff sim`` of the psrr bench with the input stage as schematic)

@@ -113,3 +113,72 @@ def test_results_refuse_a_missing_table_or_markers():
         results.insert("# no markers\n", "x")
     with pytest.raises(results.ResultsError):
         results.insert("<!-- RESULTS END -->\n<!-- RESULTS BEGIN -->\n", "x")
+
+
+VIEW_CONFIG = """
+[[spec]]
+name = "noise"
+about = "Noise"
+figure = "noise.vn"
+
+[[spec]]
+name = "q"
+about = "Biquad Q"
+figure = "biquad.q"
+
+[[spec]]
+name = "corner"
+about = "Corner"
+figure = "model.fc"
+"""
+
+VIEW_TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Noise | at most 5 | 1.44 | uVrms | tt | 1.41 | 1.44 | met on the schematic |
+| Biquad Q | no limit | 0.707 |  | tt | 0.707 | 0.708 | measured on the schematic |
+| Corner | at least 950 |  | Hz |  |  |  | not measured |
+"""
+
+
+def view_run(tmp_path, noise_cells, biquad_cells):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "c.toml").write_text(VIEW_CONFIG)
+    for bench, cells in (("noise", noise_cells), ("biquad", biquad_cells)):
+        for point, text in cells.items():
+            folder = tmp_path / "run" / "spec" / bench / point
+            folder.mkdir(parents=True)
+            (folder / "cells.spice").write_text(text)
+    return results.row_benches(tmp_path / "c.toml"), tmp_path / "run"
+
+
+EXTRACTED_CELLS = "* The cells of bench noise\n* core, extracted by the project\n* core\n.subckt core A B\n.ends\n"
+SCHEMATIC_CELLS = "* The cells of bench biquad\n* ota\n.subckt ota A B\n.ends\n"
+
+
+def test_results_view_names_the_extracted_cell_row_by_row(tmp_path):
+    benches, run = view_run(tmp_path, {"tt": EXTRACTED_CELLS, "ss": EXTRACTED_CELLS}, {"tt": SCHEMATIC_CELLS})
+    lines = results.with_views(results.table(VIEW_TABLE), benches, run).splitlines()
+    assert lines[0].endswith("| Status | View |")
+    assert lines[2].endswith("| extracted: core; other blocks schematic |")
+    assert lines[3].endswith("| measured on the schematic | schematic |")
+    assert lines[4].endswith("| not measured | not run |")
+
+
+def test_results_view_refuses_mixed_missing_or_garbled_runs(tmp_path):
+    # The two views differ between points, in both orders of the points' names.
+    for name, first, second in (("one", EXTRACTED_CELLS, SCHEMATIC_CELLS), ("two", SCHEMATIC_CELLS, EXTRACTED_CELLS)):
+        benches, run = view_run(tmp_path / name, {"a": first, "b": second}, {"tt": SCHEMATIC_CELLS})
+        with pytest.raises(results.ResultsError):
+            results.with_views(results.table(VIEW_TABLE), benches, run)
+    # A measured row whose bench left no cells.spice.
+    benches, run = view_run(tmp_path / "missing", {}, {"tt": SCHEMATIC_CELLS})
+    with pytest.raises(results.ResultsError):
+        results.with_views(results.table(VIEW_TABLE), benches, run)
+    # A cells.spice without its header.
+    benches, run = view_run(tmp_path / "garbled", {"tt": "garbage\n"}, {"tt": SCHEMATIC_CELLS})
+    with pytest.raises(results.ResultsError):
+        results.with_views(results.table(VIEW_TABLE), benches, run)
+    # A row that the configuration does not hold.
+    benches, run = view_run(tmp_path / "unknown", {"tt": EXTRACTED_CELLS}, {"tt": SCHEMATIC_CELLS})
+    with pytest.raises(results.ResultsError):
+        results.with_views(results.table(VIEW_TABLE.replace("| Noise |", "| Other |")), benches, run)

@@ -22,42 +22,43 @@ Rovelle is a two-range biopotential input channel on SKY130 for a wearable ECG a
 ## Results
 
 <!-- RESULTS BEGIN -->
-The table below is the spec check that `signoff run signoff/rovelle.toml` (the sign-off step of CI) wrote in a `.ci/run` of commit b9048ea on a clean clone. Every figure comes from the schematic, since no block is drawn yet. Rows that are not measured yet are listed in `signoff/pending`, so the verdict is SIGNOFF OPEN.
+The table below is the spec check that `signoff run signoff/rovelle.toml` (the sign-off step of CI) wrote in a `.ci/run` of commit 2b3aada on a clean clone with an empty HOME (exit 0, 2134 s). The View column, added by `tools/results.py` from each bench's cells in that run, says row by row whether the input stage was simulated from its extraction (Magic's capacitance-only extraction of the drawn core, parallel fingers merged) or every block as its schematic; blocks not drawn carry estimated wire loads. signoff's Status column says "on the schematic" for every row, because some block of each bench is simulated from its netlist. Rows that are not measured yet are listed in `signoff/pending`, so the verdict is SIGNOFF OPEN.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Input-referred noise 0.5-150 Hz, 52 dB range, amplifier with its bias, core extracted | at most 5 | 1.3276 | uVrms | ss_1v62_0c temp=70 | 1.2206 | 1.3276 | met on the schematic |
-| Input-referred noise 0.5-150 Hz, 52 dB range, stretch | at most 3 | 1.3276 | uVrms | ss_1v62_0c temp=70 | 1.2206 | 1.3276 | met on the schematic (stretch) |
-| Sampled and folded noise of the biquad, input-referred, 52 dB range, estimated from .noise | no limit | 1.0706 | uVrms | tt | 0.94278 | 1.2074 | measured on the schematic (stretch) |
-| CMRR at 50 Hz at the amplifier output, 52 dB range, balanced source impedance, worst mismatch sample, core extracted | at least 85 | 99.739 | dB | tt sample 5 | 99.739 | 139.65 | met on the schematic |
-| CMRR at 50 Hz, stretch | at least 100 | 99.739 | dB | tt sample 5 | 99.739 | 139.65 | missed on the schematic (stretch) |
-| Input-referred PSRR at 50 Hz, 52 dB range, transistors | at least 70 | 98.793 | dB | ff_1v98_70c temp=70 | 98.793 | 110.27 | met on the schematic |
-| Input-referred offset after trim, 52 dB range, over supply and temperature; each process corner trimmed once at 1.8 V and 27 C | at most 0.5 | 0.21987 | mV | ss_1v62_0c temp=0 vdd=1.62 sample 6 | 1.7958e-05 | 0.21987 | met on the schematic |
-| Input-referred offset before trim, 52 dB range, reported | no limit | 0.55156 | mV | tt temp=0 vdd=1.62 sample 1 | -0.90808 | 0.70795 | measured on the schematic (stretch) |
-| Phase margin of every feedback amplifier in its own loop: balancing loop in both ranges, each biquad integrator, reference buffer | at least 45 | 65.768 | deg | ss_1v62_0c | 65.768 | 96.873 | met on the schematic |
-| Reference start-up after fast and slow supply ramps: time from the end of the ramp until VREF stays within 10% of 0.6 V and the bias current within 10% of its final value | at most 100 | 10.385 | us | ss_1v62_0c | 0 | 10.385 | met on the schematic |
-| Channel gain at 500 Hz, 1 kHz band, 40 dB range, whole circuit with its logic | at least 39.2, at most 40.2 | 39.881 | dB | ff_1v98_70c band_hz=1000 range_db=40 tone_hz=500 | 39.713 | 39.881 | met on the schematic |
-| Channel gain at 500 Hz, 1 kHz band, 52 dB range, whole circuit with its logic | at least 51.2, at most 52.2 | 51.815 | dB | tt band_hz=1000 range_db=52 tone_hz=500 | 51.732 | 51.815 | met on the schematic |
-| Channel gain at 100 Hz, 150 Hz band, 52 dB range, whole circuit with its logic | at least 50.5, at most 51.8 | 51.254 | dB | tt band_hz=150 range_db=52 tone_hz=100 | 51.254 | 51.254 | met on the schematic |
-| Supply current with the logic running, both bands | at most 90 | 36.989 | uA | tt | 36.912 | 36.989 | met on the schematic |
-| Filter -3 dB corner, 150 Hz band, model from block simulations | at least 142.5, at most 157.5 |  | Hz |  |  |  | not measured |
-| Filter -3 dB corner, 1 kHz band, model from block simulations | at least 950, at most 1050 |  | Hz |  |  |  | not measured |
-| Model gain at 500 Hz, 1 kHz band, against the whole circuit on transistors, both ranges | at most 0.2 |  | dB |  |  |  | not measured |
-| Failures of the self-checking logic testbench around the model | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset, Icarus Verilog | at most 0 |  |  |  |  |  | not measured |
-| Routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Reference start-up with a worst-case offset of each sign on the bandgap core's amplifier | at most 100 | 10.891 | us | ss_1v62_0c | 0 | 10.891 | met on the schematic |
-| CMRR at 50 Hz of a part with a planted +3 mV input offset, trimmed first | at least 85 | 123.05 | dB | tt | 123.05 | 123.05 | met on the schematic |
-| Offset after trim of a part with a planted +5 mV input offset, trimmed at 1.8 V and 27 C, read over supply and temperature | at most 0.5 | 0.058697 | mV | tt temp=0 vdd=1.62 | 0.045463 | 0.058697 | met on the schematic |
-| Biquad Q from its block transient, 1 kHz band, recorded at every corner | no limit | 0.70701 |  | tt | 0.70701 | 0.70846 | measured on the schematic (stretch) |
-| Biquad gain at 500 Hz from its block transient, 1 kHz band, recorded at every corner | no limit | -0.26294 | dB | tt | -0.26294 | -0.25907 | measured on the schematic (stretch) |
-| Amplifier recovery after a 1 ms differential step that rails OUT_IA either way, 40 dB range | no limit | 9.385 | us | tt | 6.3309 | 12.866 | measured on the schematic (stretch) |
-| Amplifier gain at 500 Hz from the electrodes to OUT_IA, 52 dB range, small-signal | no limit | 52.034 | dB | tt | 51.956 | 52.034 | measured on the schematic (stretch) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
+|---|---|---|---|---|---|---|---|---|
+| Input-referred noise 0.5-150 Hz, 52 dB range, amplifier with its bias, core extracted | at most 5 | 1.3427 | uVrms | ss_1v62_0c temp=70 | 1.2473 | 1.3427 | met on the schematic | extracted: rovelle_ia_core; other blocks schematic |
+| Input-referred noise 0.5-150 Hz, 52 dB range, stretch | at most 3 | 1.3427 | uVrms | ss_1v62_0c temp=70 | 1.2473 | 1.3427 | met on the schematic (stretch) | extracted: rovelle_ia_core; other blocks schematic |
+| Sampled and folded noise of the biquad, input-referred, 52 dB range, estimated from .noise | no limit | 1.0526 | uVrms | tt | 0.93018 | 1.1846 | measured on the schematic (stretch) | extracted: rovelle_ia_core; other blocks schematic |
+| CMRR at 50 Hz at the amplifier output, 52 dB range, balanced source impedance, worst mismatch sample, core extracted | at least 85 | 94.686 | dB | tt sample 7 | 94.686 | 116.4 | met on the schematic | extracted: rovelle_ia_core; other blocks schematic |
+| CMRR at 50 Hz, stretch | at least 100 | 94.686 | dB | tt sample 7 | 94.686 | 116.4 | missed on the schematic (stretch) | extracted: rovelle_ia_core; other blocks schematic |
+| Input-referred PSRR at 50 Hz, 52 dB range, transistors | at least 70 | 98.417 | dB | ff_1v98_70c temp=70 | 98.417 | 110.22 | met on the schematic | extracted: rovelle_ia_core; other blocks schematic |
+| Input-referred offset after trim, 52 dB range, over supply and temperature; each process corner trimmed once at 1.8 V and 27 C | at most 0.5 | 0.15687 | mV | ff_1v98_70c temp=70 vdd=1.62 sample 5 | 0.0054223 | 0.15687 | met on the schematic | extracted: rovelle_ia_core; other blocks schematic |
+| Input-referred offset before trim, 52 dB range, reported | no limit | -0.06895 | mV | tt temp=0 vdd=1.62 sample 1 | -0.47979 | 0.59673 | measured on the schematic (stretch) | extracted: rovelle_ia_core; other blocks schematic |
+| Phase margin of every feedback amplifier in its own loop: balancing loop in both ranges, each biquad integrator, reference buffer | at least 45 | 65.07 | deg | ss_1v62_0c | 65.07 | 98.745 | met on the schematic | extracted: rovelle_ia_core; other blocks schematic |
+| Reference start-up after fast and slow supply ramps: time from the end of the ramp until VREF stays within 10% of 0.6 V and the bias current within 10% of its final value | at most 100 | 13.387 | us | ss_1v62_0c | 0 | 13.387 | met on the schematic | schematic |
+| Channel gain at 500 Hz, 1 kHz band, 40 dB range, whole circuit with its logic | at least 39.2, at most 40.2 | 39.849 | dB | ff_1v98_70c band_hz=1000 range_db=40 tone_hz=500 | 39.761 | 39.849 | met on the schematic | extracted: rovelle_ia_core; other blocks schematic |
+| Channel gain at 500 Hz, 1 kHz band, 52 dB range, whole circuit with its logic | at least 51.2, at most 52.2 | 51.815 | dB | tt band_hz=1000 range_db=52 tone_hz=500 | 51.766 | 51.815 | met on the schematic | extracted: rovelle_ia_core; other blocks schematic |
+| Channel gain at 100 Hz, 150 Hz band, 52 dB range, whole circuit with its logic | at least 50.5, at most 51.8 | 51.253 | dB | tt band_hz=150 range_db=52 tone_hz=100 | 51.253 | 51.253 | met on the schematic | extracted: rovelle_ia_core; other blocks schematic |
+| Supply current with the logic running, both bands | at most 90 | 37.579 | uA | tt | 37.21 | 37.579 | met on the schematic | extracted: rovelle_ia_core; other blocks schematic |
+| Filter -3 dB corner, 150 Hz band, model from block simulations | at least 142.5, at most 157.5 |  | Hz |  |  |  | not measured | not run |
+| Filter -3 dB corner, 1 kHz band, model from block simulations | at least 950, at most 1050 |  | Hz |  |  |  | not measured | not run |
+| Model gain at 500 Hz, 1 kHz band, against the whole circuit on transistors, both ranges | at most 0.2 |  | dB |  |  |  | not measured | not run |
+| Failures of the self-checking logic testbench around the model | at most 0 |  |  |  |  |  | not measured | not run |
+| Unknown outputs after reset, Icarus Verilog | at most 0 |  |  |  |  |  | not measured | not run |
+| Routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured | not run |
+| Worst setup slack at the slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured | not run |
+| Worst hold slack at the slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured | not run |
+| Reference start-up with a worst-case offset of each sign on the bandgap core's amplifier | at most 100 | 12.695 | us | ss_1v62_0c | 0 | 12.695 | met on the schematic | schematic |
+| CMRR at 50 Hz of a part with a planted +3 mV input offset, trimmed first | at least 85 | 110.12 | dB | tt | 110.12 | 110.12 | met on the schematic | extracted: rovelle_ia_core; other blocks schematic |
+| Offset after trim of a part with a planted +5 mV input offset, trimmed at 1.8 V and 27 C, read over supply and temperature | at most 0.5 | 0.057516 | mV | tt temp=0 vdd=1.62 | 0.049491 | 0.057516 | met on the schematic | extracted: rovelle_ia_core; other blocks schematic |
+| Input-referred PSRR at 50 Hz, 52 dB range, worst of ten fixed-seed mismatch samples, each trimmed first | at least 70 | 102.95 | dB | tt sample 2 | 102.95 | 129.27 | met on the schematic | extracted: rovelle_ia_core; other blocks schematic |
+| Biquad Q from its block transient, 1 kHz band, recorded at every corner | no limit | 0.70763 |  | tt | 0.70763 | 0.71054 | measured on the schematic (stretch) | schematic |
+| Biquad gain at 500 Hz from its block transient, 1 kHz band, recorded at every corner | no limit | -0.2627 | dB | tt | -0.2627 | -0.24839 | measured on the schematic (stretch) | schematic |
+| Amplifier recovery after a 1 ms differential step that rails OUT_IA either way, 40 dB range | no limit | 7.6041 | us | tt | 7.5224 | 12.719 | measured on the schematic (stretch) | extracted: rovelle_ia_core; other blocks schematic |
+| Amplifier gain at 500 Hz from the electrodes to OUT_IA, 52 dB range, small-signal | no limit | 52.033 | dB | tt | 51.977 | 52.033 | measured on the schematic (stretch) | extracted: rovelle_ia_core; other blocks schematic |
 <!-- RESULTS END -->
 
-This table predates the drawn input stage and the estimated wire loads. The figures of those changes that have been run are in doc/design_review.rst, doc/failures.md and doc/crossings.md.
+In the same run the sign-off of the drawn input stage (`signoff run signoff/rovelle_ia_core.toml`) ended in SIGNOFF PASS in 62 s: drc, lvs and pex passed, the noise row read 1.345 uVrms worst (ss_1v62_0c at 70 C) on Magic's extraction as written (1.343 in the table above, on the same extraction with its parallel fingers merged), and the fault `ia_core_r1_contact` was caught by lvs. The channel run also printed VREF's error at the biquad's sampling instants: 0.025 to 0.037 mV over the three corners in both ranges of the 1 kHz band, and 0.025 mV in the 150 Hz band at tt.
 
 The real-number model, the logic testbench and the logic's OpenROAD flow are not built yet.
 
@@ -72,7 +73,7 @@ make channel
 make check
 ```
 
-`make channel-eeg` runs the 150 Hz band in the 52 dB range the same way (about 27 minutes on one core). `make plots` redraws the datasheet's plots from bench runs, `make layout-image` redraws the layout picture, and `make crossings` runs each block's shortest testbench at the crossings of the specification's ranges and writes `doc/crossings.md`. The design runs use `sim/rovelle_sim.toml` and `crossings/rovelle_crossings.toml`, which CI does not run.
+`make channel-eeg` runs the 150 Hz band in the 52 dB range the same way (about 30 minutes on one core). `make plots` redraws the datasheet's plots from bench runs, `make layout-image` redraws the layout picture, and `make crossings` runs each block's shortest testbench at the crossings of the specification's ranges and writes `doc/crossings.md`. The design runs use `sim/rovelle_sim.toml` and `crossings/rovelle_crossings.toml`, which CI does not run.
 
 CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 

@@ -96,26 +96,29 @@ The IA's input stage (rovelle_ia_core) is drawn by `layout/rovelle_ia_core.py`, 
 - Each pair device and each cascode block has its own n-well, tied to its source (pairs) or drain (cascodes), with tap strips above and below. The tails share one n-well at VDD, interdigitated unit by unit.
 - R1's halves and R_S are ABBA with dummies. R2's 14 segments are spread through R_AB's 42, so both have one centroid. R2 and R_AB are 0.36 um wide, because Magic extracts a 0.35 um resistor as the kit's fixed-width model, which reads 14% higher and makes no noise in .noise.
 
-The drawn stage passes the kit's KLayout DRC and Magic's full rules with no error and matches its schematic in LVS. Its extraction (capacitance only) is what the noise, CMRR, PSRR, trim and channel rows simulate.
+In the clean-clone `.ci/run` of commit 2b3aada, `signoff run signoff/rovelle_ia_core.toml` ended in SIGNOFF PASS: the drawn stage passed the kit's KLayout DRC and Magic's full rules with no error, matched its schematic in LVS, and its noise row read 1.25 to 1.34 uVrms (at most 5) on Magic's capacitance-only extraction at the three corners; the layout fault `ia_core_r1_contact` (one R1 contact on the other half's net) was caught by lvs. That extraction, with its parallel fingers merged, is what the noise, CMRR, PSRR, trim, stability, recovery and channel rows of `signoff/rovelle.toml` simulate.
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI (a `.ci/run` of commit b9048ea on a clean clone), as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view. In this cut every block is simulated as its schematic, with junction areas on every MOSFET.
+The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI (a `.ci/run` of commit 2b3aada on a clean clone with an empty HOME), as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view: "extracted core" means that the input stage was simulated from Magic's capacitance-only extraction of its layout (parallel fingers merged by `tools/merge_fingers.py`, every capacitor kept) and every other block from its schematic with estimated wire loads; "schematic" means every block from its schematic with estimated wire loads. Junction areas are on every MOSFET.
 
 | Parameter | Conditions | Limit | Value | Unit | Source |
 |---|---|---|---|---|---|
-| Input-referred noise | 0.5 to 150 Hz, 52 dB range, every corner at 0, 27 and 70 C | at most 5.0 (stretch 3.0) | 1.22 to 1.33 | uVrms | row noise, .noise of the IA with its bias, schematic |
-| Filter noise, sampled and folded | input-referred, 52 dB range | reported | 0.94 to 1.21 (estimate) | uVrms | row filter_noise, estimate from .noise, schematic |
-| CMRR | 50 Hz at OUT_IA, 52 dB range, balanced electrodes, worst of 10 trimmed mismatch samples, tt | at least 85 (stretch 100) | 99.7 worst (sample 5), 1 of 10 samples below the stretch figure | dB | row cmrr, .ac, schematic |
-| PSRR, input-referred | 50 Hz on VDD, read on OUT_IA - VREF, 52 dB range, every corner at 0, 27 and 70 C | at least 70 | 98.8 to 110.3 | dB | row psrr, .ac, schematic |
-| Offset after trim | 52 dB range, trimmed at 1.8 V and 27 C, read at 1.62 and 1.98 V and at 0 and 70 C, 8 mismatch samples, every corner | at most 0.5 | 0.000 to 0.220 | mV | row offset_trimmed, operating point, schematic |
-| Offset before trim | as above | reported | -0.91 to +0.71 | mV | row offset_untrimmed, operating point, schematic |
-| Channel gain, 40 dB range | 500 Hz, 1 kHz band, every corner | 39.2 to 40.2 | 39.71 to 39.88 | dB | row gain_40, whole-channel transient with its logic, schematic |
-| Channel gain, 52 dB range | 500 Hz, 1 kHz band, every corner | 51.2 to 52.2 | 51.73 to 51.82 | dB | row gain_52, whole-channel transient with its logic, schematic |
-| Channel gain, EEG use | 100 Hz, 150 Hz band, 52 dB range, tt | 50.5 to 51.8 | 51.25 | dB | row eeg_gain, whole-channel transient with its logic, schematic |
-| Supply current | logic running, both bands, tt | at most 90 | 36.9 (150 Hz band), 37.0 (1 kHz band) | uA | row supply_current, transient with the logic as kit cells, schematic |
-| Start-up time | from the end of a 10 us or 1 ms supply ramp until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, every corner | at most 100 | 10.4 worst (ss_1v62_0c) | us | row startup, transient, schematic |
-| Phase margin | balancing loop in both ranges, each biquad integrator, reference buffer, every corner | at least 45 | 65.8 worst (bandgap core, ss_1v62_0c) | deg | row stability, .ac with the loop broken, schematic |
+| Input-referred noise | 0.5 to 150 Hz, 52 dB range, every corner at 0, 27 and 70 C | at most 5.0 (stretch 3.0) | 1.25 to 1.34 | uVrms | row noise, .noise of the IA with its bias, extracted core |
+| Filter noise, sampled and folded | input-referred, 52 dB range | reported | 0.93 to 1.18 (estimate) | uVrms | row filter_noise, estimate from .noise, extracted core |
+| CMRR | 50 Hz at OUT_IA, 52 dB range, balanced electrodes, worst of 10 trimmed mismatch samples, tt | at least 85 (stretch 100) | 94.7 worst (sample 7), 2 of 10 samples below the stretch figure | dB | row cmrr, .ac, extracted core |
+| PSRR, input-referred | 50 Hz on VDD, read on OUT_IA - VREF, 52 dB range, every corner at 0, 27 and 70 C | at least 70 | 98.4 to 110.2 | dB | row psrr, .ac, extracted core |
+| PSRR under mismatch | as above, worst of 10 trimmed mismatch samples, tt | at least 70 | 103.0 worst (sample 2) | dB | row psrr_mismatch, .ac, extracted core |
+| Offset after trim | 52 dB range, trimmed at 1.8 V and 27 C, read at 1.62 and 1.98 V and at 0 and 70 C, 8 mismatch samples, every corner | at most 0.5 | 0.005 to 0.157 | mV | row offset_trimmed, operating point, extracted core |
+| Offset before trim | as above | reported | -0.48 to +0.60 | mV | row offset_untrimmed, operating point, extracted core |
+| Channel gain, 40 dB range | 500 Hz, 1 kHz band, every corner | 39.2 to 40.2 | 39.76 to 39.85 | dB | row gain_40, whole-channel transient with its logic, extracted core |
+| Channel gain, 52 dB range | 500 Hz, 1 kHz band, every corner | 51.2 to 52.2 | 51.77 to 51.82 | dB | row gain_52, whole-channel transient with its logic, extracted core |
+| Channel gain, EEG use | 100 Hz, 150 Hz band, 52 dB range, tt | 50.5 to 51.8 | 51.25 | dB | row eeg_gain, whole-channel transient with its logic, extracted core |
+| VREF error at the sampling instants | end of each early phase, both ranges of the 1 kHz band at every corner, and the 150 Hz band at tt | reported | 0.025 to 0.037 | mV | vref_err_mv printed by the channel bench in the same runs, extracted core |
+| Supply current | logic running, both bands, tt | at most 90 | 37.2 (150 Hz band), 37.6 (1 kHz band) | uA | row supply_current, transient with the logic as kit cells, extracted core |
+| Start-up time | from the end of a 10 us or 1 ms supply ramp until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, every corner | at most 100 | 13.4 worst (ss_1v62_0c) | us | row startup, transient, schematic |
+| Start-up with a core amplifier offset | as above, with a worst-case offset of each sign on the bandgap core's amplifier | at most 100 | 12.7 worst (ss_1v62_0c) | us | row startup_core_offset, transient, schematic |
+| Phase margin | balancing loop in both ranges, each biquad integrator, reference buffer, every corner | at least 45 | 65.1 worst (ss_1v62_0c) | deg | row stability, .ac with the loop broken, extracted core |
 
 The plot run (`make plots`, tt, 1.8 V, 27 C, input stage extracted and the rest schematic) adds the following figures.
 
@@ -152,7 +155,7 @@ Biquad magnitude from its block transient at six tones in the 1 kHz band, driven
 
 ## Known limits
 
-- CMRR is lowest at the fast, hot corner, where the input stack has the least headroom: 93.6 dB on the worst of ten samples at ff_1v98_70c, from `signoff sim` of the cmrr bench on the schematic. The specification holds CMRR at the typical corner, and the 100 dB stretch figure is missed on four of those ten samples.
+- The 100 dB CMRR stretch figure is missed on 2 of the 10 mismatch samples at tt on the extracted core (94.7 dB worst, sign-off run above); the 85 dB limit is met on all of them. The fast, hot corner has the least headroom in the input stack: before the stage was drawn, `signoff sim` of the cmrr bench at ff_1v98_70c read 93.6 dB worst of ten samples on the schematic. That corner has not been run on the extraction, since the specification holds CMRR at the typical corner.
 - An offset of about 9.5 mV on the bandgap core's amplifier moves VREF by up to 7.0% (ff_1v98_70c, startup_offset bench on the schematic). The core starts at every corner with either sign.
 - The estimated wire loads of the blocks that are not drawn are fixed capacitors, so they do not follow the capacitor corner.
 - The filter corner rows (150 Hz and 1 kHz within 5%) come from the real-number model, which is not built yet. The biquad corner above is from the transistor block transient and covers the 1 kHz band at tt only. The model's agreement with the transistors, the logic testbench, the reset test and the OpenROAD flow of the clock logic are not built yet either.

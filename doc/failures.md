@@ -77,3 +77,9 @@ Each entry is a failure met while building the channel, with its cause and the f
 ## Simulation time of the extracted core
 
 - Failed: in a clean-clone `.ci/run` of commit e37d745, each 1 kHz channel run had used more than 28 minutes of CPU when the run was stopped, against about 6 minutes on the schematic core, so the 150 Hz run would not have fitted in CI's time. Cause: Magic extracts every finger as its own device, 954 devices in the input stage against about 120 in its schematic. Fix: `tools/merge_fingers.py` merges parallel fingers of equal model, L, W and nets into one multi-finger device and keeps every capacitor and resistor, and `signoff/rovelle.toml` simulates that netlist (113 devices). With `signoff sim` at tt, noise (1.2871 to 1.3149 uVrms) and the ia_ac gains (40.011 and 52.033 dB) read the same on both netlists to the printed digit.
+
+## Final figures with the drawn core and wire loads
+
+- Missed (stretch): on the extracted input stage the 100 dB CMRR stretch figure is missed on 2 of the 10 mismatch samples at tt (94.7 dB worst, sample 7, in the sign-off run of the clean-clone `.ci/run` of commit 2b3aada); on the schematic without wire loads it was 99.7 dB worst with 1 of 10 below. The 85 dB limit is met on every sample. Cause: not separated here; the extraction adds capacitance on the balancing and source nodes of the pairs, and the mismatch samples differ in their devices from those of the schematic. Not mended: it is a stretch figure, listed under the datasheet's known limits.
+- Missed (aim): CI took 2134 s (35.6 minutes) in that run against its 30 minute aim, 1818 s of it the 150 Hz channel run on one core. Cause: the 18 ms transient at about 34 time points a master cycle. What was tried is in the design review's finding 9; not mended.
+- Moved, still met: the start-up time at ss_1v62_0c went from 10.4 to 13.4 us (startup bench, schematic), the only row that moved by more than a few percent once the bias and reference blocks carried their estimated wire loads.
