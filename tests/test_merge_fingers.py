@@ -59,3 +59,18 @@ def test_garbled_and_empty_netlists_fail():
 
 def test_missing_file_fails(tmp_path):
     assert merge_fingers.main([str(tmp_path / "none.spice"), "--out", str(tmp_path / "out.spice")]) == 1
+
+
+def test_fingers_after_the_last_other_line_are_kept():
+    text = ("Xa D G S B sky130_fd_pr__nfet_01v8 w=10 l=1 ad=1 as=2 pd=3 ps=4\n"
+            "Xb S G D B sky130_fd_pr__nfet_01v8 w=10 l=1 ad=1 as=2 pd=3 ps=4\n")
+    merged = devices(merge_fingers.merge(text))
+    assert len(merged) == 1
+    assert params(next(iter(merged.values())))["nf"] == 2
+
+
+def test_a_finger_with_a_multiplier_or_finger_count_is_refused():
+    for extra in ("m=2", "nf=2", "mult=2"):
+        text = f"Xa D G S B sky130_fd_pr__nfet_01v8 w=10 l=1 ad=1 as=2 pd=3 ps=4 {extra}\n.ends\n"
+        with pytest.raises(merge_fingers.MergeError):
+            merge_fingers.merge(text)

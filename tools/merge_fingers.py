@@ -50,6 +50,10 @@ def merge(text):
         missing = [name for name in ("w", "l", *JUNCTIONS) if name not in found]
         if missing:
             raise MergeError(f"no {', '.join(missing)} in: {line}")
+        others = sorted(set(found) - {"w", "l", *JUNCTIONS})
+        if others:
+            # m, mult or nf on a finger would change what one line stands for; none is merged blindly.
+            raise MergeError(f"parameter {', '.join(others)} is not merged, in: {line}")
         first, second = sorted((drain, source))
         key = (model, found["l"], found["w"], gate, bulk, first, second)
         group = groups.setdefault(key, {"fingers": 0, "ad": 0.0, "pd": 0.0, "as": 0.0, "ps": 0.0, "at": len(kept)})
@@ -73,6 +77,7 @@ def merge(text):
     for index, line in enumerate(kept):
         out.extend(devices.get(index, []))
         out.append(line)
+    out.extend(devices.get(len(kept), []))
     return "\n".join(out) + "\n"
 
 
