@@ -44,6 +44,12 @@ build/clkgen/rovelle_clkgen_cells.sp: build/clkgen/rovelle_clkgen.json tools/cel
 	$(PYTHON) tools/cells2spice.py $< --top rovelle_clkgen --kit-spice $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
 	  --ports clk,rst_n,band,ph1,ph2,ph1e,ph2e --out $@
 
+# CLOCK LOGIC THROUGH THE STOCK FLOW
+# Outside CI's build: the flow bench runs the same script under signoff.
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
+
 # BENCH VIEWS
 benches: build/benches/rovelle_bias_broken_core_gate.sp
 

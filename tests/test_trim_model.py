@@ -1,0 +1,70 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "trim"))
+import model_part  # noqa: E402
+import rovelle_trim as trim  # noqa: E402
+
+PARAMS = ROOT / "model" / "rovelle_nominal.params"
+
+
+def nominal(name):
+    for line in PARAMS.read_text().splitlines():
+        if line.split() and line.split()[0] == name:
+            return float(line.split()[1])
+    raise KeyError(name)
+
+
+STEP = nominal("trim_step_v")
+GAIN = nominal("gain_core") * nominal("divider_52") / (1 + 1 / nominal("loop_gain_52"))
+
+
+@pytest.fixture(scope="module")
+def program(tmp_path_factory):
+    return model_part.compile_model(tmp_path_factory.mktemp("model"))
+
+
+def search(program, offset_v, read=None):
+    part = model_part.ModelPart(program, PARAMS, offset_v)
+    return trim.search(read or part.read, rising=False, gain=GAIN)
+
+
+# Offsets across the range, both signs; 6.1 mV lies inside the last half step.
+@pytest.mark.parametrize("offset_mv", [2.7, -2.7, 5.15, -4.4, 0.93, -0.21, 6.1, -6.1])
+def test_model_part_trims_within_half_a_step(program, offset_mv):
+    result = search(program, offset_mv * 1e-3)
+    assert abs(result["offset_v"]) <= STEP / 2 + 20e-6
+    assert result["untrimmed_v"] == pytest.approx(offset_mv * 1e-3, abs=20e-6)
+    assert result["step_v"] == pytest.approx(STEP, rel=0.02)
+
+
+def test_larger_code_pulls_the_model_down(program):
+    part = model_part.ModelPart(program, PARAMS, 0.0)
+    assert part.read(15) - part.read(16) == pytest.approx(STEP * GAIN, rel=0.05)
+
+
+@pytest.mark.parametrize("offset_mv", [7.5, -7.5])
+def test_offset_beyond_the_range_is_an_error(program, offset_mv):
+    with pytest.raises(trim.TrimError, match="beyond the trim range|outside the linear range"):
+        search(program, offset_mv * 1e-3)
+
+
+@pytest.mark.parametrize("bad", [math.nan, "0.12", None])
+def test_garbled_reading_fails(program, bad):
+    part = model_part.ModelPart(program, PARAMS, 1.3e-3)
+
+    def read(code):
+        return bad if code == 16 else part.read(code)
+
+    with pytest.raises(trim.TrimError):
+        trim.search(read, rising=False, gain=GAIN)
+
+
+def test_missing_parameter_file_fails(program, tmp_path):
+    part = model_part.ModelPart(program, tmp_path / "none.params", 0.0)
+    with pytest.raises(trim.TrimError):
+        part.read(16)
