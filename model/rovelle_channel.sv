@@ -177,13 +177,14 @@ module rovelle_channel (
     // The amplifier is read at every master edge for probes, and at the fall of ph1e by the biquad.
     always @(posedge clk) out_ia <= amplifier(vin, noise_now, range52, trim);
 
-    always @(negedge ph1e) begin
+    // Reset drops the phases too, and those falls must not move the integrators.
+    always @(negedge ph1e) if (rst_n) begin
         noise_now = noise_sample(master_hz / (band ? 12.0 : 80.0));
         sampled_input = amplifier(vin, noise_now, range52, trim);
         sampled_int1 = int1;
     end
 
-    always @(negedge ph2e) begin
+    always @(negedge ph2e) if (rst_n) begin
         out = (out + a_couple * sampled_int1) / (1.0 + a_damp);
         int1 = int1 + a_input * sampled_input - a_feedback * out;
     end
