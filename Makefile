@@ -112,6 +112,24 @@ plots: deps layout
 	  --out build/plots
 	$(PYTHON) tools/plots.py build/plots
 
+# MODEL PLOTS
+# Channel gain against frequency and the trim transfer, from the model and agreement benches at tt of a sign-off
+# run (by default the last one here).
+MODEL_RUN ?= build/signoff/rovelle
+MODEL_LABEL ?= signoff run of signoff/rovelle.toml, input stage extracted
+.PHONY: model-plots
+model-plots: deps rtl
+	$(PYTHON) model/datasheet_plots.py $(MODEL_RUN) --label "$(MODEL_LABEL)"
+
+# LONG RECORDS ON THE MODEL
+# Seconds of ECG, noise and a slow ramp in each band and range, on the parameters that the model bench finds at
+# tt. Writes doc/records.md and its plots.
+.PHONY: records
+records: deps rtl layout
+	signoff sim signoff/rovelle.toml model --corner tt --out build/records/model
+	$(PYTHON) model/records.py --params build/records/model/spec/model/tt/channel.params --out build/records \
+	  --doc doc/records.md
+
 # CROSSINGS
 # Two runs at a time on two cores each. Outside CI: the record is doc/crossings.md.
 CROSSINGS_OUT ?= build/crossings

@@ -103,3 +103,15 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - Own row ``psrr_mismatch``: ten fixed-seed mismatch samples at tt, each trimmed first, at least 70 dB.
      - Row ``psrr_mismatch``.
      - met (103.0 dB worst of ten samples at tt on the extracted input stage, sign-off run of the clean-clone ``.ci/run`` of commit 2b3aada; 101.5 dB earlier in ``signoff sim`` of the psrr bench with the input stage as schematic)
+   * - 16
+     - BAND unknown at the release of reset: the clock logic loads an unknown band, its end-of-period compare is then unknown, the count never wraps to a known value, and every phase stays X until the next reset (2888 unknown outputs in the reset test with BAND left X for ten cycles).
+     - medium
+     - None in the logic: a flop holds 0 or 1 in silicon, so this is simulation pessimism, and BAND is a static pin. The datasheet requires BAND driven when RST_N is released.
+     - Row ``logic_reset`` (BAND and RST_N driven from time 0) and the testbench's band changes in every phase.
+     - not mended, written down (datasheet, Clock logic)
+   * - 17
+     - A model that took the biquad's ratios from the drawn values would pass a biquad whose coupling capacitor is drawn at twice its width, whose corner is 1.78 kHz in the 1 kHz band (``signoff sim`` of the model bench at tt with the fault applied).
+     - medium
+     - The model bench fits the ratios to the sampled integrator outputs of a block transient at each corner, and the corner is found by tones through the model.
+     - Rows ``filter_corner_150`` and ``filter_corner_1k``; fault ``couple_unit_wide`` (coupling capacitor twice its width) must fail row ``filter_corner_1k``.
+     - @@F17@@

@@ -23,9 +23,7 @@ RECORD_HZ = 10e3
 TRIM = 16
 QRS_V = {0: 1e-3, 1: 0.25e-3}  # range52: height of the R wave
 
-# Every second line is taken because the testbench's writer and the model's biquad both wake on the fall
-# of ph2e. Icarus alternates their order, so every=1 repeats each OUT value on two lines.
-EVERY = 2
+EVERY = 1  # every biquad sample
 
 SETTLE_S = 0.1
 NOISE_SETTLE_S = 0.5  # lets the slow poles of the 1/f bank fill up
@@ -358,7 +356,7 @@ def analyse_noise(values, band, output, gain):
     for high in sorted({150.0, CORNERS[band]}):
         bands.append((high, math.sqrt(band_power(frequency, unfiltered, 0.5, high)),
                       model.band_noise(white, corner, 0.5, high)))
-    return {"decades": decades, "bands": bands, "repeats": repeats(out), "lines": out.size,
+    return {"decades": decades, "bands": bands, "repeats": repeats(out[keep]), "lines": out.size,
             "segments": int((keep.sum() - SEGMENT_S * rate) // (SEGMENT_S * rate / 2)) + 1,
             "plot": (frequency, referred, formula * butterworth_gain(frequency, CORNERS[band]) ** 2)}
 
@@ -530,10 +528,9 @@ def note(path, context, tones, ecgs, noises, ramps, checks):
         "",
         f"The R gain is the mean over {ecgs[(0, 0)]['beats']} beats of the peak above the baseline between T and "
         "the next P. The rms errors are referred to the input. The delay is the shift of the ideal channel that "
-        "minimises the error without noise. It comes to one and a half biquad periods in both bands. Half a "
-        "period is the model's own, from the input sample at the fall of ph1e to the update of OUT, beyond the "
-        "Butterworth's delay. The other period is the testbench's, because the lines kept hold the value of the "
-        "period before (see Findings).",
+        "minimises the error without noise. Beyond the Butterworth's own delay, about half a biquad period of it "
+        "is the model's, from the input sample at the fall of ph1e to the update of OUT at the fall of ph2e, and "
+        "one master cycle is the testbench's, which writes each line at the falling master edge after that update.",
         "",
         "![ECG records](img/records_ecg.png)",
         "",
@@ -694,15 +691,7 @@ def main():
     sha = hashlib.sha256(params.read_bytes()).hexdigest()[:12]
     tool = subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout.splitlines()[0]
     findings = [
-        "The testbench writes a record line on the fall of ph2e, the same event on which the model's biquad "
-        "updates OUT. Icarus runs the two in alternating order, so with every=1 each OUT value appears on two "
-        "consecutive lines and each even line is a period late. These records use every=2, which keeps only "
-        "the late lines and gives a clean sequence at half the biquad rate with one period of extra delay. "
-        f"The noise records were checked for repeated samples ({repeated} found).",
-        "At the first master edge, while reset is still asserted, ph1e and ph2e go from unknown to low and the "
-        "model's biquad takes one step. The model clears its integrators only on a falling rst_n, which never "
-        "happens because rst_n starts low. The step is a single sample of OUT_IA and is settled long before "
-        "any record is measured.",
+        f"The noise records were checked for repeated OUT samples after their settling ({repeated} found).",
         "The model's white noise is drawn at the biquad's sample rate and is not folded. The amplifier's wideband "
         "noise that the switched-capacitor input samples is therefore missing from these figures.",
     ]

@@ -109,12 +109,18 @@ module rovelle_channel_tb;
     end
 
     // RECORDED OUTPUT
-    // One line a biquad sample, or every output_every-th: time, OUT - VREF and OUT_IA - VREF.
-    always @(negedge ph2e) begin
-        if (recording) begin
+    // One line a biquad sample, or every output_every-th: time, OUT - VREF and OUT_IA - VREF. The line is written
+    // at the next falling master edge, because OUT itself moves at the fall of ph2e.
+    logic sample_due = 1'b0;
+
+    always @(negedge ph2e) if (recording) sample_due <= 1'b1;
+
+    always @(negedge clk) begin
+        if (sample_due) begin
             if (output_count % output_every == 0)
                 $fdisplay(output_file, "%.9e %.9e %.9e", $realtime * 1e-9, out, out_ia);
             output_count++;
+            sample_due <= 1'b0;
         end
     end
 

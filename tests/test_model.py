@@ -183,3 +183,21 @@ def test_channel_deck_sets_range_and_paths(tmp_path):
 
 def test_printed_values():
     assert model.printed("gain_db = 39.7\nnoise\nx = 1e-3\n") == {"gain_db": 39.7, "x": 1e-3}
+
+
+# DATASHEET PLOTS
+def test_transistor_points_from_a_run(tmp_path):
+    sys.path.insert(0, str(ROOT / "model"))
+    import datasheet_plots as model_plots
+
+    folder = tmp_path / "spec" / "agreement" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("model40_db = 39.78\ntransistors40_db = 39.8\ntransistors52_db = 51.81\n")
+    assert model_plots.transistor_points(tmp_path) == [(1, 0, 500.0, 39.8), (1, 1, 500.0, 51.81)]
+    eeg = tmp_path / "spec" / "channel" / model_plots.EEG_RUN
+    eeg.mkdir(parents=True)
+    (eeg / "run.log").write_text("gain_db = 51.25\n")
+    assert model_plots.transistor_points(tmp_path)[-1] == (0, 1, 100.0, 51.25)
+    (folder / "command.log").write_text("transistors40_db = 39.8\n")
+    with pytest.raises(KeyError):
+        model_plots.transistor_points(tmp_path)

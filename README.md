@@ -64,7 +64,7 @@ The real-number model, the logic testbench and the logic's OpenROAD flow are not
 
 ## Getting started
 
-The machine needs ngspice 45 with XSPICE and the Icarus shim (d_cosim), Icarus Verilog 13, Yosys, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3.11 and `signoff`. `signoff` is the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The machine needs ngspice 45 with XSPICE and the Icarus shim (d_cosim), Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3.11 and `signoff`. `signoff` is the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Two commands do all of the set-up on a fresh machine. The first builds the clock logic and the drawn input stage, then runs the channel at the typical corner in the 1 kHz band, both ranges side by side, and prints the gain and VREF's error at the sampling instants in each (about 6 minutes on two cores). The second builds everything (gm/ID tables, logic, synthesised cells, layout), runs the Python tests and then `signoff run` on each configuration in `signoff/`, side by side.
 
@@ -73,7 +73,7 @@ make channel
 make check
 ```
 
-`make channel-eeg` runs the 150 Hz band in the 52 dB range the same way (about 30 minutes on one core). `make plots` redraws the datasheet's plots from bench runs, `make layout-image` redraws the layout picture, and `make crossings` runs each block's shortest testbench at the crossings of the specification's ranges and writes `doc/crossings.md`. The design runs use `sim/rovelle_sim.toml` and `crossings/rovelle_crossings.toml`, which CI does not run.
+`make channel-eeg` runs the 150 Hz band in the 52 dB range the same way (about 30 minutes on one core). `make records` plays seconds of a synthetic ECG, noise and a slow ramp through the channel model in each band and range and writes `doc/records.md`. `make flow` takes the clock logic through the stock OpenROAD flow on its own, and `make model-plots` redraws the model's datasheet plots from a sign-off run. `make plots` redraws the datasheet's plots from bench runs, `make layout-image` redraws the layout picture, and `make crossings` runs each block's shortest testbench at the crossings of the specification's ranges and writes `doc/crossings.md`. The design runs use `sim/rovelle_sim.toml` and `crossings/rovelle_crossings.toml`, which CI does not run.
 
 CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 
@@ -84,8 +84,10 @@ CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 | `design/` | one SPICE subcircuit per block, `rovelle_<block>.sp`, with estimated wire loads written by `tools/wire_loads.py` in every block that is not drawn |
 | `layout/` | `rovelle_ia_core.py`, the gdstk script of the drawn input stage (writes `build/gds/rovelle_ia_core.gds`) |
 | `rtl/` | `rovelle_clkgen.sv` |
-| `benches/` | ngspice decks, the amplifier fixture `ia_fixture.sp` that the amplifier benches include, and the command benches that trim each part first |
-| `trim/` | `rovelle_trim.py`, the production trim procedure |
+| `model/` | `rovelle_channel.sv`, the real-number model of the channel, its testbench, `rovelle_model.py` (block simulations that write its parameter file, and runs in Icarus), the long records and the model's datasheet plots |
+| `flow/` | the OpenROAD flow configuration of the clock logic and `run.py`, which runs it and times the routed block |
+| `benches/` | ngspice decks, the amplifier fixture `ia_fixture.sp` that the amplifier benches include, the command benches that trim each part first, the model and agreement benches, and the logic testbenches with their runner |
+| `trim/` | `rovelle_trim.py`, the production trim procedure, and `model_part.py`, a part on the model for its tests |
 | `tools/` | `gmid.py` (gm/ID tables from ngspice sweeps), `cells2spice.py` (synthesised logic as kit-cell SPICE), `wire_loads.py`, `crossings.py`, `plots.py`, `results.py` |
 | `signoff/` | `rovelle.toml` (the channel, kind models) and `rovelle_ia_core.toml` (the drawn input stage, kind analog), each with its locked limits, and the list of open items |
 | `sim/`, `crossings/` | configurations for design runs outside CI |

@@ -2,7 +2,7 @@
 
 Rovelle is a biopotential input channel on SKY130 for a wearable ECG and EEG sensor chip. It takes an AC-coupled electrode pair at a 0.6 V common mode, amplifies it by 40 or 52 dB in a current-balancing instrumentation amplifier (IA), and band-limits it to 150 Hz or 1 kHz in a switched-capacitor Butterworth biquad. A 5-bit current DAC trims the IA offset in production. The channel runs from one 1.62 to 1.98 V supply over 0 to 70 C and needs a 1.2 MHz master clock.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the clock logic is SystemVerilog. The IA's input stage is drawn, and every row that holds it simulates its extraction. The other blocks are simulated as schematics with junction areas and estimated wire loads.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the clock logic is SystemVerilog. The IA's input stage is drawn, and every row that holds it simulates its extraction. The other blocks are simulated as schematics with junction areas and estimated wire loads. A real-number SystemVerilog model of the whole channel, whose parameters come from block simulations at each corner, gives the filter corners and carries the records that are too long for transistors.
 
 ## Block diagram
 
@@ -84,6 +84,18 @@ Production trim (trim/rovelle_trim.py) runs once per part at 1.8 V and 27 C, in 
 
 The search stops with an error, rather than keeping a code, when a reading is missing or not a number, when the two final readings do not straddle zero, or when the offset lies beyond the trim range. The kept code is then held while supply and temperature move. An untrimmed part can rail OUT_IA in the 52 dB range, which the sign-only search tolerates.
 
+On a tester, the procedure is called as `rovelle_trim.search(read, rising=False, gain=G)`. `read(code)` sets TRIM[4:0], waits for OUT_IA to settle and returns OUT_IA - VREF in volts (averaged over a few ms to remove noise). `rising=False` says that a larger code lowers OUT_IA. G is the part's 52 dB gain in V/V, measured or taken as 398; without it the step is taken as 0.4 mV. The result holds the code to program, the offset left and the offset before trim, both referred to the input, and the step. Each part takes seven reads.
+
+| Read | Code | Use |
+|---|---|---|
+| 1 to 5 | 16, then each lower bit set in turn | sign of OUT_IA - VREF, one decision each |
+| 6 | the code after five decisions | residual, must be within +/- 0.25 V |
+| 7 | its neighbour across zero | residual of the other side, and the step |
+
+The procedure was tested on the model (`trim/model_part.py` runs it in Icarus, `tests/test_trim_model.py`) with planted offsets of +2.7, -2.7, +5.15, -4.4, +0.93, -0.21, +6.1 and -6.1 mV. Each part was brought within half a step, and the reported offset before trim was within 20 uV of the planted one. Offsets of +7.5 and -7.5 mV stop with an error, and so does a garbled reading (not a number, a string, or none). The plot below is the same procedure on the model with the parameters that the model bench found at tt.
+
+![Offset after trim against the offset before trim, on the model](img/trim_transfer.png)
+
 ## Drawn input stage
 
 The IA's input stage (rovelle_ia_core) is drawn by `layout/rovelle_ia_core.py`, a gdstk script, and the schematic carries exactly the fingers that the layout draws. It measures 207.8 by 386.9 um (80,408 um2), from the lvs figure of `signoff run signoff/rovelle_ia_core.toml`.
@@ -97,6 +109,65 @@ The IA's input stage (rovelle_ia_core) is drawn by `layout/rovelle_ia_core.py`, 
 - R1's halves and R_S are ABBA with dummies. R2's 14 segments are spread through R_AB's 42, so both have one centroid. R2 and R_AB are 0.36 um wide, because Magic extracts a 0.35 um resistor as the kit's fixed-width model, which reads 14% higher and makes no noise in .noise.
 
 In the clean-clone `.ci/run` of commit 2b3aada, `signoff run signoff/rovelle_ia_core.toml` ended in SIGNOFF PASS: the drawn stage passed the kit's KLayout DRC and Magic's full rules with no error, matched its schematic in LVS, and its noise row read 1.25 to 1.34 uVrms (at most 5) on Magic's capacitance-only extraction at the three corners; the layout fault `ia_core_r1_contact` (one R1 contact on the other half's net) was caught by lvs. That extraction, with its parallel fingers merged, is what the noise, CMRR, PSRR, trim, stability, recovery and channel rows of `signoff/rovelle.toml` simulate.
+
+## Channel model
+
+`model/rovelle_channel.sv` models the channel in real-number SystemVerilog. It holds its own instance of the clock logic, so its biquad runs on the same phases as the circuit and its corner follows the clock division.
+
+- Amplifier: OUT_IA - VREF = u + a2 u^2 + a3 u^3, clipped at the measured swing, with u = G (vin + v_noise + V_os - (code - 15.5) V_step). The closed-loop gain is G = G_core D / (1 + 1/T), where D is the string's tap (4 or 16) and T the balancing loop's gain, four times larger in the 40 dB range than in the 52 dB range.
+- Noise: input-referred, drawn at the biquad's sample rate from a fixed seed. A white part and a bank of one-pole filters, three a decade from 0.01 Hz, give the density e_w^2 (1 + f_c / f) of the amplifier's .noise. The white part is limited to half the sample rate and is not folded.
+- Biquad: at the fall of ph1e the input and the first integrator are sampled, and at the fall of ph2e both integrators move at once, OUT(n) = (OUT(n-1) + a_c int1(n-1)) / (1 + a_d) and int1(n) = int1(n-1) + a_in IN(n) - a_fb OUT(n). The feedback and damping capacitors see the final OUT of the same ph2, so those two paths have no delay.
+
+The parameter file is plain text, one name and value a line. The model bench (`benches/model.py`) writes it at each corner from block simulations through signoff's models and netlists, with the input stage extracted.
+
+| Parameter | Block simulation | tt value |
+|---|---|---|
+| G_core, T | .ac gain at 500 Hz from the electrodes to OUT_IA in both ranges, solved for the core ratio and the loop gain | 25.05, 338 (50.6 dB) |
+| V_step, V_os | operating point at codes 15 and 16, 52 dB range | 0.393 mV, 0.011 mV |
+| a2, a3, swing | DC sweep of an input offset from -0.4 to +0.8 mV, and +/- 5 mV for the rails | 2.4e-4 /V, -1.9e-4 /V^2, -0.59 to +1.18 V |
+| e_w, f_c | .noise of the amplifier with its bias, 0.5 Hz to 10 kHz, fitted in relative error | 30.7 nV/rtHz, 276 Hz |
+| a_in, a_fb, a_c, a_d | transient of the biquad with its phase drivers, 700 Hz tone, both integrators sampled once a period and fitted to the difference equations (largest misfit 0.6% of a step) | 0.04461, 0.04444, 0.09269, 0.09278 |
+
+The tt values are from `signoff sim signoff/rovelle.toml model --corner tt`, input stage extracted and the rest schematic. The drawn capacitor ratios would give 0.04441 for the first pair and 0.09293 for the second. The filter corners are found by tones through the model with its noise off, by bisection in frequency against the gain at a twentieth of the corner.
+
+| Parameter | Limit | Value | Unit | Source |
+|---|---|---|---|---|
+| Filter -3 dB corner, 150 Hz band | 142.5 to 157.5 | @@FC150@@ | Hz | row filter_corner_150, model from block simulations at every corner |
+| Filter -3 dB corner, 1 kHz band | 950 to 1050 | @@FC1K@@ | Hz | row filter_corner_1k, model from block simulations at every corner |
+| Model gain against transistors | at most 0.2 | @@AGREE@@ | dB | row model_agreement, 500 Hz, 1 kHz band, both ranges, every corner |
+| Trim step | reported | @@STEP@@ | mV | trim_step_mv of the model bench, every corner |
+
+The agreement bench (`benches/agreement.py`) repeats the block simulations at its corner, runs the model at 500 Hz in the 1 kHz band with the channel bench's timing (1 ms of settling, one period, 2 mV and 0.5 mV inputs), then runs the channel deck on transistors with the same models, and prints the larger difference of the two ranges. All values are from the sign-off run named under Electrical characteristics.
+
+![Channel gain against frequency from the model, with the transistor points](img/channel_gain.png)
+
+Gain from the electrodes to OUT - VREF in both bands and both ranges, from tones through the model with the parameters that the agreement bench found at tt in the sign-off run, and the whole circuit on transistors at tt in the same run (500 Hz in both ranges of the 1 kHz band, 100 Hz in the 150 Hz band).
+
+Records too long for CI (seconds of a synthetic ECG, noise spectra, linearity) run on the model with `make records`, which writes its results to the records note in this folder.
+
+## Clock logic
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | master clock, 1.2 MHz |
+| rst_n | input | asynchronous reset, active low |
+| band | input | 0 divides by 80 (150 Hz band), 1 by 12 (1 kHz band), taken at the end of a period |
+| ph1, ph2 | output | non-overlapping phases, each period/2 - 1 master cycles, one cycle apart |
+| ph1e, ph2e | output | early phases, rise with ph1 and ph2 and fall one master cycle sooner |
+
+The self-checking testbench (`benches/logic_tb.sv`, run by `benches/logic.py`) checks, in both bands, every period length, every phase width, the non-overlap and the order of the early phases at every edge, band changes requested in each phase (each taken at the end of its period), and reset asserted in the middle of ph1 and of ph2. It also runs tones through the model with its drawn parameters and holds the gain to an ideal two-pole Butterworth at the band's corner (0.15 dB at fc/10 and fc/2, 0.3 dB at fc, 0.6 dB at 2 fc). The reset test (`benches/logic_reset_tb.sv`) counts outputs that are X or Z, or NaN on the model's outputs, at every master cycle after reset is released.
+
+`flow/run.py` takes the clock logic through the stock OpenROAD flow for sky130hd (`flow/config.mk`, CORNERS slow and fast, with the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty), then times the routed design at each corner alone, with its own extracted parasitics and a 5% derate (late 1.05, early 0.95).
+
+| Figure | Limit | Value | Unit | Source |
+|---|---|---|---|---|
+| Testbench failures | 0 | @@FAILS@@ | | row logic_bench |
+| Unknown outputs after reset | 0 | @@UNKNOWNS@@ | | row logic_reset |
+| Routing and antenna violations | 0 | @@VIOL@@ | | row flow_violations |
+| Worst setup slack, slow and fast | at least 0 | @@SETUP@@ | ns | row flow_setup_slack |
+| Worst hold slack, slow and fast | at least 0 | @@HOLD@@ | ns | row flow_hold_slack |
+
+The routed block holds 65 cells, 13 of them flip-flops, in a 60 by 60 um die at 35% utilisation (run of `flow/run.py` while the flow was built). The worst hold path is the removal check of rst_n at the fast corner. BAND must be driven (0 or 1) when reset is released: in simulation an unknown BAND at that edge leaves the period's end unknown, and the phases stay unknown until the next reset.
 
 ## Electrical characteristics
 

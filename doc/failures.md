@@ -83,3 +83,15 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Missed (stretch): on the extracted input stage the 100 dB CMRR stretch figure is missed on 2 of the 10 mismatch samples at tt (94.7 dB worst, sample 7, in the sign-off run of the clean-clone `.ci/run` of commit 2b3aada); on the schematic without wire loads it was 99.7 dB worst with 1 of 10 below. The 85 dB limit is met on every sample. Cause: not separated here; the extraction adds capacitance on the balancing and source nodes of the pairs, and the mismatch samples differ in their devices from those of the schematic. Not mended: it is a stretch figure, listed under the datasheet's known limits.
 - Missed (aim): CI took 2134 s (35.6 minutes) in that run against its 30 minute aim, 1818 s of it the 150 Hz channel run on one core. Cause: the 18 ms transient at about 34 time points a master cycle. What was tried is in the design review's finding 9; not mended.
 - Moved, still met: the start-up time at ss_1v62_0c went from 10.4 to 13.4 us (startup bench, schematic), the only row that moved by more than a few percent once the bias and reference blocks carried their estimated wire loads.
+
+## Model, logic testbench and flow
+
+- Failed: the first model bench stopped with "indexing a scalar" on `vm(OUT_IA,VREF)[0]` after a one-point `.ac`, and with "no such plot named noise1" after `.noise`. Cause: a one-point analysis gives scalars, and ngspice numbers its plots across every analysis of the session, so the spectrum plot of the first `.noise` was noise3. Fix: the scalar is read as it is, and the spectrum is taken with `setplot previous`.
+- Failed: the model's parameter reader did not compile in Icarus 13, which has no associative array with string keys and compares `case` on a string wrongly. Fix: a bit a parameter marks what was read, and the name is scanned into a bit vector for the `case`.
+- Failed: with the planted biquad fault (coupling capacitor at twice its width) the corner search stopped with an error instead of a figure, because the faulted 1 kHz corner (1.78 kHz at tt) lay outside the bracket of 0.6 to 1.6 times the nominal corner. Fix: the bracket is a quarter to four times the nominal corner, with 18 bisection steps.
+- Failed: the first trim tests on the model reported the offset before trim 2.5% high (2.768 mV for 2.700 mV planted). Cause: without a gain the search takes the step as the nominal 0.4 mV, while the model's step at tt is 0.393 mV. Fix: the tests pass the part's 52 dB gain, as the benches do.
+- Failed: a reset asserted while ph2e was high left OUT and int1 of the model at about -1.6 and -0.8 mV instead of zero. Cause: reset drops ph2e, and the biquad's update on that fall ran after the clear. Fix: the model's phase edges move the integrators only while rst_n is high.
+- Failed: with one output line a biquad sample, every second line of a long record repeated the OUT before it, so the record ran a period late. Cause: the testbench wrote its line on the fall of ph2e, the same event on which the model moves OUT, and Icarus alternates the two. Fix: the line is written at the next falling master edge.
+- Failed: the logic testbench's check for unknown phases fired on every cycle with every phase known. Cause: Icarus 13 returns 1 for `$isunknown` of a concatenation. Fix: the check uses the reduction XOR compared with 1'bx.
+- Failed: in the flow script, slack read after `extract_parasitics` left 85 drivers without parasitics, so the timer did not use the extracted RC. Fix: the parasitics are written to SPEF and read back before timing.
+- Not mended: an unknown BAND at the release of reset leaves the clock logic's period end unknown in simulation, and every phase stays X until the next reset (the reset test with BAND left X printed 2888 unknown outputs). The flop holds a 0 or a 1 in silicon, so this is simulation pessimism; BAND is a static pin, and the datasheet requires it driven at reset.
