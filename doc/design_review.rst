@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the channel was reviewed before any circuit was designed, and again for the bandgap core's start-up. Each finding below has the failing case that showed it, its severity, the fix that went into the design, and the run or test that covers it. A state of "open" means that the covering run exists and misses, or that the part it needs is not built yet; it is then listed in ``signoff/pending``. Figures in the state column of findings 1 to 8 come from ``signoff run signoff/rovelle.toml`` in the clean-clone ``.ci/run`` of commit 2b3aada, with the input stage simulated from its extraction wherever a bench holds it (cmrr, psrr, trim, stability, recovery, noise and channel benches) and every other block from its schematic with estimated wire loads; the startup and biquad benches hold no input stage and are schematic. Later findings name their own runs.
+The plan of the channel was reviewed before any circuit was designed, and again for the bandgap core's start-up. Each finding below has the failing case that showed it, its severity, the fix that went into the design, and the run or test that covers it. A state of "open" means that the covering run exists and misses, or that the part it needs is not built yet; it is then listed in ``signoff/pending``. Figures in the state column of findings 1 to 8 come from ``signoff run signoff/rovelle.toml`` in the clean-clone ``.ci/run`` of commit 2b3aada, and the clean-clone ``.ci/run`` of commit 40848c1 printed the same figures, with the input stage simulated from its extraction wherever a bench holds it (cmrr, psrr, trim, stability, recovery, noise and channel benches) and every other block from its schematic with estimated wire loads; the startup and biquad benches hold no input stage and are schematic. Later findings name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - medium
      - 8 ms of settling, 2 ns clock edges, a timed 1 ms slice, CPU time in every log.
      - Each bench's log keeps ngspice's ``rusage`` figures.
-     - over the aim by 5.6 minutes: the clean-clone ``.ci/run`` of commit 2b3aada took 2134 s (35.6 minutes) on 8 cores. Its configurations ran side by side: ``signoff/rovelle.toml`` took 2042 s, of which the 150 Hz channel run took 1818 s on one core (each 1 kHz channel run 327 to 372 s), and ``signoff/rovelle_ia_core.toml`` took 62 s; the build and pytest took the rest. Tried: 10 ns clock edges and a 1 us step (20% less analysis time on a 1 ms slice; gains moved by under 0.001 dB), in the design; the channel benches on the extraction with its parallel fingers merged (113 devices against Magic's 954, which made a 1 kHz run more than four times as long), in the design; ``.option bypass=1`` (31% less analysis time, but the 1 kHz gains at tt moved by -0.03 and -0.05 dB), not used; tmax, trtol and gear, which changed the time points by at most 5%. CI at the landing of commit 2b3aada reported 2569 s.
+     - over the aim by 14.5 minutes: the clean-clone ``.ci/run`` of commit 40848c1, which added the model, agreement, logic and flow benches, took 2667 s (44.5 minutes) on 8 cores. ``signoff/rovelle.toml`` took 2531 s; its 150 Hz channel run started 4.5 minutes after the configuration and took 2128 s on one core, beside the agreement bench's six 1 kHz channel runs (each 1 kHz channel run 375 to 423 s). Before those benches, the clean-clone ``.ci/run`` of commit 2b3aada took 2134 s (35.6 minutes). Its configurations ran side by side: ``signoff/rovelle.toml`` took 2042 s, of which the 150 Hz channel run took 1818 s on one core (each 1 kHz channel run 327 to 372 s), and ``signoff/rovelle_ia_core.toml`` took 62 s; the build and pytest took the rest. Tried: 10 ns clock edges and a 1 us step (20% less analysis time on a 1 ms slice; gains moved by under 0.001 dB), in the design; the channel benches on the extraction with its parallel fingers merged (113 devices against Magic's 954, which made a 1 kHz run more than four times as long), in the design; ``.option bypass=1`` (31% less analysis time, but the 1 kHz gains at tt moved by -0.03 and -0.05 dB), not used; tmax, trtol and gear, which changed the time points by at most 5%. CI at the landing of commit 2b3aada reported 2569 s.
    * - 10
      - With its own core for VREF, the startup row no longer sees a beta multiplier stuck at zero.
      - medium
@@ -114,4 +114,4 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - medium
      - The model bench fits the ratios to the sampled integrator outputs of a block transient at each corner, and the corner is found by tones through the model.
      - Rows ``filter_corner_150`` and ``filter_corner_1k``; fault ``couple_unit_wide`` (coupling capacitor twice its width) must fail row ``filter_corner_1k``.
-     - @@F17@@
+     - met and caught: in the clean-clone ``.ci/run`` of commit 40848c1 the corners read 149.97 to 150.23 Hz and 1000.0 to 1001.7 Hz over the three corners, and the fault failed row ``filter_corner_1k`` at all three corners (1777.8 to 1793.4 Hz)

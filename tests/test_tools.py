@@ -130,6 +130,20 @@ figure = "biquad.q"
 name = "corner"
 about = "Corner"
 figure = "model.fc"
+
+[[spec]]
+name = "failures"
+about = "Failures"
+figure = "logic.failures"
+
+[[bench]]
+name = "logic"
+command = "python3 benches/logic.py"
+no_corners = "a Verilog simulator"
+
+[[bench]]
+name = "noise"
+deck = "benches/noise.sp"
 """
 
 VIEW_TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -137,6 +151,7 @@ VIEW_TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status
 | Noise | at most 5 | 1.44 | uVrms | tt | 1.41 | 1.44 | met on the schematic |
 | Biquad Q | no limit | 0.707 |  | tt | 0.707 | 0.708 | measured on the schematic |
 | Corner | at least 950 |  | Hz |  |  |  | not measured |
+| Failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 """
 
 
@@ -157,11 +172,14 @@ SCHEMATIC_CELLS = "* The cells of bench biquad\n* ota\n.subckt ota A B\n.ends\n"
 
 def test_results_view_names_the_extracted_cell_row_by_row(tmp_path):
     benches, run = view_run(tmp_path, {"tt": EXTRACTED_CELLS, "ss": EXTRACTED_CELLS}, {"tt": SCHEMATIC_CELLS})
-    lines = results.with_views(results.table(VIEW_TABLE), benches, run).splitlines()
+    no_circuit = results.circuitless(tmp_path / "c.toml")
+    assert no_circuit == {"logic"}
+    lines = results.with_views(results.table(VIEW_TABLE), benches, run, no_circuit).splitlines()
     assert lines[0].endswith("| Status | View |")
     assert lines[2].endswith("| extracted: core; other blocks schematic |")
     assert lines[3].endswith("| measured on the schematic | schematic |")
     assert lines[4].endswith("| not measured | not run |")
+    assert lines[5].endswith("| met | no circuit: logic or its flow |")
 
 
 def test_results_view_refuses_mixed_missing_or_garbled_runs(tmp_path):
@@ -169,16 +187,16 @@ def test_results_view_refuses_mixed_missing_or_garbled_runs(tmp_path):
     for name, first, second in (("one", EXTRACTED_CELLS, SCHEMATIC_CELLS), ("two", SCHEMATIC_CELLS, EXTRACTED_CELLS)):
         benches, run = view_run(tmp_path / name, {"a": first, "b": second}, {"tt": SCHEMATIC_CELLS})
         with pytest.raises(results.ResultsError):
-            results.with_views(results.table(VIEW_TABLE), benches, run)
+            results.with_views(results.table(VIEW_TABLE), benches, run, {"logic"})
     # A measured row whose bench left no cells.spice.
     benches, run = view_run(tmp_path / "missing", {}, {"tt": SCHEMATIC_CELLS})
     with pytest.raises(results.ResultsError):
-        results.with_views(results.table(VIEW_TABLE), benches, run)
+        results.with_views(results.table(VIEW_TABLE), benches, run, {"logic"})
     # A cells.spice without its header.
     benches, run = view_run(tmp_path / "garbled", {"tt": "garbage\n"}, {"tt": SCHEMATIC_CELLS})
     with pytest.raises(results.ResultsError):
-        results.with_views(results.table(VIEW_TABLE), benches, run)
+        results.with_views(results.table(VIEW_TABLE), benches, run, {"logic"})
     # A row that the configuration does not hold.
     benches, run = view_run(tmp_path / "unknown", {"tt": EXTRACTED_CELLS}, {"tt": SCHEMATIC_CELLS})
     with pytest.raises(results.ResultsError):
-        results.with_views(results.table(VIEW_TABLE.replace("| Noise |", "| Other |")), benches, run)
+        results.with_views(results.table(VIEW_TABLE.replace("| Noise |", "| Other |")), benches, run, {"logic"})

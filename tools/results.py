@@ -44,6 +44,12 @@ def row_benches(config):
     return benches
 
 
+def circuitless(config):
+    """Benches that simulate no circuit (the logic's testbenches and its flow), which signoff runs with no_corners."""
+    data = tomllib.loads(Path(config).read_text())
+    return frozenset(bench["name"] for bench in data.get("bench", []) if "no_corners" in bench)
+
+
 def extracted_cells(cells_text):
     """The cells that a bench's cells.spice says were simulated from their extraction."""
     if not cells_text.startswith("* The cells of bench"):
@@ -65,7 +71,7 @@ def bench_view(run, bench):
     return "extracted: " + ", ".join(sorted(cells)) + "; other blocks schematic"
 
 
-def with_views(rows, benches, run):
+def with_views(rows, benches, run, no_circuit=frozenset()):
     lines = rows.splitlines()
     out = [lines[0] + " View |", lines[1] + "---|"]
     for line in lines[2:]:
@@ -73,6 +79,9 @@ def with_views(rows, benches, run):
         if about not in benches:
             raise ResultsError(f"row '{about}' is not in the configuration")
         value = line.split("|")[3].strip()
+        if benches[about] in no_circuit:
+            out.append(f"{line} no circuit: logic or its flow |")
+            continue
         view = bench_view(run, benches[about])
         if view is None:
             if value:
@@ -99,7 +108,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rows = table((Path(args.run) / "spec" / "table.md").read_text())
-        rows = with_views(rows, row_benches(args.config), args.run)
+        rows = with_views(rows, row_benches(args.config), args.run, circuitless(args.config))
         document = Path(args.doc).read_text()
         Path(args.doc).write_text(insert(document, f"{args.title}\n\n{rows}"))
     except (OSError, tomllib.TOMLDecodeError, ResultsError) as error:

@@ -22,7 +22,7 @@ Rovelle is a two-range biopotential input channel on SKY130 for a wearable ECG a
 ## Results
 
 <!-- RESULTS BEGIN -->
-The table below is the spec check that `signoff run signoff/rovelle.toml` (the sign-off step of CI) wrote in a `.ci/run` of commit 2b3aada on a clean clone with an empty HOME (exit 0, 2134 s). The View column, added by `tools/results.py` from each bench's cells in that run, says row by row whether the input stage was simulated from its extraction (Magic's capacitance-only extraction of the drawn core, parallel fingers merged) or every block as its schematic; blocks not drawn carry estimated wire loads. signoff's Status column says "on the schematic" for every row, because some block of each bench is simulated from its netlist. Rows that are not measured yet are listed in `signoff/pending`, so the verdict is SIGNOFF OPEN.
+The table below is the spec check that `signoff run signoff/rovelle.toml` (the sign-off step of CI) wrote in a `.ci/run` of commit 40848c1 on a clean clone with an empty HOME (exit 0, 2667 s; SIGNOFF PASS). The View column, added by `tools/results.py` from each bench's cells in that run, says row by row whether the input stage was simulated from its extraction (Magic's capacitance-only extraction of the drawn core, parallel fingers merged) or every block as its schematic, or whether the row's bench simulates no circuit (the logic testbenches and the flow); blocks not drawn carry estimated wire loads. The model rows run the model on parameters from block simulations at the same corner, in which the input stage is extracted. signoff's own Status column says "on the schematic" for every row that simulates a circuit, because some block of each bench is simulated from its netlist.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
@@ -40,14 +40,14 @@ The table below is the spec check that `signoff run signoff/rovelle.toml` (the s
 | Channel gain at 500 Hz, 1 kHz band, 52 dB range, whole circuit with its logic | at least 51.2, at most 52.2 | 51.815 | dB | tt band_hz=1000 range_db=52 tone_hz=500 | 51.766 | 51.815 | met on the schematic | extracted: rovelle_ia_core; other blocks schematic |
 | Channel gain at 100 Hz, 150 Hz band, 52 dB range, whole circuit with its logic | at least 50.5, at most 51.8 | 51.253 | dB | tt band_hz=150 range_db=52 tone_hz=100 | 51.253 | 51.253 | met on the schematic | extracted: rovelle_ia_core; other blocks schematic |
 | Supply current with the logic running, both bands | at most 90 | 37.579 | uA | tt | 37.21 | 37.579 | met on the schematic | extracted: rovelle_ia_core; other blocks schematic |
-| Filter -3 dB corner, 150 Hz band, model from block simulations | at least 142.5, at most 157.5 |  | Hz |  |  |  | not measured | not run |
-| Filter -3 dB corner, 1 kHz band, model from block simulations | at least 950, at most 1050 |  | Hz |  |  |  | not measured | not run |
-| Model gain at 500 Hz, 1 kHz band, against the whole circuit on transistors, both ranges | at most 0.2 |  | dB |  |  |  | not measured | not run |
-| Failures of the self-checking logic testbench around the model | at most 0 |  |  |  |  |  | not measured | not run |
-| Unknown outputs after reset, Icarus Verilog | at most 0 |  |  |  |  |  | not measured | not run |
-| Routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured | not run |
-| Worst setup slack at the slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured | not run |
-| Worst hold slack at the slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured | not run |
+| Filter -3 dB corner, 150 Hz band, model from block simulations | at least 142.5, at most 157.5 | 150.23 | Hz | ff_1v98_70c | 149.97 | 150.23 | met on the schematic | extracted: rovelle_ia_core; other blocks schematic |
+| Filter -3 dB corner, 1 kHz band, model from block simulations | at least 950, at most 1050 | 1001.7 | Hz | ff_1v98_70c | 1000 | 1001.7 | met on the schematic | extracted: rovelle_ia_core; other blocks schematic |
+| Model gain at 500 Hz, 1 kHz band, against the whole circuit on transistors, both ranges | at most 0.2 | 0.095329 | dB | ff_1v98_70c | 0.017481 | 0.095329 | met on the schematic | extracted: rovelle_ia_core; other blocks schematic |
+| Failures of the self-checking logic testbench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | no circuit: logic or its flow |
+| Unknown outputs after reset, Icarus Verilog | at most 0 | 0 |  | tt | 0 | 0 | met | no circuit: logic or its flow |
+| Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met | no circuit: logic or its flow |
+| Worst setup slack at the slow and fast corners with 5% derate | at least 0 | 664.56 | ns | tt | 664.56 | 664.56 | met | no circuit: logic or its flow |
+| Worst hold slack at the slow and fast corners with 5% derate | at least 0 | 0.1931 | ns | tt | 0.1931 | 0.1931 | met | no circuit: logic or its flow |
 | Reference start-up with a worst-case offset of each sign on the bandgap core's amplifier | at most 100 | 12.695 | us | ss_1v62_0c | 0 | 12.695 | met on the schematic | schematic |
 | CMRR at 50 Hz of a part with a planted +3 mV input offset, trimmed first | at least 85 | 110.12 | dB | tt | 110.12 | 110.12 | met on the schematic | extracted: rovelle_ia_core; other blocks schematic |
 | Offset after trim of a part with a planted +5 mV input offset, trimmed at 1.8 V and 27 C, read over supply and temperature | at most 0.5 | 0.057516 | mV | tt temp=0 vdd=1.62 | 0.049491 | 0.057516 | met on the schematic | extracted: rovelle_ia_core; other blocks schematic |
@@ -58,9 +58,9 @@ The table below is the spec check that `signoff run signoff/rovelle.toml` (the s
 | Amplifier gain at 500 Hz from the electrodes to OUT_IA, 52 dB range, small-signal | no limit | 52.033 | dB | tt | 51.977 | 52.033 | measured on the schematic (stretch) | extracted: rovelle_ia_core; other blocks schematic |
 <!-- RESULTS END -->
 
-In the same run the sign-off of the drawn input stage (`signoff run signoff/rovelle_ia_core.toml`) ended in SIGNOFF PASS in 62 s: drc, lvs and pex passed, the noise row read 1.345 uVrms worst (ss_1v62_0c at 70 C) on Magic's extraction as written (1.343 in the table above, on the same extraction with its parallel fingers merged), and the fault `ia_core_r1_contact` was caught by lvs. The channel run also printed VREF's error at the biquad's sampling instants: 0.025 to 0.037 mV over the three corners in both ranges of the 1 kHz band, and 0.025 mV in the 150 Hz band at tt.
+In the same run the sign-off of the drawn input stage (`signoff run signoff/rovelle_ia_core.toml`) ended in SIGNOFF PASS in 85 s: drc, lvs and pex passed, the noise row read 1.345 uVrms worst (ss_1v62_0c at 70 C) on Magic's extraction as written (1.343 in the table above, on the same extraction with its parallel fingers merged), and the fault `ia_core_r1_contact` was caught by lvs. The channel configuration caught its three faults: `startup_branch_cut` (spec:startup), `couple_unit_wide` (a coupling capacitor of the biquad at twice its width, spec:filter_corner_1k) and `ph2_early` (ph2 rising one master cycle early, spec:logic_bench). The channel run also printed VREF's error at the biquad's sampling instants: 0.025 to 0.037 mV over the three corners in both ranges of the 1 kHz band, and 0.025 mV in the 150 Hz band at tt. `signoff/pending` is empty.
 
-The real-number model, the logic testbench and the logic's OpenROAD flow are not built yet.
+The model bench found filter corners of 149.97 to 150.23 Hz and 1000.0 to 1001.7 Hz over the three corners, and the agreement bench found the model's 500 Hz gain within 0.017 dB (tt), 0.075 dB (ss_1v62_0c) and 0.095 dB (ff_1v98_70c) of the whole circuit on transistors. The CI run took 44.5 minutes against its 30 minute aim, 2128 s of it the 150 Hz channel run on one core (design review, finding 9).
 
 ## Getting started
 

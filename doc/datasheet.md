@@ -92,7 +92,7 @@ On a tester, the procedure is called as `rovelle_trim.search(read, rising=False,
 | 6 | the code after five decisions | residual, must be within +/- 0.25 V |
 | 7 | its neighbour across zero | residual of the other side, and the step |
 
-The procedure was tested on the model (`trim/model_part.py` runs it in Icarus, `tests/test_trim_model.py`) with planted offsets of +2.7, -2.7, +5.15, -4.4, +0.93, -0.21, +6.1 and -6.1 mV. Each part was brought within half a step, and the reported offset before trim was within 20 uV of the planted one. Offsets of +7.5 and -7.5 mV stop with an error, and so does a garbled reading (not a number, a string, or none). The plot below is the same procedure on the model with the parameters that the model bench found at tt.
+The procedure was tested on the model (`trim/model_part.py` runs it in Icarus, `tests/test_trim_model.py`) with planted offsets of +2.7, -2.7, +5.15, -4.4, +0.93, -0.21, +6.1 and -6.1 mV. Each part was brought within half a step, and the reported offset before trim was within 20 uV of the planted one. Offsets of +7.5 and -7.5 mV stop with an error, and so does a garbled reading (not a number, a string, or none). The plot below is the same procedure on the model with the parameters that the model bench found at tt in the sign-off run named under Electrical characteristics.
 
 ![Offset after trim against the offset before trim, on the model](img/trim_transfer.png)
 
@@ -108,7 +108,7 @@ The IA's input stage (rovelle_ia_core) is drawn by `layout/rovelle_ia_core.py`, 
 - Each pair device and each cascode block has its own n-well, tied to its source (pairs) or drain (cascodes), with tap strips above and below. The tails share one n-well at VDD, interdigitated unit by unit.
 - R1's halves and R_S are ABBA with dummies. R2's 14 segments are spread through R_AB's 42, so both have one centroid. R2 and R_AB are 0.36 um wide, because Magic extracts a 0.35 um resistor as the kit's fixed-width model, which reads 14% higher and makes no noise in .noise.
 
-In the clean-clone `.ci/run` of commit 2b3aada, `signoff run signoff/rovelle_ia_core.toml` ended in SIGNOFF PASS: the drawn stage passed the kit's KLayout DRC and Magic's full rules with no error, matched its schematic in LVS, and its noise row read 1.25 to 1.34 uVrms (at most 5) on Magic's capacitance-only extraction at the three corners; the layout fault `ia_core_r1_contact` (one R1 contact on the other half's net) was caught by lvs. That extraction, with its parallel fingers merged, is what the noise, CMRR, PSRR, trim, stability, recovery and channel rows of `signoff/rovelle.toml` simulate.
+In the clean-clone `.ci/run` of commit 40848c1, `signoff run signoff/rovelle_ia_core.toml` ended in SIGNOFF PASS: the drawn stage passed the kit's KLayout DRC and Magic's full rules with no error, matched its schematic in LVS, and its noise row read 1.25 to 1.34 uVrms (at most 5) on Magic's capacitance-only extraction at the three corners; the layout fault `ia_core_r1_contact` (one R1 contact on the other half's net) was caught by lvs. That extraction, with its parallel fingers merged, is what the noise, CMRR, PSRR, trim, stability, recovery and channel rows of `signoff/rovelle.toml` simulate.
 
 ## Channel model
 
@@ -122,22 +122,22 @@ The parameter file is plain text, one name and value a line. The model bench (`b
 
 | Parameter | Block simulation | tt value |
 |---|---|---|
-| G_core, T | .ac gain at 500 Hz from the electrodes to OUT_IA in both ranges, solved for the core ratio and the loop gain | 25.05, 338 (50.6 dB) |
+| G_core, T | .ac gain at 500 Hz from the electrodes to OUT_IA in both ranges, solved for the core ratio and the loop gain | 25.05, 338 (50.6 dB; 51.0 dB at ss_1v62_0c and 34.6 dB at ff_1v98_70c) |
 | V_step, V_os | operating point at codes 15 and 16, 52 dB range | 0.393 mV, 0.011 mV |
 | a2, a3, swing | DC sweep of an input offset from -0.4 to +0.8 mV, and +/- 5 mV for the rails | 2.4e-4 /V, -1.9e-4 /V^2, -0.59 to +1.18 V |
 | e_w, f_c | .noise of the amplifier with its bias, 0.5 Hz to 10 kHz, fitted in relative error | 30.7 nV/rtHz, 276 Hz |
 | a_in, a_fb, a_c, a_d | transient of the biquad with its phase drivers, 700 Hz tone, both integrators sampled once a period and fitted to the difference equations (largest misfit 0.6% of a step) | 0.04461, 0.04444, 0.09269, 0.09278 |
 
-The tt values are from `signoff sim signoff/rovelle.toml model --corner tt`, input stage extracted and the rest schematic. The drawn capacitor ratios would give 0.04441 for the first pair and 0.09293 for the second. The filter corners are found by tones through the model with its noise off, by bisection in frequency against the gain at a twentieth of the corner.
+The tt values are from the model bench at tt in the sign-off run named under Electrical characteristics, with the input stage extracted and the rest schematic. The drawn capacitor ratios would give 0.04441 for the first pair and 0.09293 for the second. The filter corners are found by tones through the model with its noise off, by bisection in frequency against the gain at a twentieth of the corner.
 
 | Parameter | Limit | Value | Unit | Source |
 |---|---|---|---|---|
-| Filter -3 dB corner, 150 Hz band | 142.5 to 157.5 | @@FC150@@ | Hz | row filter_corner_150, model from block simulations at every corner |
-| Filter -3 dB corner, 1 kHz band | 950 to 1050 | @@FC1K@@ | Hz | row filter_corner_1k, model from block simulations at every corner |
-| Model gain against transistors | at most 0.2 | @@AGREE@@ | dB | row model_agreement, 500 Hz, 1 kHz band, both ranges, every corner |
-| Trim step | reported | @@STEP@@ | mV | trim_step_mv of the model bench, every corner |
+| Filter -3 dB corner, 150 Hz band | 142.5 to 157.5 | 149.97 to 150.23 | Hz | row filter_corner_150, model from block simulations at every corner |
+| Filter -3 dB corner, 1 kHz band | 950 to 1050 | 1000.0 to 1001.7 | Hz | row filter_corner_1k, model from block simulations at every corner |
+| Model gain against transistors | at most 0.2 | 0.017 (tt), 0.075 (ss_1v62_0c), 0.095 (ff_1v98_70c) | dB | row model_agreement, 500 Hz, 1 kHz band, both ranges, every corner |
+| Trim step | reported | 0.390 (ff_1v98_70c) to 0.397 (ss_1v62_0c) | mV | trim_step_mv of the model bench, every corner |
 
-The agreement bench (`benches/agreement.py`) repeats the block simulations at its corner, runs the model at 500 Hz in the 1 kHz band with the channel bench's timing (1 ms of settling, one period, 2 mV and 0.5 mV inputs), then runs the channel deck on transistors with the same models, and prints the larger difference of the two ranges. All values are from the sign-off run named under Electrical characteristics.
+The agreement bench (`benches/agreement.py`) repeats the block simulations at its corner, runs the model at 500 Hz in the 1 kHz band with the channel bench's timing (1 ms of settling, one period, 2 mV and 0.5 mV inputs), then runs the channel deck on transistors with the same models, and prints the larger difference of the two ranges. All values are from the sign-off run named under Electrical characteristics. The model reads 0.02 to 0.10 dB below the transistors, most at the extreme corners.
 
 ![Channel gain against frequency from the model, with the transistor points](img/channel_gain.png)
 
@@ -161,17 +161,17 @@ The self-checking testbench (`benches/logic_tb.sv`, run by `benches/logic.py`) c
 
 | Figure | Limit | Value | Unit | Source |
 |---|---|---|---|---|
-| Testbench failures | 0 | @@FAILS@@ | | row logic_bench |
-| Unknown outputs after reset | 0 | @@UNKNOWNS@@ | | row logic_reset |
-| Routing and antenna violations | 0 | @@VIOL@@ | | row flow_violations |
-| Worst setup slack, slow and fast | at least 0 | @@SETUP@@ | ns | row flow_setup_slack |
-| Worst hold slack, slow and fast | at least 0 | @@HOLD@@ | ns | row flow_hold_slack |
+| Testbench failures | 0 | 0 | | row logic_bench |
+| Unknown outputs after reset | 0 | 0 | | row logic_reset |
+| Routing and antenna violations | 0 | 0 | | row flow_violations |
+| Worst setup slack, slow and fast | at least 0 | 664.56 (slow 664.56, fast 665.89) | ns | row flow_setup_slack |
+| Worst hold slack, slow and fast | at least 0 | 0.193 (slow 0.486, fast 0.193) | ns | row flow_hold_slack |
 
-The routed block holds 65 cells, 13 of them flip-flops, in a 60 by 60 um die at 35% utilisation (run of `flow/run.py` while the flow was built). The worst hold path is the removal check of rst_n at the fast corner. BAND must be driven (0 or 1) when reset is released: in simulation an unknown BAND at that edge leaves the period's end unknown, and the phases stay unknown until the next reset.
+Synthesis gives 65 cells (676 um2), and the routed block uses 827 um2 of a 60 by 60 um die at 35% utilisation, in the flow run of the sign-off run named under Electrical characteristics. The worst hold path, in the same run, is the removal check of rst_n at the fast corner, behind hold buffers that the flow inserted. BAND must be driven (0 or 1) when reset is released: in simulation an unknown BAND at that edge leaves the period's end unknown, and the phases stay unknown until the next reset.
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI (a `.ci/run` of commit 2b3aada on a clean clone with an empty HOME), as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view: "extracted core" means that the input stage was simulated from Magic's capacitance-only extraction of its layout (parallel fingers merged by `tools/merge_fingers.py`, every capacitor kept) and every other block from its schematic with estimated wire loads; "schematic" means every block from its schematic with estimated wire loads. Junction areas are on every MOSFET.
+The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI (a `.ci/run` of commit 40848c1 on a clean clone with an empty HOME, which ended in SIGNOFF PASS), as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view: "extracted core" means that the input stage was simulated from Magic's capacitance-only extraction of its layout (parallel fingers merged by `tools/merge_fingers.py`, every capacitor kept) and every other block from its schematic with estimated wire loads; "schematic" means every block from its schematic with estimated wire loads. Junction areas are on every MOSFET.
 
 | Parameter | Conditions | Limit | Value | Unit | Source |
 |---|---|---|---|---|---|
@@ -229,9 +229,11 @@ Biquad magnitude from its block transient at six tones in the 1 kHz band, driven
 - The 100 dB CMRR stretch figure is missed on 2 of the 10 mismatch samples at tt on the extracted core (94.7 dB worst, sign-off run above); the 85 dB limit is met on all of them. The fast, hot corner has the least headroom in the input stack: before the stage was drawn, `signoff sim` of the cmrr bench at ff_1v98_70c read 93.6 dB worst of ten samples on the schematic. That corner has not been run on the extraction, since the specification holds CMRR at the typical corner.
 - An offset of about 9.5 mV on the bandgap core's amplifier moves VREF by up to 7.0% (ff_1v98_70c, startup_offset bench on the schematic). The core starts at every corner with either sign.
 - The estimated wire loads of the blocks that are not drawn are fixed capacitors, so they do not follow the capacitor corner.
-- The filter corner rows (150 Hz and 1 kHz within 5%) come from the real-number model, which is not built yet. The biquad corner above is from the transistor block transient and covers the 1 kHz band at tt only. The model's agreement with the transistors, the logic testbench, the reset test and the OpenROAD flow of the clock logic are not built yet either.
+- The filter corners are those of the model, whose biquad ratios come from a block transient in the 1 kHz band at each corner. The 150 Hz band uses the same ratios, so leakage over its longer periods is not in its corner. The transistor channel in the 150 Hz band is run at tt alone (the eeg_gain row).
+- The model's amplifier has no bandwidth of its own: its gain at every frequency is the closed-loop gain found at 500 Hz. Its loop gain is solved from the gains of the two ranges, so any difference of the core ratio between the ranges is counted as loop gain. Its noise is the amplifier's .noise density, not folded by the sampling, and its biquad has no offset, no swing limit and no noise of its own. Only OUT_IA clips.
 - The IA's own roll-off is the only filtering ahead of the sampled biquad. In the 150 Hz band (sampled at 15 kHz) the 52 dB range is 3 dB down only at 15.9 kHz, and in the 1 kHz band (sampled at 100 kHz) the 40 dB range reaches 80 kHz. Interference near multiples of the sample rate folds into the band, and so does the IA's white noise. The filter noise row estimates the latter.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the clocked filter is an estimate from .noise.
 - VREF rises to about 1.3 V for a few microseconds during start-up. A load hung on VREF (the later ADC) must tolerate this.
-- The trim code is found once at 1.8 V and 27 C and then held. An offset beyond +/- 6.4 mV cannot be trimmed, and the procedure reports it as an error.
+- The trim code is found once at 1.8 V and 27 C and then held. With the step of 0.390 to 0.397 mV that the model bench finds at the three corners, the correction spans +/- 15.5 steps and an offset is brought within half a step up to about +/- 6.2 to 6.35 mV, a little short of the +/- 6.4 mV that a 0.4 mV step would give. Beyond that the procedure reports an error (on the model at tt, offsets of 6.5 mV and more were refused).
+- BAND must be driven when RST_N is released. In simulation an unknown BAND at that edge keeps every phase unknown until the next reset.
 - OUT_IA is a test output and is verified only with the biquad's input, about 2 pF, as its load.

@@ -81,7 +81,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 ## Final figures with the drawn core and wire loads
 
 - Missed (stretch): on the extracted input stage the 100 dB CMRR stretch figure is missed on 2 of the 10 mismatch samples at tt (94.7 dB worst, sample 7, in the sign-off run of the clean-clone `.ci/run` of commit 2b3aada); on the schematic without wire loads it was 99.7 dB worst with 1 of 10 below. The 85 dB limit is met on every sample. Cause: not separated here; the extraction adds capacitance on the balancing and source nodes of the pairs, and the mismatch samples differ in their devices from those of the schematic. Not mended: it is a stretch figure, listed under the datasheet's known limits.
-- Missed (aim): CI took 2134 s (35.6 minutes) in that run against its 30 minute aim, 1818 s of it the 150 Hz channel run on one core. Cause: the 18 ms transient at about 34 time points a master cycle. What was tried is in the design review's finding 9; not mended.
+- Missed (aim): CI took 2134 s (35.6 minutes) in that run against its 30 minute aim, 1818 s of it the 150 Hz channel run on one core. Cause: the 18 ms transient at about 34 time points a master cycle. What was tried is in the design review's finding 9; not mended. With the model, agreement, logic and flow benches the clean-clone `.ci/run` of commit 40848c1 took 2667 s (44.5 minutes): the 150 Hz run started 4.5 minutes late and took 2128 s beside the agreement bench's six 1 kHz channel runs.
 - Moved, still met: the start-up time at ss_1v62_0c went from 10.4 to 13.4 us (startup bench, schematic), the only row that moved by more than a few percent once the bias and reference blocks carried their estimated wire loads.
 
 ## Model, logic testbench and flow
@@ -95,3 +95,4 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Failed: the logic testbench's check for unknown phases fired on every cycle with every phase known. Cause: Icarus 13 returns 1 for `$isunknown` of a concatenation. Fix: the check uses the reduction XOR compared with 1'bx.
 - Failed: in the flow script, slack read after `extract_parasitics` left 85 drivers without parasitics, so the timer did not use the extracted RC. Fix: the parasitics are written to SPEF and read back before timing.
 - Not mended: an unknown BAND at the release of reset leaves the clock logic's period end unknown in simulation, and every phase stays X until the next reset (the reset test with BAND left X printed 2888 unknown outputs). The flop holds a 0 or a 1 in silicon, so this is simulation pessimism; BAND is a static pin, and the datasheet requires it driven at reset.
+- Caught, in the clean-clone `.ci/run` of commit 40848c1: the fault `couple_unit_wide` moved fc1k_hz to 1777.8 to 1793.4 Hz over the three corners, and `ph2_early` gave 19248 testbench failures. The model reads 0.02 to 0.10 dB below the transistors at 500 Hz (most at the extreme corners), inside the 0.2 dB row. Its cause is not separated here.
