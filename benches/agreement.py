@@ -1,8 +1,6 @@
 """Model against transistors: 500 Hz gain in the 1 kHz band, both ranges, at the run's corner."""
 
 import math
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -33,12 +31,7 @@ def channel_deck(folder, range_db, header, netlist, vdd):
 
 
 def transistor_gain(folder, range_db, header, netlist, vdd):
-    deck = channel_deck(folder, range_db, header, netlist, vdd)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (Path(folder) / f"channel_{range_db}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error\b|singular matrix|timestep too small", log):
-        raise model.ModelError(f"the channel run at {range_db} dB failed:\n{log[-2000:]}")
+    log = model.run_ngspice(channel_deck(folder, range_db, header, netlist, vdd))
     gain, = model.need(model.printed(log), "gain_db")
     return gain
 

@@ -23,10 +23,8 @@ def main():
         figure(name, model.corner_hz(program, params, band))
 
     # WHAT THE MODEL USED
-    for range52, divider in ((0, values["divider_40"]), (1, values["divider_52"])):
-        loop = values["loop_gain_52"] * values["divider_52"] / divider
-        gain = values["gain_core"] * divider / (1 + 1 / loop)
-        figure(f"ia_gain{52 if range52 else 40}_db", 20 * math.log10(gain))
+    for range52 in (0, 1):
+        figure(f"ia_gain{52 if range52 else 40}_db", 20 * math.log10(model.closed_loop_gain(values, range52)))
     figure("loop_gain_52_db", 20 * math.log10(values["loop_gain_52"]))
     figure("noise_white_nv", values["noise_white_v"] * 1e9)
     figure("noise_corner_hz", values["noise_corner_hz"])

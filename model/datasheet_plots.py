@@ -3,15 +3,9 @@
 
 import argparse
 import math
-import re
 import sys
 import tempfile
 from pathlib import Path
-
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -28,8 +22,7 @@ EEG_RUN = "tt_band_hz_150_range_db_52_tone_hz_100"
 
 def figures(path):
     """name = value lines of a run's log."""
-    text = Path(path).read_text(errors="replace")
-    return {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
+    return model.printed(Path(path).read_text(errors="replace"))
 
 
 def transistor_points(run):
@@ -72,9 +65,8 @@ def plot_channel_gain(run, out, label):
 
 def plot_trim_transfer(run, label):
     params = run / "spec" / "model" / "tt" / "channel.params"
-    values = {line.split()[0]: float(line.split()[1]) for line in params.read_text().splitlines()
-              if line and not line.startswith("#")}
-    gain = values["gain_core"] * values["divider_52"] / (1 + 1 / values["loop_gain_52"])
+    values, _ = model.read_parameters(params)
+    gain = model.closed_loop_gain(values, 1)
     step = values["trim_step_v"]
     planted = [index * 0.25e-3 for index in range(-28, 29)]
     before, after, refused = [], [], []

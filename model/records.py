@@ -54,30 +54,14 @@ class RecordError(model.ModelError):
 
 # PARAMETER FILE
 def read_parameters(path):
-    values = {}
-    lines = Path(path).read_text().splitlines()
-    for line in lines:
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split()
-        try:
-            if len(fields) != 2 or fields[0] in values:
-                raise ValueError
-            values[fields[0]] = float(fields[1])
-        except ValueError:
-            raise RecordError(f"unreadable or repeated line in {path}: {line}") from None
-    missing = [name for name in model.NAMES if name not in values or not math.isfinite(values[name])]
-    if missing:
-        raise RecordError(f"{path} lacks {', '.join(missing)}")
-    header = lines[0][1:].strip() if lines and lines[0].startswith("#") else ""
-    return values, header
+    try:
+        return model.read_parameters(path)
+    except model.ModelError as error:
+        raise RecordError(str(error)) from None
 
 
 def amplifier_gain(values, range52):
-    """Closed-loop gain of the amplifier as the model computes it."""
-    divider = values["divider_52"] if range52 else values["divider_40"]
-    loop = values["loop_gain_52"] * values["divider_52"] / divider
-    return values["gain_core"] * divider / (1.0 + 1.0 / loop)
+    return model.closed_loop_gain(values, range52)
 
 
 def passband_gain(values, range52):

@@ -41,13 +41,19 @@ def run_deck(folder, name, title, includes, body, params):
     lines += [f".include {body}", ".end", ""]
     deck = Path(folder) / f"{name}.sp"
     deck.write_text("\n".join(lines))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    return printed(run_ngspice(deck))
+
+
+def run_ngspice(deck):
+    """Run a deck in batch mode in its own folder, keep its log beside it, and give the log."""
+    deck = Path(deck)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
+    deck.with_suffix(".log").write_text(log)
     if result.returncode != 0 or re.search(r"(?im)^\s*error\b|singular matrix|timestep too small|no convergence",
                                            log):
         raise ModelError(f"ngspice failed on {deck}:\n{log[-2000:]}")
-    return printed(log)
+    return log
 
 
 def printed(text):
@@ -76,6 +82,13 @@ def need(values, *names):
 
 
 # AMPLIFIER
+def closed_loop_gain(values, range52):
+    """G = gain_core x divider / (1 + 1/T), with T larger in the 40 dB range by the ratio of the taps."""
+    divider = values["divider_52"] if range52 else values["divider_40"]
+    loop = values["loop_gain_52"] * values["divider_52"] / divider
+    return values["gain_core"] * divider / (1.0 + 1.0 / loop)
+
+
 def loop_from_gains(gain40, gain52, divider40=TAPS["divider_40"], divider52=TAPS["divider_52"]):
     """Core ratio and 52 dB loop gain from the closed-loop gains of the two ranges.
 
@@ -200,6 +213,27 @@ def write_parameters(path, values, note):
         raise ModelError(f"parameters missing: {', '.join(missing)}")
     lines = [f"# {note}"] + [f"{name} {values[name]:.9g}" for name in NAMES]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """The values of a parameter file and its first comment, refusing a garbled, repeated or missing name."""
+    values = {}
+    lines = Path(path).read_text().splitlines()
+    for line in lines:
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 2 or fields[0] in values:
+                raise ValueError
+            values[fields[0]] = float(fields[1])
+        except ValueError:
+            raise ModelError(f"unreadable or repeated line in {path}: {line}") from None
+    missing = [name for name in NAMES if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise ModelError(f"{path} lacks {', '.join(missing)}")
+    header = lines[0][1:].strip() if lines and lines[0].startswith("#") else ""
+    return values, header
 
 
 def characterise(folder):

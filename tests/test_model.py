@@ -16,12 +16,7 @@ NOMINAL = ROOT / "model" / "rovelle_nominal.params"
 
 
 def parameters(path=NOMINAL):
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        if line and not line.startswith("#"):
-            name, value = line.split()
-            values[name] = float(value)
-    return values
+    return model.read_parameters(path)[0]
 
 
 def difference_equation_gain(values, frequency, rate):
@@ -115,6 +110,24 @@ def test_biquad_fit_needs_samples():
 
 
 # PARAMETER FILE AND ICARUS
+def test_parameter_reader_refuses_garbled_repeated_or_missing_names(tmp_path):
+    text = NOMINAL.read_text()
+    for name, broken in (("garbled", text.replace("a_damp 0.0929282", "a_damp zero")),
+                         ("repeated", text + "a_damp 0.1\n"),
+                         ("missing", text.replace("a_damp 0.0929282\n", ""))):
+        (tmp_path / name).write_text(broken)
+        with pytest.raises(model.ModelError):
+            model.read_parameters(tmp_path / name)
+    values, header = model.read_parameters(NOMINAL)
+    assert values["a_damp"] == pytest.approx(0.0929282) and header.startswith("Drawn values")
+
+
+def test_closed_loop_gain_of_both_ranges():
+    values = parameters()
+    assert model.closed_loop_gain(values, 0) == pytest.approx(closed_loop(24.9, 335.0, 4))
+    assert model.closed_loop_gain(values, 1) == pytest.approx(closed_loop(24.9, 335.0, 16))
+
+
 def test_parameter_file_needs_every_name(tmp_path):
     values = parameters()
     del values["a_damp"]

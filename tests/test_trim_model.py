@@ -6,21 +6,17 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "trim"))
+sys.path.insert(0, str(ROOT / "model"))
 import model_part  # noqa: E402
+import rovelle_model as model  # noqa: E402
 import rovelle_trim as trim  # noqa: E402
 
 PARAMS = ROOT / "model" / "rovelle_nominal.params"
 
 
-def nominal(name):
-    for line in PARAMS.read_text().splitlines():
-        if line.split() and line.split()[0] == name:
-            return float(line.split()[1])
-    raise KeyError(name)
-
-
-STEP = nominal("trim_step_v")
-GAIN = nominal("gain_core") * nominal("divider_52") / (1 + 1 / nominal("loop_gain_52"))
+VALUES, _ = model.read_parameters(PARAMS)
+STEP = VALUES["trim_step_v"]
+GAIN = model.closed_loop_gain(VALUES, 1)
 
 
 @pytest.fixture(scope="module")
