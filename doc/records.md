@@ -9,7 +9,7 @@ We play long records through the real-number model of the channel (`model/rovell
 - Parameter file: `build/records/model/spec/model/tt/channel.params` (sha256 f4027729348c), headed "Written by model/rovelle_model.py from block simulations at tt, 1.8 V, 27 C". It was written by `signoff sim signoff/rovelle.toml model --corner tt --out build/records/model`.
 - Corner: tt. Trim code 16, which leaves an input offset of -185.8 uV (half a trim step).
 - Records: ECG 4 s, noise 4 s, ramp 1 s after a 50 ms hold, tone 15 and 100 Hz. Input records are sampled at 10 kHz. Noise is on in the ECG and noise records with seed 7, and off in the ramp and tone records.
-- Icarus Verilog version 13.0 (stable) (v13_0), 16 runs, at most 2 at a time. The Icarus runs took 819 s together and the whole script 418 s.
+- Icarus Verilog version 13.0 (stable) (v13_0), 16 runs, at most 2 at a time. The Icarus runs took 942 s together and the whole script 480 s.
 
 ## Passband gain
 
