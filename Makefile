@@ -90,20 +90,22 @@ channel-eeg: deps rtl layout
 	  --out build/channel-eeg
 
 # LAYOUT
+# Every drawn leaf: its GDS from its gdstk script, and Magic's extraction with the parallel fingers merged.
+DRAWN := ia_core ota gain_div trim_dac
 .PHONY: layout layout-image
-layout: build/gds/rovelle_ia_core.gds build/extracted/rovelle_ia_core.merged.spice
+layout: $(foreach leaf,$(DRAWN),build/gds/rovelle_$(leaf).gds build/extracted/rovelle_$(leaf).merged.spice)
 
-build/extracted/rovelle_ia_core.merged.spice: build/gds/rovelle_ia_core.gds design/rovelle_ia_core.sp tools/merge_fingers.py
-	signoff extract signoff/rovelle_ia_core.toml rovelle_ia_core
-	$(PYTHON) tools/merge_fingers.py build/extracted/rovelle_ia_core.spice --out $@
+build/extracted/rovelle_%.merged.spice: build/gds/rovelle_%.gds design/rovelle_%.sp tools/merge_fingers.py
+	signoff extract signoff/rovelle_$*.toml rovelle_$*
+	$(PYTHON) tools/merge_fingers.py build/extracted/rovelle_$*.spice --out $@
 
-build/gds/rovelle_ia_core.gds: layout/rovelle_ia_core.py
-	$(PYTHON) layout/rovelle_ia_core.py --out $@
+build/gds/rovelle_%.gds: layout/rovelle_%.py layout/rovelle_devices.py
+	$(PYTHON) layout/rovelle_$*.py --out $@
 
-layout-image: doc/img/ia_core_layout.png
+layout-image: $(foreach leaf,$(DRAWN),doc/img/$(leaf)_layout.png)
 
-doc/img/ia_core_layout.png: build/gds/rovelle_ia_core.gds layout/rovelle_ia_core.py
-	$(PYTHON) layout/rovelle_ia_core.py --plot $< --out $@
+doc/img/%_layout.png: build/gds/rovelle_%.gds layout/rovelle_%.py
+	$(PYTHON) layout/rovelle_$*.py --plot $< --out $@
 
 # DATASHEET PLOTS
 .PHONY: plots

@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -18,6 +19,7 @@ TRIMMED_LIMIT_V = 0.2
 TONE_HZ = 50.0
 
 FIXTURE = ROOT / "benches" / "ia_fixture.sp"
+LEAVES = ["rovelle_bias", "rovelle_ota", "rovelle_ia_core", "rovelle_gain_div", "rovelle_trim_dac"]
 
 ELECTRODE_SIGNAL = """
 vdmp elp_src elcm dc 0 ac {dm_ac/2}
@@ -36,6 +38,22 @@ def environment(name):
     return value
 
 
+def schematic_includes(netlist_text):
+    """An include of the schematic of each leaf that the netlist from signoff does not define."""
+    lines = []
+    for leaf in LEAVES:
+        if not re.search(rf"(?im)^\s*\.subckt\s+{leaf}\s", netlist_text):
+            lines.append(f".include {ROOT / 'design' / (leaf + '.sp')}")
+    return lines
+
+
+def read_netlist(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise PartError(f"can't read the netlist from signoff: {error}") from error
+
+
 def write_deck(folder, planted_v=0.0):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -46,6 +64,7 @@ def write_deck(folder, planted_v=0.0):
         "Rovelle amplifier, bias and reference buffer",
         f".include {header}",
         f".include {netlist}",
+        *schematic_includes(read_netlist(netlist)),
         f".include {ROOT / 'design' / 'rovelle_ia.sp'}",
         f".include {FIXTURE}",
         params,

@@ -1,5 +1,10 @@
 Loop gain of every feedback amplifier: balancing loop in both ranges, reference buffer, biquad integrators, bandgap core
 .include ../build/benches/rovelle_bias_broken_core_gate.sp
+.include ../design/rovelle_bias.sp
+.include ../design/rovelle_ota.sp
+.include ../design/rovelle_ia_core.sp
+.include ../design/rovelle_gain_div.sp
+.include ../design/rovelle_trim_dac.sp
 
 .param vdd=1.8
 
@@ -219,14 +224,35 @@ set num_threads=1
 op
 print v(bg_v_vref_raw) v(bg_i_vref_raw) v(vb_v_b) v(bal40_v_vref)
 
-* OTA TAIL MARGIN
-let bal40_tail_margin = v(bal_vdd) - v(xbal40_v_ota.tail) - @m.xbal40_v_ota.xtail.msky130_fd_pr__pfet_01v8[vdsat]
-let bal52_tail_margin = v(bal_vdd) - v(xbal52_v_ota.tail) - @m.xbal52_v_ota.xtail.msky130_fd_pr__pfet_01v8[vdsat]
-let tail_margin_mv = 1000 * bal40_tail_margin
-if bal52_tail_margin < bal40_tail_margin
-  let tail_margin_mv = 1000 * bal52_tail_margin
+* OTA MARGINS
+* From node voltages, since an extraction renumbers the devices. The vdsat values are the largest that a
+* schematic run read over the corners and the process skews: 0.19 V for the tail (ff, 1.98 V, 70 C) and
+* 0.13 V for the input pair (fs, 1.98 V, 70 C).
+let tail_vdsat = 0.19
+let pair_vdsat = 0.13
+let tail_margin_mv = 1000 * (v(bal_vdd) - v(xbal40_v_ota.tail) - tail_vdsat)
+let pair_margin_mv = 1000 * (v(xbal40_v_ota.tail) - v(xbal40_v_ota.first) - pair_vdsat)
+let bal52_tail = 1000 * (v(bal_vdd) - v(xbal52_v_ota.tail) - tail_vdsat)
+let bal52_pair = 1000 * (v(xbal52_v_ota.tail) - v(xbal52_v_ota.first) - pair_vdsat)
+let buffer_pair = 1000 * (v(xvb_v_ota.tail) - v(xvb_v_ota.first) - pair_vdsat)
+let int1_pair = 1000 * (v(xint1_v_ota.tail) - v(xint1_v_ota.first) - pair_vdsat)
+let int2_pair = 1000 * (v(xint2_v_ota.tail) - v(xint2_v_ota.first) - pair_vdsat)
+if bal52_tail < tail_margin_mv
+  let tail_margin_mv = bal52_tail
 end
-print tail_margin_mv
+if bal52_pair < pair_margin_mv
+  let pair_margin_mv = bal52_pair
+end
+if buffer_pair < pair_margin_mv
+  let pair_margin_mv = buffer_pair
+end
+if int1_pair < pair_margin_mv
+  let pair_margin_mv = int1_pair
+end
+if int2_pair < pair_margin_mv
+  let pair_margin_mv = int2_pair
+end
+print tail_margin_mv pair_margin_mv
 
 ac dec 20 0.1 1e9
 

@@ -123,15 +123,15 @@ xtrim_diode_casc trim_gate trim_gate trim_diode_mid VSS sky130_fd_pr__nfet_01v8_
 xtrim_diode trim_diode_mid trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 16.6 at 0.133 uA/um, tt 27C
 xtrim_mirror_casc VBT trim_gate trim_mirror_mid VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtrim_mirror trim_mirror_mid trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvbt1 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 9 trim units share 125 nA, 14 nA each, gm/ID 15.1 at 0.029 uA/um, tt 27C
-xvbt2 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xvbt3 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xvbt4 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xvbt5 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xvbt6 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xvbt7 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xvbt8 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xvbt9 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xvbt1 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ 9 units of the trim unit's geometry at L=16 share 125 nA, 14 nA each, gm/ID 15.5 at 0.014 uA/um, tt 27C
+xvbt2 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+xvbt3 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+xvbt4 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+xvbt5 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+xvbt6 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+xvbt7 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+xvbt8 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+xvbt9 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
 
 * BANDGAP START-UP
 * The release node compares a 15 nA copy of the multiplier with a quarter of the trim branch, so the kick

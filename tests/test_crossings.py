@@ -17,13 +17,12 @@ def case(name):
 
 
 def fill(out, table="table_met.md", skip=()):
-    for bench in crossings.BENCHES:
-        for corner in crossings.CROSSINGS:
-            if (bench, corner) in skip:
-                continue
-            folder = out / bench / corner / "spec"
-            folder.mkdir(parents=True)
-            shutil.copy(CASES / table, folder / "table.md")
+    for bench, corner, _, _ in crossings.jobs():
+        if (bench, corner) in skip:
+            continue
+        folder = out / bench / corner / "spec"
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / table, folder / "table.md")
 
 
 # TABLE
@@ -53,7 +52,7 @@ def test_an_empty_or_foreign_table_fails():
 def test_configuration_holds_every_crossing_through_its_includes():
     corners, rows = crossings.configuration(CONFIG)
     names = {corner["name"] for corner in corners}
-    assert set(crossings.CROSSINGS) <= names
+    assert set(crossings.CROSSINGS) <= names and set(crossings.SKEWS) <= names
     assert "tt" in names
     assert "stability" in {row["name"] for row in rows}
 
@@ -63,7 +62,9 @@ def test_every_run_gives_its_rows(tmp_path):
     fill(tmp_path)
     corners, lines, failures = crossings.collect(CONFIG, tmp_path)
     assert failures == []
-    assert len(lines) == 3 * len(crossings.BENCHES) * len(crossings.CROSSINGS)
+    assert len(lines) == 3 * len(crossings.jobs())
+    assert len(crossings.jobs()) == (len(crossings.BENCHES) * len(crossings.CROSSINGS)
+                                     + len(crossings.SKEW_BENCHES) * len(crossings.SKEWS))
     assert "| ota | stability | ff_1v62_70c | noise | 1.4121 | uVrms | ss_1v98_0c temp=70 | met on the schematic |" \
         in lines
     assert "| ota | stability | ss_1v98_0c | noise | 1.4121 | uVrms | temp=70 | met on the schematic |" in lines
@@ -84,7 +85,8 @@ def test_a_complete_set_writes_the_document(tmp_path):
     text = doc.read_text()
     assert text.startswith("# Crossings")
     assert "| ff_1v98_70c_rchigh | ff | 1.98 | 70 | high |" in text
-    assert text.count("| stability | 41.5 | deg |") == len(crossings.BENCHES) * len(crossings.CROSSINGS)
+    assert "| fs_1v98_70c | fs | 1.98 | 70 | typical |" in text
+    assert text.count("| stability | 41.5 | deg |") == len(crossings.jobs())
 
 
 def test_a_row_of_no_configuration_fails(tmp_path):

@@ -35,10 +35,32 @@ def test_part_deck_pulls_the_shared_fixture(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    (tmp_path / "cells.spice").write_text("")
     text = ia_fixture.write_deck(tmp_path, planted_v=3e-3).read_text()
     assert f".include {ROOT / 'benches' / 'ia_fixture.sp'}" in text.splitlines()
     assert "vdd=1.62" in text and "planted=0.003" in text and "range52=1" in text
     assert not any(line.lower().startswith(("xia ", "cload", "xload")) for line in text.splitlines())
+
+
+def test_leaves_missing_from_the_netlist_come_from_their_schematics(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    (tmp_path / "cells.spice").write_text(".SUBCKT rovelle_trim_dac VDD VSS\n.ends\n.subckt rovelle_ota_spare A\n.ends\n")
+    lines = ia_fixture.write_deck(tmp_path).read_text().splitlines()
+    included = [line.split("/")[-1] for line in lines if line.startswith(".include") and "/design/" in line]
+    assert included == ["rovelle_bias.sp", "rovelle_ota.sp", "rovelle_ia_core.sp", "rovelle_gain_div.sp",
+                        "rovelle_ia.sp"]
+    every = "".join(f".subckt {leaf} A\n.ends\n" for leaf in ia_fixture.LEAVES)
+    assert ia_fixture.schematic_includes(every) == []
+
+
+def test_missing_netlist_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(ia_fixture.PartError):
+        ia_fixture.write_deck(tmp_path)
 
 
 def test_fixture_loads_the_output_with_2pf_of_mim():

@@ -5,7 +5,13 @@ import gdstk
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
-import rovelle_ia_core as core  # noqa: E402
+import rovelle_devices as devices  # noqa: E402
+import rovelle_gain_div as gain_div  # noqa: E402
+import rovelle_ia_core as ia_core  # noqa: E402
+import rovelle_ota as ota  # noqa: E402
+import rovelle_trim_dac as trim_dac  # noqa: E402
+
+core = devices
 
 
 def area(cell, layer):
@@ -62,7 +68,7 @@ def test_resistor_array_ends_every_chain_on_top():
 
 
 def test_core_holds_the_schematic_gate_area(tmp_path):
-    cell = core.build(str(tmp_path / "core.gds"))
+    cell = ia_core.build(str(tmp_path / "core.gds"))
     lvt = gdstk.boolean(cell.get_polygons(layer=core.LVTN[0], datatype=core.LVTN[1]),
                         gdstk.boolean(cell.get_polygons(layer=core.DIFF[0], datatype=core.DIFF[1]),
                                       cell.get_polygons(layer=core.POLY[0], datatype=core.POLY[1]), "and"),
@@ -73,4 +79,53 @@ def test_core_holds_the_schematic_gate_area(tmp_path):
     dummies = 2 * (8 * 20 * 2 + 16 * 10 * 1 + 4 * 10 * 2 + 4 * 10 * 4)
     assert drawn == pytest.approx(wanted + dummies)
     labels = {label.text for label in cell.labels}
-    assert labels == set(core.PORTS)
+    assert labels == set(ia_core.PORTS)
+
+
+def test_mim_draws_its_capm_and_both_bands(tmp_path):
+    cell = devices.build_block("mim", [], ["A", "B"], str(tmp_path / "mim.gds"), mims=[devices.Mim(27, 27, "A", "B")])
+    assert area(cell, devices.CAPM) == pytest.approx(27 * 27)
+    assert {label.text for label in cell.labels} == {"A", "B"}
+
+
+@pytest.mark.parametrize("leaf", [ia_core, ota, gain_div, trim_dac])
+def test_every_leaf_labels_its_ports_and_draws_no_narrow_resistor(leaf, tmp_path):
+    cell = leaf.build(str(tmp_path / "leaf.gds"))
+    assert {label.text for label in cell.labels} == set(leaf.PORTS)
+    for polygon in cell.get_polygons(layer=devices.POLYRES[0], datatype=devices.POLYRES[1]):
+        (x0, _), (x1, _) = polygon.bounding_box()
+        assert x1 - x0 >= 0.36 - 1e-6
+
+
+def centre_of(positions):
+    return sum(positions) / len(positions)
+
+
+def test_divider_units_share_the_string_centre():
+    array = gain_div.string_array()
+    centre = (len(array.segments) - 1) / 2
+    assert array.segments[0] is None and array.segments[-1] is None
+    assert [(index, net) for index, net in enumerate(array.segments) if net] == [
+        (12, "tap4"), (15, "tap16"), (16, "VREF"), (17, "tap16"), (20, "tap4"), (32, "OUT")]
+    # every segment on a join lies in one of the three chains; each chain is symmetric about the centre
+    unit1 = [16, 17]
+    units2to4 = [13, 14, 15, 18, 19, 20]
+    rest = list(range(1, 13)) + list(range(21, 33))
+    for chain in (unit1, units2to4, rest):
+        assert centre_of(chain) == pytest.approx(centre)
+    joined = {index for join in array.joins for index in join[:2]}
+    assert joined == set(unit1) | set(units2to4) | set(rest)
+
+
+def test_trim_units_hold_their_bit_weights_about_one_centre():
+    plan = trim_dac.unit_plan()
+    slots = {}
+    for row, bits in enumerate(plan):
+        for column, bit in enumerate(bits):
+            slots.setdefault(bit, []).append((row, column))
+    assert {bit: len(places) for bit, places in slots.items()} == {0: 1, 1: 2, 2: 4, 3: 8, 4: 16, None: 1}
+    for bit in (1, 2, 3, 4):
+        assert centre_of([row for row, _ in slots[bit]]) == pytest.approx(1.5)
+        assert centre_of([column for _, column in slots[bit]]) == pytest.approx(3.5)
+    (row, column), = slots[0]
+    assert slots[None] == [(3 - row, 7 - column)]

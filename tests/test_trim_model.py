@@ -38,12 +38,22 @@ def test_model_part_trims_within_half_a_step(program, offset_mv):
     assert result["step_v"] == pytest.approx(STEP, rel=0.02)
 
 
+# At the ends of the range: 6.3 mV lies within half a step of the last code's correction of 15.5 steps, and
+# the code is kept there. 6.7 mV lies beyond it, and is refused below.
+@pytest.mark.parametrize("offset_mv, code", [(6.3, 31), (-6.3, 0)])
+def test_end_code_is_kept_within_half_a_step(program, offset_mv, code):
+    result = search(program, offset_mv * 1e-3)
+    assert result["code"] == code
+    assert abs(result["offset_v"]) <= STEP / 2
+    assert result["untrimmed_v"] == pytest.approx(offset_mv * 1e-3, abs=20e-6)
+
+
 def test_larger_code_pulls_the_model_down(program):
     part = model_part.ModelPart(program, PARAMS, 0.0)
     assert part.read(15) - part.read(16) == pytest.approx(STEP * GAIN, rel=0.05)
 
 
-@pytest.mark.parametrize("offset_mv", [7.5, -7.5])
+@pytest.mark.parametrize("offset_mv", [7.5, -7.5, 6.7, -6.7])
 def test_offset_beyond_the_range_is_an_error(program, offset_mv):
     with pytest.raises(trim.TrimError, match="beyond the trim range|outside the linear range"):
         search(program, offset_mv * 1e-3)

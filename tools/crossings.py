@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CROSSINGS = ["ss_1v62_0c", "ss_1v98_0c", "ff_1v62_70c", "ff_1v98_70c", "ss_1v62_0c_rclow", "ff_1v98_70c_rchigh"]
+SKEWS = ["sf_1v62_0c", "sf_1v98_70c", "fs_1v62_0c", "fs_1v98_70c"]
 
 # BENCHES AND THEIR BLOCKS
 # Longest first, so that the two runs at a time finish together. trim runs two trimmed mismatch samples,
@@ -23,6 +24,15 @@ BENCHES = {
     "ia_ac": ("ia_core, gain_div, trim_dac", []),
     "startup": ("bias", []),
     "startup_offset": ("bias", []),
+}
+
+# The process skews also run the 1 kHz band channel in both ranges and the trimmed mismatch samples of psrr,
+# where the balancing ota's headroom shows first.
+SKEW_BENCHES = {
+    "channel_1k": ("every block", []),
+    "psrr": ("ia_core, ota, gain_div, trim_dac", ["--samples", "10"]),
+    "stability": ("ota", []),
+    "ia_ac": ("ia_core, gain_div, trim_dac", []),
 }
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -74,19 +84,23 @@ def read_table(text):
     return rows
 
 
-def run(config, out, parallel):
-    jobs = [(bench, corner) for bench in BENCHES for corner in CROSSINGS]
+def jobs():
+    """(bench, corner, blocks, extra arguments) of every run, the skews' long runs first."""
+    return ([(bench, corner, blocks, extra) for bench, (blocks, extra) in SKEW_BENCHES.items() for corner in SKEWS]
+            + [(bench, corner, blocks, extra) for bench, (blocks, extra) in BENCHES.items() for corner in CROSSINGS])
 
+
+def run(config, out, parallel):
     def simulate(job):
-        bench, corner = job
+        bench, corner, _, extra = job
         folder = Path(out) / bench / corner
         folder.parent.mkdir(parents=True, exist_ok=True)
         command = ["signoff", "sim", str(config), bench, "--corner", corner, "-j", "2", "--out", str(folder)]
         with open(f"{folder}.log", "w") as log:
-            subprocess.run(command + BENCHES[bench][1], stdout=log, stderr=subprocess.STDOUT)
+            subprocess.run(command + extra, stdout=log, stderr=subprocess.STDOUT)
 
     with ThreadPoolExecutor(max_workers=parallel) as pool:
-        list(pool.map(simulate, jobs))
+        list(pool.map(simulate, jobs()))
 
 
 def collect(config, out):
@@ -94,25 +108,24 @@ def collect(config, out):
     corners, rows = configuration(config)
     names = {row["about"]: row["name"] for row in rows if "about" in row}
     known = {corner["name"] for corner in corners}
-    missing = [corner for corner in CROSSINGS if corner not in known]
+    missing = [corner for corner in CROSSINGS + SKEWS if corner not in known]
     if missing:
         raise CrossingError(f"{config} has no corner {', '.join(missing)}")
     lines, failures = [], []
-    for bench, (blocks, _) in BENCHES.items():
-        for corner in CROSSINGS:
-            table = Path(out) / bench / corner / "spec" / "table.md"
-            try:
-                found = read_table(table.read_text())
-            except (OSError, CrossingError) as error:
-                failures.append(f"{bench} at {corner}: {error}")
-                lines.append(f"| {blocks} | {bench} | {corner} | | | | | no figure |")
-                continue
-            for about, figure, unit, where, state, netlist in found:
-                if about not in names:
-                    raise CrossingError(f"{table}: row {about!r} is in no configuration")
-                where = re.sub(rf"^{re.escape(corner)}\b\s*", "", where)
-                lines.append(f"| {blocks} | {bench} | {corner} | {names[about]} | {figure} | {unit} | "
-                             f"{where} | {state} on the {netlist} |")
+    for bench, corner, blocks, _ in sorted(jobs(), key=lambda job: (job[0] not in BENCHES, job[0])):
+        table = Path(out) / bench / corner / "spec" / "table.md"
+        try:
+            found = read_table(table.read_text())
+        except (OSError, CrossingError) as error:
+            failures.append(f"{bench} at {corner}: {error}")
+            lines.append(f"| {blocks} | {bench} | {corner} | | | | | no figure |")
+            continue
+        for about, figure, unit, where, state, netlist in found:
+            if about not in names:
+                raise CrossingError(f"{table}: row {about!r} is in no configuration")
+            where = re.sub(rf"^{re.escape(corner)}\b\s*", "", where)
+            lines.append(f"| {blocks} | {bench} | {corner} | {names[about]} | {figure} | {unit} | "
+                         f"{where} | {state} on the {netlist} |")
     return corners, lines, failures
 
 
@@ -123,15 +136,18 @@ def document(corners, lines, day):
         "",
         "We run each block's shortest testbench once at the crossings of the specification's ranges: slow "
         "transistors at 0 C and fast ones at 70 C, each at both ends of the supply, and the passives at the "
-        "corner opposite the transistors. CI does not run these corners. The figures come from the "
-        "schematics with junction areas and the estimated wire loads of tools/wire_loads.py, and were "
-        f"written by `make crossings` on {day.isoformat()}. The wire loads are fixed capacitors, so they do "
-        "not follow the capacitor corner.",
+        "corner opposite the transistors. The process skews sf and fs (the kit's names) run at 1.62 V and "
+        "0 C and at 1.98 V and 70 C, with the 1 kHz band channel in both ranges and ten trimmed mismatch "
+        "samples of PSRR among their testbenches. CI does not run these corners. The drawn leaves (ia_core, "
+        "ota, gain_div, trim_dac) are simulated from their extractions with parallel fingers merged, and the "
+        "other blocks from their schematics with junction areas and the estimated wire loads of "
+        f"tools/wire_loads.py. The figures were written by `make crossings` on {day.isoformat()}. The wire "
+        "loads are fixed capacitors, so they do not follow the capacitor corner.",
         "",
         "| Crossing | Transistors | Supply (V) | Temperature (C) | Resistors and capacitors |",
         "|---|---|---|---|---|",
     ]
-    for name in CROSSINGS:
+    for name in CROSSINGS + SKEWS:
         corner = by_name[name]
         text.append(f"| {name} | {corner['process']} | {corner['vdd']} | {corner['temp']} | "
                     f"{corner.get('res', 'typical')} |")
