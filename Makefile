@@ -61,14 +61,22 @@ build/benches/rovelle_bias_broken_core_gate.sp: design/rovelle_bias.sp tools/bre
 test: deps all
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, because the models configuration spends most of its time on one core.
-# Each log is printed whole once every run has ended, with the run's wall time at its end.
+# The channel's configuration starts first, on every core but one, so that its 150 Hz channel run keeps a core of
+# its own; the drawn leaves' configurations run one after another on the last core beside it. Each log is
+# printed whole once every run has ended, with the run's wall time at its end.
+CORES := $(shell nproc)
+MAIN_CORES := $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : 2 )))
+LEAF_CONFIGS := $(filter-out signoff/rovelle.toml,$(SIGNOFF_CONFIGS))
+define run_config
+start=$$(date +%s); signoff run -j $(2) $(1) > build/signoff-$$(basename $(1) .toml).log 2>&1; \
+echo $$? > build/signoff-$$(basename $(1) .toml).status; \
+echo "$$(basename $(1) .toml) took $$(( $$(date +%s) - start )) s" >> build/signoff-$$(basename $(1) .toml).log
+endef
+
 signoff: all
-	@for config in $(SIGNOFF_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  ( start=$$(date +%s); signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status; \
-	    echo "$$name took $$(( $$(date +%s) - start )) s" >> build/signoff-$$name.log ) & \
-	done; wait; \
+	@( $(call run_config,signoff/rovelle.toml,$(MAIN_CORES)) ) & \
+	( $(foreach config,$(LEAF_CONFIGS),$(call run_config,$(config),1);) ) & \
+	wait; \
 	failed=0; for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  cat build/signoff-$$name.log; \

@@ -73,7 +73,7 @@ make channel
 make check
 ```
 
-`make channel-eeg` runs the 150 Hz band in the 52 dB range the same way (about 30 minutes on one core). `make records` plays seconds of a synthetic ECG, noise and a slow ramp through the channel model in each band and range and writes `doc/records.md`. `make flow` takes the clock logic through the stock OpenROAD flow on its own, and `make model-plots` redraws the model's datasheet plots from a sign-off run. `make plots` redraws the datasheet's plots from bench runs, `make layout-image` redraws the layout picture, and `make crossings` runs each block's shortest testbench at the crossings of the specification's ranges and writes `doc/crossings.md`. The design runs use `sim/rovelle_sim.toml` and `crossings/rovelle_crossings.toml`, which CI does not run.
+`make channel-eeg` runs the 150 Hz band in the 52 dB range the same way (about 30 minutes on one core). `make records` plays seconds of a synthetic ECG, noise and a slow ramp through the channel model in each band and range and writes `doc/records.md`. `make flow` takes the clock logic through the stock OpenROAD flow on its own, and `make model-plots` redraws the model's datasheet plots from a sign-off run. `make plots` redraws the datasheet's plots from bench runs, `make layout-image` redraws the layout pictures, and `make crossings` runs each block's shortest testbench at the crossings of the specification's ranges and writes `doc/crossings.md`. The design runs use `sim/rovelle_sim.toml` and `crossings/rovelle_crossings.toml`, which CI does not run.
 
 CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 
@@ -82,14 +82,14 @@ CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 | Folder | Contents |
 |---|---|
 | `design/` | one SPICE subcircuit per block, `rovelle_<block>.sp`, with estimated wire loads written by `tools/wire_loads.py` in every block that is not drawn |
-| `layout/` | `rovelle_ia_core.py`, the gdstk script of the drawn input stage (writes `build/gds/rovelle_ia_core.gds`) |
+| `layout/` | one gdstk script per drawn leaf (`rovelle_ia_core.py`, `rovelle_ota.py`, `rovelle_gain_div.py`, `rovelle_trim_dac.py`, each writing `build/gds/<leaf>.gds`) and `rovelle_devices.py`, the drawing functions that they share (fingered MOS strip, resistor segments, MIM capacitor, taps, via stacks, rows of devices beside metal3 trunks) |
 | `rtl/` | `rovelle_clkgen.sv` |
 | `model/` | `rovelle_channel.sv`, the real-number model of the channel, its testbench, `rovelle_model.py` (block simulations that write its parameter file, and runs in Icarus), the long records and the model's datasheet plots |
 | `flow/` | the OpenROAD flow configuration of the clock logic and `run.py`, which runs it and times the routed block |
 | `benches/` | ngspice decks, the amplifier fixture `ia_fixture.sp` that the amplifier benches include, the command benches that trim each part first, the model and agreement benches, and the logic testbenches with their runner |
 | `trim/` | `rovelle_trim.py`, the production trim procedure, and `model_part.py`, a part on the model for its tests |
 | `tools/` | `gmid.py` (gm/ID tables from ngspice sweeps), `cells2spice.py` (synthesised logic as kit-cell SPICE), `wire_loads.py`, `crossings.py`, `plots.py`, `results.py` |
-| `signoff/` | `rovelle.toml` (the channel, kind models) and `rovelle_ia_core.toml` (the drawn input stage, kind analog), each with its locked limits, and the list of open items |
+| `signoff/` | `rovelle.toml` (the channel, kind models) and one configuration of kind analog for each drawn leaf (`rovelle_ia_core.toml`, `rovelle_ota.toml`, `rovelle_gain_div.toml`, `rovelle_trim_dac.toml`), each with its locked limits, the locked limits of the blocks not drawn yet, and the list of open items |
 | `sim/`, `crossings/` | configurations for design runs outside CI |
 | `tests/` | pytest of our own Python, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design failures, crossings |

@@ -92,7 +92,7 @@ On a tester, the procedure is called as `rovelle_trim.search(read, rising=False,
 | 6 | the code after five decisions | residual, must be within +/- 0.25 V |
 | 7 | its neighbour across zero | residual of the other side, and the step |
 
-The procedure was tested on the model (`trim/model_part.py` runs it in Icarus, `tests/test_trim_model.py`) with planted offsets of +2.7, -2.7, +5.15, -4.4, +0.93, -0.21, +6.1 and -6.1 mV. Each part was brought within half a step, and the reported offset before trim was within 20 uV of the planted one. Offsets of +7.5 and -7.5 mV stop with an error, and so does a garbled reading (not a number, a string, or none). The plot below is the same procedure on the model with the parameters that the model bench found at tt in the sign-off run named under Electrical characteristics.
+The procedure was tested on the model (`trim/model_part.py` runs it in Icarus, `tests/test_trim_model.py`, with a step of 0.41 mV) with planted offsets of +2.7, -2.7, +5.15, -4.4, +0.93, -0.21, +6.1 and -6.1 mV. Each part was brought within half a step, and the reported offset before trim was within 20 uV of the planted one. At the ends of the range, +6.3 and -6.3 mV end at codes 31 and 0 within half a step, and the code is kept. Offsets of +6.7, -6.7, +7.5 and -7.5 mV stop with an error, and so does a garbled reading (not a number, a string, or none). The plot below is the same procedure on the model with the parameters that the model bench found at tt in the sign-off run named under Electrical characteristics.
 
 ![Offset after trim against the offset before trim, on the model](img/trim_transfer.png)
 
@@ -109,6 +109,25 @@ The IA's input stage (rovelle_ia_core) is drawn by `layout/rovelle_ia_core.py`, 
 - R1's halves and R_S are ABBA with dummies. R2's 14 segments are spread through R_AB's 42, so both have one centroid. R2 and R_AB are 0.36 um wide, because Magic extracts a 0.35 um resistor as the kit's fixed-width model, which reads 14% higher and makes no noise in .noise.
 
 In the clean-clone `.ci/run` of commit 40848c1, `signoff run signoff/rovelle_ia_core.toml` ended in SIGNOFF PASS: the drawn stage passed the kit's KLayout DRC and Magic's full rules with no error, matched its schematic in LVS, and its noise row read 1.25 to 1.34 uVrms (at most 5) on Magic's capacitance-only extraction at the three corners; the layout fault `ia_core_r1_contact` (one R1 contact on the other half's net) was caught by lvs. That extraction, with its parallel fingers merged, is what the noise, CMRR, PSRR, trim, stability, recovery and channel rows of `signoff/rovelle.toml` simulate.
+
+## Drawn amplifier leaves
+
+The balancing ota, the gain divider and the trim DAC are drawn too, each by a short gdstk script in `layout/` that shares its device-drawing functions with the input stage's script (`layout/rovelle_devices.py`). Each schematic carries the fingers that its layout draws. Every res_high_po is 0.36 um wide, and every MIM capacitor has its bottom plate on the driven node. The sizes and areas below are the lvs figures of each leaf's own configuration in the CI run named under Electrical characteristics.
+
+| Leaf | Size (um) | Area (um2) | Matching |
+|---|---|---|---|
+| rovelle_ia_core | 207.8 x 386.9 | 80,408 | see above |
+| rovelle_ota | 116.0 x 109.4 | 12,686 | input pair ABBA with dummies, each finger in an n-well on the tail; mirror load ABBA on one diffusion; second-stage units on the strip of the tail unit that they copy; Miller MIM above the nulling resistor |
+| rovelle_gain_div | 48.2 x 121.8 | 5,869 | sixteen units as 32 straight halves in one row between dummies; unit 1, units 2 to 4 and units 5 to 16 each symmetric about the row's centre, so a linear gradient moves neither tap; tap switches; Miller MIM |
+| rovelle_trim_dac | 341.5 x 86.5 | 29,535 | 31 units and a dummy as 32 slots of two fingers in four rows; each slot has its mirror image through the array's centre on the same bit, so every bit's units share one centre (bit 0 faces the dummy); steering pairs and bit inverters below |
+
+![Layout of the balancing ota](img/ota_layout.png)
+
+![Layout of the gain divider](img/gain_div_layout.png)
+
+![Layout of the trim DAC](img/trim_dac_layout.png)
+
+Each leaf has its own configuration of kind analog (`signoff/rovelle_ota.toml`, `signoff/rovelle_gain_div.toml`, `signoff/rovelle_trim_dac.toml`): drc, lvs and pex, and one row on its merged extraction with the other blocks as schematic. The ota and the divider hold the stability row, and the trim DAC the offset after trim over eight mismatch samples.
 
 ## Channel model
 
@@ -234,6 +253,6 @@ Biquad magnitude from its block transient at six tones in the 1 kHz band, driven
 - The IA's own roll-off is the only filtering ahead of the sampled biquad. In the 150 Hz band (sampled at 15 kHz) the 52 dB range is 3 dB down only at 15.9 kHz, and in the 1 kHz band (sampled at 100 kHz) the 40 dB range reaches 80 kHz. Interference near multiples of the sample rate folds into the band, and so does the IA's white noise. The filter noise row estimates the latter.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the clocked filter is an estimate from .noise.
 - VREF rises to about 1.3 V for a few microseconds during start-up. A load hung on VREF (the later ADC) must tolerate this.
-- The trim code is found once at 1.8 V and 27 C and then held. With the step of 0.390 to 0.397 mV that the model bench finds at the three corners, the correction spans +/- 15.5 steps and an offset is brought within half a step up to about +/- 6.2 to 6.35 mV, a little short of the +/- 6.4 mV that a 0.4 mV step would give. Beyond that the procedure reports an error (on the model at tt, offsets of 6.5 mV and more were refused).
+- The trim code is found once at 1.8 V and 27 C and then held. Beyond the last code's correction plus half a step the procedure reports an error rather than keeping a code.
 - BAND must be driven when RST_N is released. In simulation an unknown BAND at that edge keeps every phase unknown until the next reset.
 - OUT_IA is a test output and is verified only with the biquad's input, about 2 pF, as its load.
