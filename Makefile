@@ -107,7 +107,7 @@ build/extracted/rovelle_%.merged.spice: build/gds/rovelle_%.gds design/rovelle_%
 	signoff extract signoff/rovelle_$*.toml rovelle_$*
 	$(PYTHON) tools/merge_fingers.py build/extracted/rovelle_$*.spice --out $@
 
-build/gds/rovelle_%.gds: layout/rovelle_%.py layout/rovelle_devices.py
+build/gds/rovelle_%.gds: layout/rovelle_%.py layout/devices.py
 	$(PYTHON) layout/rovelle_$*.py --out $@
 
 layout-image: $(foreach leaf,$(DRAWN),doc/img/$(leaf)_layout.png)

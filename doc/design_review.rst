@@ -115,3 +115,55 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - The model bench fits the ratios to the sampled integrator outputs of a block transient at each corner, and the corner is found by tones through the model.
      - Rows ``filter_corner_150`` and ``filter_corner_1k``; fault ``couple_unit_wide`` (coupling capacitor twice its width) must fail row ``filter_corner_1k``.
      - met and caught: in the clean-clone ``.ci/run`` of commit 40848c1 the corners read 149.97 to 150.23 Hz and 1000.0 to 1001.7 Hz over the three corners, and the fault failed row ``filter_corner_1k`` at all three corners (1777.8 to 1793.4 Hz)
+
+Review of the drawn channel
+---------------------------
+
+The part of the plan that draws every leaf and adds power-down was reviewed against the specification, the netlists, the benches and the records after the specification was signed off. The rows below are the findings of that review that the drawn amplifier leaves answer. Figures marked "CI" come from ``signoff run`` in the clean-clone ``.ci/run`` named in the project readme; the others name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 18
+     - The balancing ota's input pair leaves saturation where PMOS is fast and hot: 0.116 V from its tail to its drains at ff_1v98_70c and 0.066 V at process fs, 1.98 V, 70 C, with the balancing loop's DC gain in the 52 dB range down to 34.6 and 23.1 dB.
+     - high
+     - Mirror load and second stage in nfet_01v8_lvt, the input pair at W = 10, L = 4 in two fingers (a quarter of its former W/L, twice its L), the second stage at L = 4. Three attempts are in ``doc/failures.md``.
+     - Own row ``loop_gain`` (at least 40 dB at every corner); the stability bench prints the tail and pair margins from node voltages; ``make crossings`` runs stability at the skews sf and fs.
+     - LOOPGAIN_STATE
+   * - 19
+     - At process sf, 1.62 V, 0 C one of ten trimmed mismatch samples reads a PSRR of 68.9 dB.
+     - medium
+     - None yet: the samples read lowest where the trim code lies farthest from mid-scale, and the trim unit's own supply sensitivity explains under a tenth of it.
+     - ``make crossings`` runs psrr with ten samples at the four skews.
+     - open: 68.1 dB worst, 2 of 10 below 70 dB, at sf_1v62_0c in ``make crossings`` of commit 1256b90 (the drawn amplifier leaves extracted, bias and biquad schematic); 78.6 dB or more at the other skews. Listed in ``signoff/pending``.
+   * - 20
+     - A second draw of ten samples reads the step between the last two codes from 0.15 to 0.56 mV against a mean of 0.39 mV, so a step's error can pass half a step.
+     - medium
+     - Trim units of two fingers of W = 0.5, L = 17 (17 um2, 2.0% current mismatch against 4.4% before, from 62 units of each in one ``signoff sim`` run at tt), copying VBT diodes of the same fingers at L = 16. At mid-scale all 31 units change sides, so the step's error has a sigma of about 11% and stays within half a step at three sigma. The step is 0.405 to 0.414 mV at the three corners at 0 and 70 C (trim_planted bench, schematic).
+     - Row ``offset_trimmed`` of ``signoff/rovelle_trim_dac.toml`` and of ``signoff/rovelle.toml``; the Monte Carlo record of the next work gives the spread.
+     - TRIM_STATE
+   * - 21
+     - Long rows on every drawn leaf would double CI, and an unmerged extraction would run past a bench's limit.
+     - medium
+     - Each leaf's own row is short (stability for the ota and the divider, offset after trim for the DAC), and every extraction that a row simulates has its parallel fingers merged. A 1 ms slice of the 150 Hz channel run took 107 s of CPU with the three leaves as schematic and 115 s with them extracted (``signoff sim`` at tt).
+     - CI's time, with each configuration's time.
+     - CI_STATE
+   * - 22
+     - A 0.35 um res_high_po extracts as the fixed-width 0p35 device, 14% higher, silent in .noise and another class for LVS.
+     - high
+     - The divider's sixteen units (each two straight halves of l = 50.85) and the ota's nulling resistor (two segments of l = 22.76) are 0.36 um wide, with l set for the same value at tt.
+     - lvs of each leaf's configuration; every row of ``signoff/rovelle.toml``; ``tests/test_layout.py`` refuses a drawn resistor under 0.36 um.
+     - LVS_STATE
+   * - 23
+     - The stability bench read the ota tail's vdsat by instance name, which an extraction renumbers.
+     - medium
+     - The bench reads the tail's and the input pair's voltages from nodes and holds them against the largest vdsat that a schematic run read over the corners and skews (0.19 and 0.13 V).
+     - Row ``stability`` of ``signoff/rovelle_ota.toml``, ``signoff/rovelle_gain_div.toml`` and ``signoff/rovelle.toml``, all on the extracted ota.
+     - STAB_STATE

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-from rovelle_devices import Mim, Row, Strip, build_block, main, resistor_array
+from devices import Mim, Row, Strip, build_block, main, resistor_array
 
 PORTS = ["VDD", "VSS", "OUT", "VREF", "FB", "GAIN", "BALP"]
 HALF_UNIT = 50.85  # l of each of the two halves of a 100 kOhm unit

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-from rovelle_devices import Row, Strip, build_block, device_block, main, resistor_array
+from devices import Row, Strip, build_block, device_block, main, resistor_array
 
 # THE CORE
 PORTS = ["VDD", "VSS", "INP", "INN", "FB", "VREF", "BALP", "BALN", "VBP", "VBPC"]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-from rovelle_devices import Mim, Row, Strip, build_block, device_block, finger_regions, main, resistor_array
+from devices import Mim, Row, Strip, build_block, device_block, finger_regions, main, resistor_array
 
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VBP", "VBPC"]
 NULL_SEGMENT = 22.76  # l of each of the two segments of the nulling resistor

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-from rovelle_devices import Row, Strip, build_block, main
+from devices import Row, Strip, build_block, main
 
 PORTS = ["VDD", "VSS", "BALP", "BALN", "VBT", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
 UNIT_L = 17.0

@@ -5,7 +5,7 @@ import gdstk
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
-import rovelle_devices as devices  # noqa: E402
+import devices  # noqa: E402
 import rovelle_gain_div as gain_div  # noqa: E402
 import rovelle_ia_core as ia_core  # noqa: E402
 import rovelle_ota as ota  # noqa: E402

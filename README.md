@@ -82,7 +82,7 @@ CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 | Folder | Contents |
 |---|---|
 | `design/` | one SPICE subcircuit per block, `rovelle_<block>.sp`, with estimated wire loads written by `tools/wire_loads.py` in every block that is not drawn |
-| `layout/` | one gdstk script per drawn leaf (`rovelle_ia_core.py`, `rovelle_ota.py`, `rovelle_gain_div.py`, `rovelle_trim_dac.py`, each writing `build/gds/<leaf>.gds`) and `rovelle_devices.py`, the drawing functions that they share (fingered MOS strip, resistor segments, MIM capacitor, taps, via stacks, rows of devices beside metal3 trunks) |
+| `layout/` | one gdstk script per drawn leaf (`rovelle_ia_core.py`, `rovelle_ota.py`, `rovelle_gain_div.py`, `rovelle_trim_dac.py`, each writing `build/gds/<leaf>.gds`) and `devices.py`, the drawing functions that they share (fingered MOS strip, resistor segments, MIM capacitor, taps, via stacks, rows of devices beside metal3 trunks) |
 | `rtl/` | `rovelle_clkgen.sv` |
 | `model/` | `rovelle_channel.sv`, the real-number model of the channel, its testbench, `rovelle_model.py` (block simulations that write its parameter file, and runs in Icarus), the long records and the model's datasheet plots |
 | `flow/` | the OpenROAD flow configuration of the clock logic and `run.py`, which runs it and times the routed block |

@@ -112,7 +112,7 @@ In the clean-clone `.ci/run` of commit 40848c1, `signoff run signoff/rovelle_ia_
 
 ## Drawn amplifier leaves
 
-The balancing ota, the gain divider and the trim DAC are drawn too, each by a short gdstk script in `layout/` that shares its device-drawing functions with the input stage's script (`layout/rovelle_devices.py`). Each schematic carries the fingers that its layout draws. Every res_high_po is 0.36 um wide, and every MIM capacitor has its bottom plate on the driven node. The sizes and areas below are the lvs figures of each leaf's own configuration in the CI run named under Electrical characteristics.
+The balancing ota, the gain divider and the trim DAC are drawn too, each by a short gdstk script in `layout/` that shares its device-drawing functions with the input stage's script (`layout/devices.py`). Each schematic carries the fingers that its layout draws. Every res_high_po is 0.36 um wide, and every MIM capacitor has its bottom plate on the driven node. The sizes and areas below are the lvs figures of each leaf's own configuration in the CI run named under Electrical characteristics.
 
 | Leaf | Size (um) | Area (um2) | Matching |
 |---|---|---|---|
@@ -127,7 +127,7 @@ The balancing ota, the gain divider and the trim DAC are drawn too, each by a sh
 
 ![Layout of the trim DAC](img/trim_dac_layout.png)
 
-Each leaf has its own configuration of kind analog (`signoff/rovelle_ota.toml`, `signoff/rovelle_gain_div.toml`, `signoff/rovelle_trim_dac.toml`): drc, lvs and pex, and one row on its merged extraction with the other blocks as schematic. The ota and the divider hold the stability row, and the trim DAC the offset after trim over eight mismatch samples.
+Each leaf has its own configuration of kind analog (`signoff/rovelle_ota.toml`, `signoff/rovelle_gain_div.toml`, `signoff/rovelle_trim_dac.toml`): drc, lvs and pex, and one row on Magic's extraction of the leaf as written, with the other blocks as schematic. The channel's configuration simulates the same extractions with their parallel fingers merged. The ota and the divider hold the stability row, and the trim DAC the offset after trim over eight mismatch samples.
 
 ## Channel model
 

@@ -103,5 +103,5 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Failed: with trim units of W = 0.5, L = 16.8 in two fingers on VBT diodes of W = 0.5, L = 8, the step moved by 12% from 0 to 70 C at ss (0.473 and 0.420 mV), and a planted +5 mV offset trimmed at 27 C read 0.43 mV at 0 C (`signoff sim` of the trim_planted bench at ss_1v62_0c, schematic). Cause: in weak inversion the ratio of two devices of different L follows the difference of their thresholds over n kT/q, so it is no longer a ratio of sizes. Fix: the bias's nine VBT diodes take the unit's own fingers at L = 16, and the units L = 17. The step then reads 0.405 to 0.414 mV at the three corners at 0 and 70 C, and the planted part 0.18 mV worst.
 - Failed: LVS of the drawn trim DAC found one pfet more in the layout than in the schematic. Cause: the dummy slot that faces bit 0 in the unit array has its drain on VDD but its gate on VBT, so it is not a shorted dummy. Fix: the schematic carries the dummy as a unit with drain and source on VDD.
 - Failed: the tests of the trim procedure on the model expected an offset of 6.7 mV, past the last code, to stop with "beyond the trim range", but the procedure stopped earlier with "outside the linear range". Cause: at the last code the inner neighbour reads one step further from zero, which is past the 0.25 V linear window once the residual exceeds about half a step. Both are refusals of the part; the test takes either, as the 7.5 mV cases did.
-- Failed: after the shared drawing functions moved into `layout/rovelle_devices.py`, the input stage's extraction differed in two capacitances by 0.1 to 0.4%. Cause: a short gate bar took one metal1 jumper instead of two, and the new threshold also caught the 1 um bars of the input stage's tail cascodes. Fix: the single jumper is kept to bars no longer than 0.81 um; the input stage's extraction is again equal to the one before, line for line.
+- Failed: after the shared drawing functions moved into `layout/devices.py`, the input stage's extraction differed in two capacitances by 0.1 to 0.4%. Cause: a short gate bar took one metal1 jumper instead of two, and the new threshold also caught the 1 um bars of the input stage's tail cascodes. Fix: the single jumper is kept to bars no longer than 0.81 um; the input stage's extraction is again equal to the one before, line for line.
 - Missed, listed: at the crossing sf_1v62_0c, `make crossings` read psrr_mismatch at 68.1 dB worst of ten trimmed samples (sample 2), with 2 of 10 below 70 dB; at the other three skews it read 78.6 dB or more (schematic for the bias and biquad, the drawn amplifier leaves extracted). The review had found 68.9 dB on one sample there before this work. The samples with the lowest PSRR are those trimmed farthest from mid-scale (codes 12, 19, 13 and 18 read 68.1 to 73.0 dB, codes 15 to 17 read 79 to 107 dB). Attempt 1 at the cause: the trim unit's current moves by 2.8% per volt of supply at that crossing (a DC sweep of the bias and one unit), which puts only about 40 uV/V on the input at four codes from mid-scale against the 316 uV/V that 70 dB allows, so the DAC is not the cause. The rest is the core's own asymmetry under mismatch, which grows with the offset that the code trims; it is not separated yet. The row holds at tt in sign-off, and the case stays in `signoff/pending`.
