@@ -123,15 +123,24 @@ xtrim_diode_casc trim_gate trim_gate trim_diode_mid VSS sky130_fd_pr__nfet_01v8_
 xtrim_diode trim_diode_mid trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 16.6 at 0.133 uA/um, tt 27C
 xtrim_mirror_casc VBT trim_gate trim_mirror_mid VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtrim_mirror trim_mirror_mid trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvbt1 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ 9 units of the trim unit's geometry at L=16 share 125 nA, 14 nA each, gm/ID 15.5 at 0.014 uA/um, tt 27C
-xvbt2 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xvbt3 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xvbt4 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xvbt5 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xvbt6 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xvbt7 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xvbt8 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xvbt9 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+xvbt1a VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95 $ 9 units of two fingers, the trim unit's at L=16, share 125 nA, 14 nA each, gm/ID 15.5 at 0.014 uA/um, tt 27C
+xvbt1b VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xvbt2a VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xvbt2b VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xvbt3a VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xvbt3b VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xvbt4a VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xvbt4b VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xvbt5a VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xvbt5b VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xvbt6a VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xvbt6b VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xvbt7a VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xvbt7b VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xvbt8a VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xvbt8b VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xvbt9a VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xvbt9b VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
 
 * BANDGAP START-UP
 * The release node compares a 15 nA copy of the multiplier with a quarter of the trim branch, so the kick
@@ -175,7 +184,7 @@ cw_emitter_b emitter_b VSS 27f
 cw_amp_tail amp_tail VSS 5f
 cw_amp_mirror amp_mirror VSS 15f
 cw_trim_diode_mid trim_diode_mid VSS 4f
-cw_vbt VBT VSS 21f
+cw_vbt VBT VSS 39f
 cw_trim_mirror_mid trim_mirror_mid VSS 4f
 cw_release_up1 release_up1 VSS 4f
 cw_release_up2 release_up2 VSS 4f

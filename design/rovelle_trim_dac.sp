@@ -1,49 +1,81 @@
 .subckt rovelle_trim_dac VDD VSS BALP BALN VBT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * UNIT SOURCES
-* Each unit is two fingers of W=0.5 L=17 on one drain, 17 um2 in all, so that its current mismatch is
+* Each unit is two fingers of W=0.5 L=16.6 on one drain, 16.6 um2 in all, so that its current mismatch is
 * about 2% and the step at mid-scale, where all 31 units change sides, stays within half a step at three
-* sigma. They copy the bias's VBT diodes, which have the same fingers at L=16, and L=17 sets a step of
-* at least 0.40 mV at every corner.
-* Units are repeated, so that each has its own mismatch draw.
+* sigma. They copy the bias's VBT diodes, which have the same fingers at L=16, and L=16.6 sets a step of
+* at least 0.40 mV at every corner. Every finger is its own instance, as drawn and as Magic extracts it,
+* because the kit scales its corner shifts with each device's area.
 * bit 0
-xunit1 group0 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ 13 nA, gm/ID 15.5 at 0.013 uA/um, tt 27C
+xunit1_a group0 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95 $ 13 nA, gm/ID 15.5 at 0.013 uA/um, tt 27C
+xunit1_b group0 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
 * bit 1
-xunit2 group1 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit3 group1 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+xunit2_a group1 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit2_b group1 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit3_a group1 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit3_b group1 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
 * bit 2
-xunit4 group2 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit5 group2 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit6 group2 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit7 group2 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+xunit4_a group2 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit4_b group2 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit5_a group2 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit5_b group2 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit6_a group2 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit6_b group2 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit7_a group2 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit7_b group2 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
 * bit 3
-xunit8 group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit9 group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit10 group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit11 group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit12 group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit13 group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit14 group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit15 group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+xunit8_a group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit8_b group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit9_a group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit9_b group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit10_a group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit10_b group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit11_a group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit11_b group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit12_a group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit12_b group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit13_a group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit13_b group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit14_a group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit14_b group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit15_a group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit15_b group3 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
 * bit 4
-xunit16 group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit17 group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit18 group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit19 group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit20 group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit21 group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit22 group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit23 group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit24 group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit25 group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit26 group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit27 group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit28 group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit29 group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit30 group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xunit31 group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+xunit16_a group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit16_b group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit17_a group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit17_b group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit18_a group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit18_b group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit19_a group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit19_b group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit20_a group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit20_b group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit21_a group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit21_b group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit22_a group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit22_b group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit23_a group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit23_b group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit24_a group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit24_b group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit25_a group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit25_b group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit26_a group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit26_b group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit27_a group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit27_b group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit28_a group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit28_b group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit29_a group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit29_b group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit30_a group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit30_b group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit31_a group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit31_b group4 VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
 * dummy slot facing bit 0 in the array, drain on VDD
-xunit_dummy VDD VBT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=17 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+xunit_dummy_a VDD VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xunit_dummy_b VDD VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16.6 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
 
 * BIT INVERTERS
 xinv0_p trim0_b TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, static input

@@ -96,7 +96,7 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - medium
      - Each block's shortest testbench runs once at six crossings before the corners count as closed.
      - ``make crossings`` with ``crossings/rovelle_crossings.toml``, which writes ``doc/crossings.md``.
-     - met at every crossing on the schematics with wire loads (worst phase margin 62.6 degrees, start-up 14.9 us, noise 1.37 uVrms, offset after trim 0.19 mV), before the input stage's resistors were split into drawn segments
+     - met at every crossing except one: ``make crossings`` of commit 1256b90, with the drawn leaves (ia_core, ota, gain_div, trim_dac) extracted and the bias and biquad schematic with wire loads, also ran the process skews sf and fs at 1.62 V, 0 C and 1.98 V, 70 C. Worst phase margin 62.6 degrees, loop gain 48.6 dB (fs_1v98_70c), start-up 13.9 us, noise 1.33 uVrms, offset after trim 0.20 mV, 1 kHz band gains 39.67 to 39.92 and 51.69 to 51.95 dB at the skews; psrr_mismatch missed at sf_1v62_0c (68.1 dB, see row 19)
    * - 15
      - The psrr row runs on the nominal part, while the rejection of a symmetric current-balancing stage comes from its matching.
      - medium
@@ -146,7 +146,7 @@ The part of the plan that draws every leaf and adds power-down was reviewed agai
    * - 20
      - A second draw of ten samples reads the step between the last two codes from 0.15 to 0.56 mV against a mean of 0.39 mV, so a step's error can pass half a step.
      - medium
-     - Trim units of two fingers of W = 0.5, L = 17 (17 um2, 2.0% current mismatch against 4.4% before, from 62 units of each in one ``signoff sim`` run at tt), copying VBT diodes of the same fingers at L = 16. At mid-scale all 31 units change sides, so the step's error has a sigma of about 11% and stays within half a step at three sigma. The step is 0.405 to 0.414 mV at the three corners at 0 and 70 C (trim_planted bench, schematic).
+     - Trim units of two fingers of W = 0.5, L = 16.6, each finger its own instance, copying VBT diodes of the same fingers at L = 16. Units of W = 1, L = 16.8 (the same area) read 2.0% current mismatch against 4.4% for the former W = 0.5, L = 8.8, from 62 copies of each in one ``signoff sim`` run at tt. At mid-scale all 31 units change sides, so the step's error has a sigma of about 11% and stays within half a step at three sigma.
      - Row ``offset_trimmed`` of ``signoff/rovelle_trim_dac.toml`` and of ``signoff/rovelle.toml``; the Monte Carlo record of the next work gives the spread.
      - TRIM_STATE
    * - 21

@@ -2,7 +2,7 @@
 from devices import Row, Strip, build_block, main
 
 PORTS = ["VDD", "VSS", "BALP", "BALN", "VBT", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
-UNIT_L = 17.0
+UNIT_L = 16.6
 
 # UNIT ARRAY
 # Four rows of eight slots, each slot a unit of two fingers on one drain. Every slot of the lower two rows has
