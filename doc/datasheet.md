@@ -92,7 +92,7 @@ On a tester, the procedure is called as `rovelle_trim.search(read, rising=False,
 | 6 | the code after five decisions | residual, must be within +/- 0.25 V |
 | 7 | its neighbour across zero | residual of the other side, and the step |
 
-The procedure was tested on the model (`trim/model_part.py` runs it in Icarus, `tests/test_trim_model.py`, with a step of 0.41 mV) with planted offsets of +2.7, -2.7, +5.15, -4.4, +0.93, -0.21, +6.1 and -6.1 mV. Each part was brought within half a step, and the reported offset before trim was within 20 uV of the planted one. At the ends of the range, +6.3 and -6.3 mV end at codes 31 and 0 within half a step, and the code is kept. Offsets of +6.7, -6.7, +7.5 and -7.5 mV stop with an error, and so does a garbled reading (not a number, a string, or none). The plot below is the same procedure on the model with the parameters that the model bench found at tt in the sign-off run named under Electrical characteristics.
+The procedure was tested on the model (`trim/model_part.py` runs it in Icarus, `tests/test_trim_model.py`, with a step of 0.41 mV) with planted offsets of +2.7, -2.7, +5.15, -4.4, +0.93, -0.21, +6.1 and -6.1 mV. Each part was brought within half a step, and the reported offset before trim was within 20 uV of the planted one. At the ends of the range, +6.3 and -6.3 mV end at codes 31 and 0 within half a step, and the code is kept. Offsets of +6.7, -6.7, +7.5 and -7.5 mV stop with an error, and so does a garbled reading (not a number, a string, or none). On transistors, a part with +6.3 or -6.3 mV planted on the electrode bias was trimmed at 1.8 V and 27 C and read at the corner's own supply and temperature (`signoff sim` of the trim bench with `--planted-offset-mv`, the drawn amplifier leaves extracted, commit beb1b65): codes 31 and 0 with 0.21 mV left at tt, 31 and 0 with 0.18 mV at ff_1v98_70c, and 30 and 1 with 0.24 mV at ss_1v62_0c, where the step is 0.42 mV. The plot below is the same procedure on the model with the parameters that the model bench found at tt in the sign-off run named under Electrical characteristics.
 
 ![Offset after trim against the offset before trim, on the model](img/trim_transfer.png)
 
