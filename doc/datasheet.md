@@ -190,7 +190,7 @@ Synthesis gives 65 cells (676 um2), and the routed block uses 827 um2 of a 60 by
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI (a `.ci/run` of commit 40848c1 on a clean clone with an empty HOME, which ended in SIGNOFF PASS), as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view: "extracted core" means that the input stage was simulated from Magic's capacitance-only extraction of its layout (parallel fingers merged by `tools/merge_fingers.py`, every capacitor kept) and every other block from its schematic with estimated wire loads; "schematic" means every block from its schematic with estimated wire loads. Junction areas are on every MOSFET.
+The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI (a `.ci/run` of commit CIHASH on a clean clone with an empty HOME, which ended in SIGNOFF PASS for every configuration), as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view: "extracted leaves" means that the input stage, the ota (all four instances), the gain divider and the trim DAC were simulated from Magic's capacitance-only extractions of their layouts (parallel fingers merged by `tools/merge_fingers.py`, every capacitor kept) and every other block from its schematic with estimated wire loads; "schematic" means every block from its schematic with estimated wire loads. Junction areas are on every MOSFET.
 
 | Parameter | Conditions | Limit | Value | Unit | Source |
 |---|---|---|---|---|---|
@@ -210,7 +210,7 @@ The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of C
 | Start-up with a core amplifier offset | as above, with a worst-case offset of each sign on the bandgap core's amplifier | at most 100 | 12.7 worst (ss_1v62_0c) | us | row startup_core_offset, transient, schematic |
 | Phase margin | balancing loop in both ranges, each biquad integrator, reference buffer, every corner | at least 45 | 65.1 worst (ss_1v62_0c) | deg | row stability, .ac with the loop broken, extracted core |
 
-The plot run (`make plots`, tt, 1.8 V, 27 C, input stage extracted and the rest schematic) adds the following figures.
+The plot run (`make plots`, tt, 1.8 V, 27 C, run before the ota, divider and trim DAC were drawn, with the input stage extracted and the rest schematic) adds the following figures.
 
 | Parameter | Conditions | Value | Unit |
 |---|---|---|---|
