@@ -126,7 +126,7 @@ plots: deps layout
 # Channel gain against frequency and the trim transfer, from the model and agreement benches at tt of a sign-off
 # run (by default the last one here).
 MODEL_RUN ?= build/signoff/rovelle
-MODEL_LABEL ?= signoff run of signoff/rovelle.toml, input stage extracted
+MODEL_LABEL ?= signoff run of signoff/rovelle.toml, drawn amplifier leaves extracted
 .PHONY: model-plots
 model-plots: deps rtl
 	$(PYTHON) model/datasheet_plots.py $(MODEL_RUN) --label "$(MODEL_LABEL)"
@@ -144,7 +144,7 @@ records: deps rtl layout
 # Two runs at a time on two cores each. Outside CI: the record is doc/crossings.md.
 CROSSINGS_OUT ?= build/crossings
 .PHONY: crossings
-crossings: deps synth benches
+crossings: deps rtl synth benches layout
 	$(PYTHON) tools/crossings.py --config crossings/rovelle_crossings.toml --out $(CROSSINGS_OUT) \
 	  --doc doc/crossings.md --parallel 2
 

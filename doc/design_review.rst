@@ -152,7 +152,7 @@ The part of the plan that draws every leaf and adds power-down was reviewed agai
    * - 21
      - Long rows on every drawn leaf would double CI, and an unmerged extraction would run past a bench's limit.
      - medium
-     - Each leaf's own row is short (stability for the ota and the divider, offset after trim for the DAC), and every extraction that a row simulates has its parallel fingers merged. A 1 ms slice of the 150 Hz channel run took 107 s of CPU with the three leaves as schematic and 115 s with them extracted (``signoff sim`` at tt).
+     - Each leaf's own row is short (stability for the ota and the divider, offset after trim for the DAC) and runs on Magic's extraction as written; every extraction that the channel's rows simulate has its parallel fingers merged. The trim DAC unmerged in the channel's rows cost a quarter more CPU and took CI past its budget (``doc/failures.md``), so the channel keeps the merged DAC. A 1 ms slice of the 150 Hz channel run took 107 s of CPU with the three leaves as schematic and 115 s with them extracted (``signoff sim`` at tt).
      - CI's time, with each configuration's time.
      - CI_STATE
    * - 22

@@ -20,19 +20,25 @@ def params(words):
 
 def test_parallel_fingers_become_one_device():
     merged = devices(merge_fingers.merge(CASE.read_text()))
-    wide = [words for words in merged.values() if params(words)["nf"] == 3]
+    wide = [words for words in merged.values() if params(words).get("m") == 3]
     assert len(wide) == 1
     found = params(wide[0])
-    assert found["w"] == pytest.approx(60)
+    # one finger of the set, copied three times: the kit takes its corner shift from w and l of the finger
+    assert found["w"] == pytest.approx(20)
+    assert found["mult"] == 3
+    assert "nf" not in found
     assert found["l"] == pytest.approx(2)
-    # drain and source swapped on one finger: its areas follow its nets, not its pin order
-    assert (found["ad"], found["as"]) == (pytest.approx(4.5 + 4.5 + 4.5), pytest.approx(2 + 3 + 2))
+    # drain and source swapped on one finger: its areas follow its nets, not its pin order; each copy has a third
+    assert (found["ad"], found["as"]) == (pytest.approx((4.5 + 4.5 + 4.5) / 3, rel=1e-5), pytest.approx((2 + 3 + 2) / 3, rel=1e-5))
 
 
 def test_other_width_and_dummy_stay_apart():
     merged = devices(merge_fingers.merge(CASE.read_text()))
     assert len(merged) == 3
-    assert sorted(params(words)["w"] for words in merged.values()) == [pytest.approx(2), pytest.approx(20), pytest.approx(60)]
+    widths = sorted(params(words)["w"] * params(words).get("m", 1) for words in merged.values())
+    assert widths == [pytest.approx(2), pytest.approx(20), pytest.approx(60)]
+    singles = [words for words in merged.values() if "m" not in params(words)]
+    assert len(singles) == 2 and all("mult" not in params(words) for words in singles)
 
 
 def test_resistors_and_capacitors_are_kept():
@@ -66,7 +72,8 @@ def test_fingers_after_the_last_other_line_are_kept():
             "Xb S G D B sky130_fd_pr__nfet_01v8 w=10 l=1 ad=1 as=2 pd=3 ps=4\n")
     merged = devices(merge_fingers.merge(text))
     assert len(merged) == 1
-    assert params(next(iter(merged.values())))["nf"] == 2
+    found = params(next(iter(merged.values())))
+    assert (found["m"], found["mult"], found["w"]) == (2, 2, pytest.approx(10))
 
 
 def test_a_finger_with_a_multiplier_or_finger_count_is_refused():

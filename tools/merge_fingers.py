@@ -1,5 +1,13 @@
 #!/usr/bin/env python3
-"""Merge the parallel fingers of an extracted netlist into multi-finger devices, keeping every capacitor."""
+"""Merge the parallel fingers of an extracted netlist into one kit device a set, keeping every capacitor.
+
+A set of parallel fingers becomes one instance of the finger with m and mult set to the count, and the
+junction areas and perimeters of the set shared out evenly a finger. The kit's MOS subcircuits take the
+process corner shift of the threshold from the instance's w and l, so a finger keeps its own shift, and
+divide the mismatch draw by sqrt(l w mult), so the set keeps the mismatch of its whole area. Written as one
+device of w times the count with nf fingers instead, a set of narrow fingers would take the corner shift
+of a wide device (2.5% off in current at ss and ff on 32 fingers of W = 0.5, L = 16.6).
+"""
 
 import argparse
 import re
@@ -36,7 +44,7 @@ def parameters(words, line):
 
 
 def merge(text):
-    """Netlist text with each set of parallel MOS fingers (same model, L, W, gate, bulk and channel nets) as one device."""
+    """Netlist text with each set of parallel MOS fingers (same model, L, W, gate, bulk and channel nets) as one instance."""
     lines = text.splitlines()
     groups = OrderedDict()
     kept = []
@@ -70,9 +78,11 @@ def merge(text):
     for number, (key, group) in enumerate(groups.items()):
         model, length, width, gate, bulk, first, second = key
         fingers = group["fingers"]
+        copies = f" m={fingers} mult={fingers}" if fingers > 1 else ""
+        share = {name: group[name] / fingers for name in JUNCTIONS}
         devices.setdefault(group["at"], []).append(
-            f"Xmerged{number} {first} {gate} {second} {bulk} {model} w={width * fingers:.6g} l={length:.6g} "
-            f"nf={fingers} ad={group['ad']:.6g} as={group['as']:.6g} pd={group['pd']:.6g} ps={group['ps']:.6g}")
+            f"Xmerged{number} {first} {gate} {second} {bulk} {model} w={width:.6g} l={length:.6g}{copies} "
+            f"ad={share['ad']:.6g} as={share['as']:.6g} pd={share['pd']:.6g} ps={share['ps']:.6g}")
     out = []
     for index, line in enumerate(kept):
         out.extend(devices.get(index, []))

@@ -190,25 +190,26 @@ Synthesis gives 65 cells (676 um2), and the routed block uses 827 um2 of a 60 by
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI (a `.ci/run` of commit CIHASH on a clean clone with an empty HOME, which ended in SIGNOFF PASS for every configuration), as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view: "extracted leaves" means that the input stage, the ota (all four instances), the gain divider and the trim DAC were simulated from Magic's capacitance-only extractions of their layouts (parallel fingers merged by `tools/merge_fingers.py`, every capacitor kept) and every other block from its schematic with estimated wire loads; "schematic" means every block from its schematic with estimated wire loads. Junction areas are on every MOSFET.
+The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI (a `.ci/run` of commit d3bea5a on a clean clone with an empty HOME, which ended in SIGNOFF PASS for every configuration), as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view: "extracted leaves" means that the input stage, the ota (all four instances), the gain divider and the trim DAC were simulated from Magic's capacitance-only extractions of their layouts (parallel fingers merged by `tools/merge_fingers.py`, every capacitor kept) and every other block from its schematic with estimated wire loads; "schematic" means every block from its schematic with estimated wire loads. Junction areas are on every MOSFET.
 
 | Parameter | Conditions | Limit | Value | Unit | Source |
 |---|---|---|---|---|---|
-| Input-referred noise | 0.5 to 150 Hz, 52 dB range, every corner at 0, 27 and 70 C | at most 5.0 (stretch 3.0) | 1.25 to 1.34 | uVrms | row noise, .noise of the IA with its bias, extracted core |
-| Filter noise, sampled and folded | input-referred, 52 dB range | reported | 0.93 to 1.18 (estimate) | uVrms | row filter_noise, estimate from .noise, extracted core |
-| CMRR | 50 Hz at OUT_IA, 52 dB range, balanced electrodes, worst of 10 trimmed mismatch samples, tt | at least 85 (stretch 100) | 94.7 worst (sample 7), 2 of 10 samples below the stretch figure | dB | row cmrr, .ac, extracted core |
-| PSRR, input-referred | 50 Hz on VDD, read on OUT_IA - VREF, 52 dB range, every corner at 0, 27 and 70 C | at least 70 | 98.4 to 110.2 | dB | row psrr, .ac, extracted core |
-| PSRR under mismatch | as above, worst of 10 trimmed mismatch samples, tt | at least 70 | 103.0 worst (sample 2) | dB | row psrr_mismatch, .ac, extracted core |
-| Offset after trim | 52 dB range, trimmed at 1.8 V and 27 C, read at 1.62 and 1.98 V and at 0 and 70 C, 8 mismatch samples, every corner | at most 0.5 | 0.005 to 0.157 | mV | row offset_trimmed, operating point, extracted core |
-| Offset before trim | as above | reported | -0.48 to +0.60 | mV | row offset_untrimmed, operating point, extracted core |
-| Channel gain, 40 dB range | 500 Hz, 1 kHz band, every corner | 39.2 to 40.2 | 39.76 to 39.85 | dB | row gain_40, whole-channel transient with its logic, extracted core |
-| Channel gain, 52 dB range | 500 Hz, 1 kHz band, every corner | 51.2 to 52.2 | 51.77 to 51.82 | dB | row gain_52, whole-channel transient with its logic, extracted core |
-| Channel gain, EEG use | 100 Hz, 150 Hz band, 52 dB range, tt | 50.5 to 51.8 | 51.25 | dB | row eeg_gain, whole-channel transient with its logic, extracted core |
-| VREF error at the sampling instants | end of each early phase, both ranges of the 1 kHz band at every corner, and the 150 Hz band at tt | reported | 0.025 to 0.037 | mV | vref_err_mv printed by the channel bench in the same runs, extracted core |
-| Supply current | logic running, both bands, tt | at most 90 | 37.2 (150 Hz band), 37.6 (1 kHz band) | uA | row supply_current, transient with the logic as kit cells, extracted core |
-| Start-up time | from the end of a 10 us or 1 ms supply ramp until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, every corner | at most 100 | 13.4 worst (ss_1v62_0c) | us | row startup, transient, schematic |
-| Start-up with a core amplifier offset | as above, with a worst-case offset of each sign on the bandgap core's amplifier | at most 100 | 12.7 worst (ss_1v62_0c) | us | row startup_core_offset, transient, schematic |
-| Phase margin | balancing loop in both ranges, each biquad integrator, reference buffer, every corner | at least 45 | 65.1 worst (ss_1v62_0c) | deg | row stability, .ac with the loop broken, extracted core |
+| Input-referred noise | 0.5 to 150 Hz, 52 dB range, every corner at 0, 27 and 70 C | at most 5.0 (stretch 3.0) | 1.22 to 1.32 | uVrms | row noise, .noise of the IA with its bias, extracted leaves |
+| Filter noise, sampled and folded | input-referred, 52 dB range | reported | 0.87 to 1.09 (estimate) | uVrms | row filter_noise, estimate from .noise, extracted leaves |
+| CMRR | 50 Hz at OUT_IA, 52 dB range, balanced electrodes, worst of 10 trimmed mismatch samples, tt | at least 85 (stretch 100) | 97.8 worst (sample 6), 3 of 10 samples below the stretch figure | dB | row cmrr, .ac, extracted leaves |
+| PSRR, input-referred | 50 Hz on VDD, read on OUT_IA - VREF, 52 dB range, every corner at 0, 27 and 70 C | at least 70 | 102.4 to 114.2 | dB | row psrr, .ac, extracted leaves |
+| PSRR under mismatch | as above, worst of 10 trimmed mismatch samples, tt | at least 70 | 97.5 worst (sample 3) | dB | row psrr_mismatch, .ac, extracted leaves |
+| Offset after trim | 52 dB range, trimmed at 1.8 V and 27 C, read at 1.62 and 1.98 V and at 0 and 70 C, 8 mismatch samples, every corner | at most 0.5 | 0.002 to 0.250 | mV | row offset_trimmed, operating point, extracted leaves |
+| Offset before trim | as above | reported | -1.25 to +0.89 | mV | row offset_untrimmed, operating point, extracted leaves |
+| Channel gain, 40 dB range | 500 Hz, 1 kHz band, every corner | 39.2 to 40.2 | 39.76 to 39.88 | dB | row gain_40, whole-channel transient with its logic, extracted leaves |
+| Channel gain, 52 dB range | 500 Hz, 1 kHz band, every corner | 51.2 to 52.2 | 51.78 to 51.90 | dB | row gain_52, whole-channel transient with its logic, extracted leaves |
+| Channel gain, EEG use | 100 Hz, 150 Hz band, 52 dB range, tt | 50.5 to 51.8 | 51.26 | dB | row eeg_gain, whole-channel transient with its logic, extracted leaves |
+| VREF error at the sampling instants | end of each early phase, both ranges of the 1 kHz band at every corner, and the 150 Hz band at tt | reported | 0.022 to 0.033 | mV | vref_err_mv printed by the channel bench in the same runs, extracted leaves |
+| Supply current | logic running, both bands, tt | at most 90 | 37.23 (150 Hz band), 37.11 (1 kHz band) | uA | row supply_current, transient with the logic as kit cells, extracted leaves |
+| Start-up time | from the end of a 10 us or 1 ms supply ramp until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, every corner | at most 100 | 11.4 worst (ss_1v62_0c) | us | row startup, transient, extracted ota (reference buffer), the rest schematic |
+| Start-up with a core amplifier offset | as above, with a worst-case offset of each sign on the bandgap core's amplifier | at most 100 | 14.0 worst (ss_1v62_0c) | us | row startup_core_offset, transient, extracted ota (reference buffer), the rest schematic |
+| Phase margin | balancing loop in both ranges, each biquad integrator, reference buffer, every corner | at least 45 | 65.1 worst (ss_1v62_0c) | deg | row stability, .ac with the loop broken, extracted leaves |
+| Balancing loop DC gain | 52 dB range, every corner | at least 40 | 51.9 worst (ff_1v98_70c) to 56.2 | dB | row loop_gain, from the stability bench, extracted leaves |
 
 The plot run (`make plots`, tt, 1.8 V, 27 C, run before the ota, divider and trim DAC were drawn, with the input stage extracted and the rest schematic) adds the following figures.
 

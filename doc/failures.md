@@ -102,7 +102,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Failed: the balancing ota's input pair came out of saturation where PMOS is fast and hot. An operating point of the amplifier fixture at ff_1v98_70c read 0.115 V from the pair's tail to its drains, with the pair's vdsat at 0.083 V, and the stability bench read the balancing loop's DC gain in the 52 dB range at 34.9 dB (schematic, `signoff sim` of the stability bench). Cause: the pair's sources sit one |VGS| of a low-threshold PMOS above the balancing nodes (about 0.43 V there), and its drains at the VGS of the NMOS second stage. Attempt 1: the mirror load and the second-stage device in nfet_01v8_lvt, which lowers the drains by about 0.1 V. The pair then kept 0.155 V at process fs, 1.98 V, 70 C, but its output conductance there was five times that at tt, and the loop gain read 39.6 dB (schematic, a scratch configuration with the skews as corners). Attempt 2: the pair at a quarter of its width (W = 5, L = 2, two fingers), which raises |VGS| by about 60 mV, and the second stage at L = 4: 44.9 dB at fs with one finger a device, 41.7 dB once the pair was split into the two fingers of 2.5 um that the layout draws. Fix (attempt 3): the pair at W = 10, L = 4 in two fingers, the same density at half the output conductance. The loop gain then read 49.0 dB at fs_1v98_70c and 52.0 dB at ff_1v98_70c, with 0.14 V of margin over the pair's largest schematic vdsat (`signoff sim` of the stability bench, schematic).
 - Failed: with trim units of W = 0.5, L = 16.8 in two fingers on VBT diodes of W = 0.5, L = 8, the step moved by 12% from 0 to 70 C at ss (0.473 and 0.420 mV), and a planted +5 mV offset trimmed at 27 C read 0.43 mV at 0 C (`signoff sim` of the trim_planted bench at ss_1v62_0c, schematic). Cause: in weak inversion the ratio of two devices of different L follows the difference of their thresholds over n kT/q, so it is no longer a ratio of sizes. Fix: the bias's nine VBT diodes take the unit's own fingers at L = 16, and the units L = 17. The step then read 0.405 to 0.414 mV at the three corners at 0 and 70 C, and the planted part 0.18 mV worst.
 - Failed: in the clean-clone `.ci/run` of commit e1e06c1 (every row met), the model bench read the trim step at mid-scale as 0.452 mV at ss_1v62_0c and 0.360 mV at ff_1v98_70c, against 0.403 mV at tt. Cause: the kit scales its process corner shifts with each device's area, and the channel's configuration simulated the trim DAC with its fingers merged, so bit 4 became one device of 32 fingers and bit 0 one of 2, each shifted by its own amount; Magic's unmerged extraction gave 0.385 and 0.417 mV, and the schematic, with a unit of W = 1 in two fingers against the extraction's fingers of W = 0.5, 0.398 and 0.406 mV (an operating point at codes 15 and 16, gain taken as 400). Fix: the schematic writes every finger of the units and of the bias's VBT diodes as its own instance of W = 0.5, as drawn and as Magic extracts them. Schematic and extraction then agree, and the step at mid-scale read 0.397 mV at ss, so the units went to L = 16.6: 0.406, 0.412 and 0.416 mV at ss, tt and ff (same operating point, with the trim DAC as Magic extracts it).
-- Failed (budget): with the trim DAC unmerged in the channel's configuration, the clean-clone `.ci/run` of commit beb1b65 passed (every configuration SIGNOFF PASS) but used 232.6 CPU minutes against the 200 allowed, and 55.1 minutes on 8 cores. Each 1 kHz channel run took 505 to 545 s and the 150 Hz run 2681 s, a quarter more than with the merged DAC. Cause: 92 devices against 27 in the DAC, most of them long units. Merging with m instead of nf keeps the corner shift of each finger (checked at tt, ss and ff on 32 fingers), but copies made with m share one mismatch draw, which would overstate each bit's mismatch. Not mended: the channel's configuration is back on the merged netlist, so the model bench's step at mid-scale at ss and ff comes from that view and reads about 10% off the drawn fingers' value; the drawn step is the schematic's and the trim DAC's own configuration's, which simulates Magic's extraction as written.
+- Failed (budget): with the trim DAC unmerged in the channel's configuration, the clean-clone `.ci/run` of commit beb1b65 passed (every configuration SIGNOFF PASS) but used 232.6 CPU minutes against the 200 allowed, and 55.1 minutes on 8 cores. Each 1 kHz channel run took 505 to 545 s and the 150 Hz run 2681 s, a quarter more than with the merged DAC. Cause: 92 devices against 27 in the DAC, most of them long units. The channel's configuration went back to the merged netlist (commit 3bd1c9a), and its clean-clone `.ci/run` of commit d3bea5a passed in 186.8 CPU minutes, but there the model bench read the trim step at mid-scale as 0.477 mV at ss_1v62_0c and 0.359 mV at ff_1v98_70c, against 0.412 mV at tt.
+- Failed: the merged netlists took the wrong process corner. Cause: `tools/merge_fingers.py` wrote a set of parallel fingers as one device of the summed width with nf fingers, and the kit's MOS subcircuits scale the corner shift of the threshold with the instance's w and l (a factor 0.028 x 7 / w + 0.972 in the pfet_01v8 model), so 32 fingers of W = 0.5 took the shift of one device of W = 16. On 32 such fingers of L = 16.6 at VSG = 1.2 V, the current of the nf device read 2.5% off the 32 separate fingers at ss and at ff and equal at tt. The same subcircuits divide the mismatch draw by sqrt(l w mult). Fix: each set becomes one instance of the finger with m and mult set to the count, and the set's junction areas and perimeters shared out evenly a finger. That instance reads the same current as the separate fingers at tt, ss and ff to the printed digit, and the spread of twelve mismatch draws of the whole set is of the same size as the nf device's (0.26 to 0.28% against 0.18 to 0.24% for twelve draws of the separate fingers, at tt, ss and ff; a scratch deck outside the project). With it, `signoff sim` of the model bench read the step at mid-scale as 0.410 mV at ss_1v62_0c and 0.411 mV at ff_1v98_70c.
 - Failed: LVS of the drawn trim DAC found one pfet more in the layout than in the schematic. Cause: the dummy slot that faces bit 0 in the unit array has its drain on VDD but its gate on VBT, so it is not a shorted dummy. Fix: the schematic carries the dummy as a unit with drain and source on VDD.
 - Failed: the tests of the trim procedure on the model expected an offset of 6.7 mV, past the last code, to stop with "beyond the trim range", but the procedure stopped earlier with "outside the linear range". Cause: at the last code the inner neighbour reads one step further from zero, which is past the 0.25 V linear window once the residual exceeds about half a step. Both are refusals of the part; the test takes either, as the 7.5 mV cases did.
 - Failed: after the shared drawing functions moved into `layout/devices.py`, the input stage's extraction differed in two capacitances by 0.1 to 0.4%. Cause: a short gate bar took one metal1 jumper instead of two, and the new threshold also caught the 1 um bars of the input stage's tail cascodes. Fix: the single jumper is kept to bars no longer than 0.81 um; the input stage's extraction is again equal to the one before, line for line.
