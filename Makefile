@@ -146,7 +146,8 @@ CROSSINGS_OUT ?= build/crossings
 .PHONY: crossings
 crossings: deps rtl synth benches layout
 	$(PYTHON) tools/crossings.py --config crossings/rovelle_crossings.toml --out $(CROSSINGS_OUT) \
-	  --doc doc/crossings.md --parallel 2
+	  --doc doc/crossings.md --parallel 2 \
+	  --source "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- design layout benches tools signoff crossings || echo ' with uncommitted changes')"
 
 clean:
 	rm -rf build

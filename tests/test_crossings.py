@@ -95,3 +95,13 @@ def test_a_row_of_no_configuration_fails(tmp_path):
     first.write_text(first.read_text().replace("Input-referred noise", "Output noise"))
     with pytest.raises(crossings.CrossingError):
         crossings.collect(CONFIG, tmp_path)
+
+
+def test_the_source_is_named_when_given(tmp_path):
+    fill(tmp_path, table="table_missed.md")
+    doc = tmp_path / "crossings.md"
+    assert crossings.main(["--config", str(CONFIG), "--out", str(tmp_path), "--doc", str(doc), "--table-only",
+                           "--source", "commit 1a2b3c4"]) == 0
+    assert ", from commit 1a2b3c4. The wire" in doc.read_text()
+    assert crossings.main(["--config", str(CONFIG), "--out", str(tmp_path), "--doc", str(doc), "--table-only"]) == 0
+    assert " from commit" not in doc.read_text()

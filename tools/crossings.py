@@ -129,7 +129,7 @@ def collect(config, out):
     return corners, lines, failures
 
 
-def document(corners, lines, day):
+def document(corners, lines, day, source=""):
     by_name = {corner["name"]: corner for corner in corners}
     text = [
         "# Crossings",
@@ -141,7 +141,7 @@ def document(corners, lines, day):
         "samples of PSRR among their testbenches. CI does not run these corners. The drawn leaves (ia_core, "
         "ota, gain_div, trim_dac) are simulated from their extractions with parallel fingers merged, and the "
         "other blocks from their schematics with junction areas and the estimated wire loads of "
-        f"tools/wire_loads.py. The figures were written by `make crossings` on {day.isoformat()}. The wire "
+        f"tools/wire_loads.py. The figures were written by `make crossings` on {day.isoformat()}{source}. The wire "
         "loads are fixed capacitors, so they do not follow the capacitor corner.",
         "",
         "| Crossing | Transistors | Supply (V) | Temperature (C) | Resistors and capacitors |",
@@ -171,6 +171,7 @@ def main(argv=None):
     parser.add_argument("--doc", required=True)
     parser.add_argument("--parallel", type=int, default=2, help="runs at a time, each on 2 cores")
     parser.add_argument("--table-only", action="store_true", help="tabulate the runs already in --out")
+    parser.add_argument("--source", default="", help="what was run, for example 'commit 1a2b3c4'")
     args = parser.parse_args(argv)
     try:
         if not args.table_only:
@@ -179,7 +180,8 @@ def main(argv=None):
     except (OSError, ValueError, tomllib.TOMLDecodeError, CrossingError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-    Path(args.doc).write_text(document(corners, lines, datetime.date.today()))
+    source = f", from {args.source}" if args.source else ""
+    Path(args.doc).write_text(document(corners, lines, datetime.date.today(), source))
     for failure in failures:
         print(f"crossings: {failure}", file=sys.stderr)
     return 1 if failures else 0

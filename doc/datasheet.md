@@ -2,7 +2,7 @@
 
 Rovelle is a biopotential input channel on SKY130 for a wearable ECG and EEG sensor chip. It takes an AC-coupled electrode pair at a 0.6 V common mode, amplifies it by 40 or 52 dB in a current-balancing instrumentation amplifier (IA), and band-limits it to 150 Hz or 1 kHz in a switched-capacitor Butterworth biquad. A 5-bit current DAC trims the IA offset in production. The channel runs from one 1.62 to 1.98 V supply over 0 to 70 C and needs a 1.2 MHz master clock.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the clock logic is SystemVerilog. The IA's input stage is drawn, and every row that holds it simulates its extraction. The other blocks are simulated as schematics with junction areas and estimated wire loads. A real-number SystemVerilog model of the whole channel, whose parameters come from block simulations at each corner, gives the filter corners and carries the records that are too long for transistors.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the clock logic is SystemVerilog. The IA's input stage, the ota (the balancing amplifier, both biquad integrators and the reference buffer are instances of it), the gain divider and the trim DAC are drawn, and every row that holds them simulates their extractions. The bias, the biquad's capacitors and switches and the phase buffer are not drawn yet, and are simulated as schematics with junction areas and estimated wire loads. A real-number SystemVerilog model of the whole channel, whose parameters come from block simulations at each corner, gives the filter corners and carries the records that are too long for transistors.
 
 ## Block diagram
 
@@ -108,7 +108,7 @@ The IA's input stage (rovelle_ia_core) is drawn by `layout/rovelle_ia_core.py`, 
 - Each pair device and each cascode block has its own n-well, tied to its source (pairs) or drain (cascodes), with tap strips above and below. The tails share one n-well at VDD, interdigitated unit by unit.
 - R1's halves and R_S are ABBA with dummies. R2's 14 segments are spread through R_AB's 42, so both have one centroid. R2 and R_AB are 0.36 um wide, because Magic extracts a 0.35 um resistor as the kit's fixed-width model, which reads 14% higher and makes no noise in .noise.
 
-In the clean-clone `.ci/run` of commit 40848c1, `signoff run signoff/rovelle_ia_core.toml` ended in SIGNOFF PASS: the drawn stage passed the kit's KLayout DRC and Magic's full rules with no error, matched its schematic in LVS, and its noise row read 1.25 to 1.34 uVrms (at most 5) on Magic's capacitance-only extraction at the three corners; the layout fault `ia_core_r1_contact` (one R1 contact on the other half's net) was caught by lvs. That extraction, with its parallel fingers merged, is what the noise, CMRR, PSRR, trim, stability, recovery and channel rows of `signoff/rovelle.toml` simulate.
+In the clean-clone `.ci/run` of commit 8b60f4a, `signoff run signoff/rovelle_ia_core.toml` ended in SIGNOFF PASS: the drawn stage passed the kit's KLayout DRC and Magic's full rules with no error, matched its schematic in LVS, and its noise row read 1.22 to 1.32 uVrms (at most 5) on Magic's capacitance-only extraction at the three corners, the other blocks as schematic; the layout fault `ia_core_r1_contact` (one R1 contact on the other half's net) was caught by lvs. That extraction, with its parallel fingers merged, is what the noise, CMRR, PSRR, trim, stability, recovery and channel rows of `signoff/rovelle.toml` simulate.
 
 ## Drawn amplifier leaves
 
@@ -119,7 +119,7 @@ The balancing ota, the gain divider and the trim DAC are drawn too, each by a sh
 | rovelle_ia_core | 207.8 x 386.9 | 80,408 | see above |
 | rovelle_ota | 116.0 x 109.4 | 12,686 | input pair ABBA with dummies, each finger in an n-well on the tail; mirror load ABBA on one diffusion; second-stage units on the strip of the tail unit that they copy; Miller MIM above the nulling resistor |
 | rovelle_gain_div | 48.2 x 121.8 | 5,869 | sixteen units as 32 straight halves in one row between dummies; unit 1, units 2 to 4 and units 5 to 16 each symmetric about the row's centre, so a linear gradient moves neither tap; tap switches; Miller MIM |
-| rovelle_trim_dac | 341.5 x 86.5 | 29,535 | 31 units and a dummy as 32 slots of two fingers in four rows; each slot has its mirror image through the array's centre on the same bit, so every bit's units share one centre (bit 0 faces the dummy); steering pairs and bit inverters below |
+| rovelle_trim_dac | 334.3 x 86.5 | 28,913 | 31 units and a dummy as 32 slots of two fingers in four rows; each slot has its mirror image through the array's centre on the same bit, so every bit's units share one centre (bit 0 faces the dummy); steering pairs and bit inverters below |
 
 ![Layout of the balancing ota](img/ota_layout.png)
 
@@ -127,7 +127,7 @@ The balancing ota, the gain divider and the trim DAC are drawn too, each by a sh
 
 ![Layout of the trim DAC](img/trim_dac_layout.png)
 
-Each leaf has its own configuration of kind analog (`signoff/rovelle_ota.toml`, `signoff/rovelle_gain_div.toml`, `signoff/rovelle_trim_dac.toml`): drc, lvs and pex, and one row on Magic's extraction of the leaf as written, with the other blocks as schematic. The channel's configuration simulates the same extractions with their parallel fingers merged. The ota and the divider hold the stability row, and the trim DAC the offset after trim over eight mismatch samples.
+Each leaf has its own configuration of kind analog (`signoff/rovelle_ota.toml`, `signoff/rovelle_gain_div.toml`, `signoff/rovelle_trim_dac.toml`): drc, lvs and pex, and one row on Magic's extraction of the leaf as written, with the other blocks as schematic. The channel's configuration simulates the same extractions with their parallel fingers merged. The ota and the divider hold the stability row, and the trim DAC the offset after trim over eight mismatch samples. In the CI run named under Electrical characteristics all three ended in SIGNOFF PASS: the stability row read 65.07 deg worst (ss_1v62_0c) with the ota extracted and with the divider extracted, and the offset after trim 0.227 mV worst (tt, 0 C, 1.98 V) with the trim DAC extracted.
 
 ## Channel model
 
@@ -141,22 +141,22 @@ The parameter file is plain text, one name and value a line. The model bench (`b
 
 | Parameter | Block simulation | tt value |
 |---|---|---|
-| G_core, T | .ac gain at 500 Hz from the electrodes to OUT_IA in both ranges, solved for the core ratio and the loop gain | 25.05, 338 (50.6 dB; 51.0 dB at ss_1v62_0c and 34.6 dB at ff_1v98_70c) |
-| V_step, V_os | operating point at codes 15 and 16, 52 dB range | 0.393 mV, 0.011 mV |
-| a2, a3, swing | DC sweep of an input offset from -0.4 to +0.8 mV, and +/- 5 mV for the rails | 2.4e-4 /V, -1.9e-4 /V^2, -0.59 to +1.18 V |
-| e_w, f_c | .noise of the amplifier with its bias, 0.5 Hz to 10 kHz, fitted in relative error | 30.7 nV/rtHz, 276 Hz |
-| a_in, a_fb, a_c, a_d | transient of the biquad with its phase drivers, 700 Hz tone, both integrators sampled once a period and fitted to the difference equations (largest misfit 0.6% of a step) | 0.04461, 0.04444, 0.09269, 0.09278 |
+| G_core, T | .ac gain at 500 Hz from the electrodes to OUT_IA in both ranges, solved for the core ratio and the loop gain | 25.05, 413 (52.3 dB; 51.6 dB at ss_1v62_0c and 50.4 dB at ff_1v98_70c) |
+| V_step, V_os | operating point at codes 15 and 16, 52 dB range | 0.412 mV (0.410 at ss_1v62_0c, 0.411 at ff_1v98_70c), 0.001 mV |
+| a2, a3, swing | DC sweep of an input offset from -0.4 to +0.8 mV, and +/- 5 mV for the rails | 5.2e-6 /V, 1.2e-4 /V^2, -0.59 to +1.18 V |
+| e_w, f_c | .noise of the amplifier with its bias, 0.5 Hz to 10 kHz, fitted in relative error | 30.4 nV/rtHz, 274 Hz |
+| a_in, a_fb, a_c, a_d | transient of the biquad with its phase drivers, 700 Hz tone, both integrators sampled once a period and fitted to the difference equations (largest misfit 0.5% of a step) | 0.04481, 0.04439, 0.09283, 0.09289 |
 
-The tt values are from the model bench at tt in the sign-off run named under Electrical characteristics, with the input stage extracted and the rest schematic. The drawn capacitor ratios would give 0.04441 for the first pair and 0.09293 for the second. The filter corners are found by tones through the model with its noise off, by bisection in frequency against the gain at a twentieth of the corner.
+The tt values are from the model bench at tt in the sign-off run named under Electrical characteristics, with the input stage, the ota, the divider and the trim DAC extracted and the rest schematic. The drawn capacitor ratios would give 0.04441 for the first pair and 0.09293 for the second. The filter corners are found by tones through the model with its noise off, by bisection in frequency against the gain at a twentieth of the corner.
 
 | Parameter | Limit | Value | Unit | Source |
 |---|---|---|---|---|
-| Filter -3 dB corner, 150 Hz band | 142.5 to 157.5 | 149.97 to 150.23 | Hz | row filter_corner_150, model from block simulations at every corner |
-| Filter -3 dB corner, 1 kHz band | 950 to 1050 | 1000.0 to 1001.7 | Hz | row filter_corner_1k, model from block simulations at every corner |
-| Model gain against transistors | at most 0.2 | 0.017 (tt), 0.075 (ss_1v62_0c), 0.095 (ff_1v98_70c) | dB | row model_agreement, 500 Hz, 1 kHz band, both ranges, every corner |
-| Trim step | reported | 0.390 (ff_1v98_70c) to 0.397 (ss_1v62_0c) | mV | trim_step_mv of the model bench, every corner |
+| Filter -3 dB corner, 150 Hz band | 142.5 to 157.5 | 149.65 to 149.85 | Hz | row filter_corner_150, model from block simulations at every corner |
+| Filter -3 dB corner, 1 kHz band | 950 to 1050 | 997.9 to 999.6 | Hz | row filter_corner_1k, model from block simulations at every corner |
+| Model gain against transistors | at most 0.2 | 0.027 (tt), 0.019 (ss_1v62_0c), 0.042 (ff_1v98_70c) | dB | row model_agreement, 500 Hz, 1 kHz band, both ranges, every corner |
+| Trim step | reported | 0.410 (ss_1v62_0c) to 0.412 (tt) | mV | trim_step_mv of the model bench, every corner |
 
-The agreement bench (`benches/agreement.py`) repeats the block simulations at its corner, runs the model at 500 Hz in the 1 kHz band with the channel bench's timing (1 ms of settling, one period, 2 mV and 0.5 mV inputs), then runs the channel deck on transistors with the same models, and prints the larger difference of the two ranges. All values are from the sign-off run named under Electrical characteristics. The model reads 0.02 to 0.10 dB below the transistors, most at the extreme corners.
+The agreement bench (`benches/agreement.py`) repeats the block simulations at its corner, runs the model at 500 Hz in the 1 kHz band with the channel bench's timing (1 ms of settling, one period, 2 mV and 0.5 mV inputs), then runs the channel deck on transistors with the same models, and prints the larger difference of the two ranges. All values are from the sign-off run named under Electrical characteristics. The model reads 0.02 to 0.03 dB above the transistors at tt and ss_1v62_0c and 0.04 dB below them at ff_1v98_70c.
 
 ![Channel gain against frequency from the model, with the transistor points](img/channel_gain.png)
 
@@ -190,26 +190,26 @@ Synthesis gives 65 cells (676 um2), and the routed block uses 827 um2 of a 60 by
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI (a `.ci/run` of commit d3bea5a on a clean clone with an empty HOME, which ended in SIGNOFF PASS for every configuration), as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view: "extracted leaves" means that the input stage, the ota (all four instances), the gain divider and the trim DAC were simulated from Magic's capacitance-only extractions of their layouts (parallel fingers merged by `tools/merge_fingers.py`, every capacitor kept) and every other block from its schematic with estimated wire loads; "schematic" means every block from its schematic with estimated wire loads. Junction areas are on every MOSFET.
+The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI (a `.ci/run` of commit 8b60f4a on a clean clone with an empty HOME, which ended in SIGNOFF PASS for every configuration), as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view: "extracted leaves" means that the input stage, the ota (all four instances), the gain divider and the trim DAC were simulated from Magic's capacitance-only extractions of their layouts (each set of parallel fingers merged by `tools/merge_fingers.py` into one instance of the finger with m and mult, every capacitor kept) and every other block from its schematic with estimated wire loads; "schematic" means every block from its schematic with estimated wire loads. Junction areas are on every MOSFET.
 
 | Parameter | Conditions | Limit | Value | Unit | Source |
 |---|---|---|---|---|---|
 | Input-referred noise | 0.5 to 150 Hz, 52 dB range, every corner at 0, 27 and 70 C | at most 5.0 (stretch 3.0) | 1.22 to 1.32 | uVrms | row noise, .noise of the IA with its bias, extracted leaves |
-| Filter noise, sampled and folded | input-referred, 52 dB range | reported | 0.87 to 1.09 (estimate) | uVrms | row filter_noise, estimate from .noise, extracted leaves |
+| Filter noise, sampled and folded | input-referred, 52 dB range | reported | 0.87 to 1.10 (estimate) | uVrms | row filter_noise, estimate from .noise, extracted leaves |
 | CMRR | 50 Hz at OUT_IA, 52 dB range, balanced electrodes, worst of 10 trimmed mismatch samples, tt | at least 85 (stretch 100) | 97.8 worst (sample 6), 3 of 10 samples below the stretch figure | dB | row cmrr, .ac, extracted leaves |
-| PSRR, input-referred | 50 Hz on VDD, read on OUT_IA - VREF, 52 dB range, every corner at 0, 27 and 70 C | at least 70 | 102.4 to 114.2 | dB | row psrr, .ac, extracted leaves |
-| PSRR under mismatch | as above, worst of 10 trimmed mismatch samples, tt | at least 70 | 97.5 worst (sample 3) | dB | row psrr_mismatch, .ac, extracted leaves |
-| Offset after trim | 52 dB range, trimmed at 1.8 V and 27 C, read at 1.62 and 1.98 V and at 0 and 70 C, 8 mismatch samples, every corner | at most 0.5 | 0.002 to 0.250 | mV | row offset_trimmed, operating point, extracted leaves |
-| Offset before trim | as above | reported | -1.25 to +0.89 | mV | row offset_untrimmed, operating point, extracted leaves |
-| Channel gain, 40 dB range | 500 Hz, 1 kHz band, every corner | 39.2 to 40.2 | 39.76 to 39.88 | dB | row gain_40, whole-channel transient with its logic, extracted leaves |
-| Channel gain, 52 dB range | 500 Hz, 1 kHz band, every corner | 51.2 to 52.2 | 51.78 to 51.90 | dB | row gain_52, whole-channel transient with its logic, extracted leaves |
+| PSRR, input-referred | 50 Hz on VDD, read on OUT_IA - VREF, 52 dB range, every corner at 0, 27 and 70 C | at least 70 | 103.1 to 113.5 | dB | row psrr, .ac, extracted leaves |
+| PSRR under mismatch | as above, worst of 10 trimmed mismatch samples, tt | at least 70 | 97.4 worst (sample 3) | dB | row psrr_mismatch, .ac, extracted leaves |
+| Offset after trim | 52 dB range, trimmed at 1.8 V and 27 C, read at 1.62 and 1.98 V and at 0 and 70 C, 8 mismatch samples, every corner | at most 0.5 | 0.002 to 0.231 | mV | row offset_trimmed, operating point, extracted leaves |
+| Offset before trim | as above | reported | -1.24 to +0.90 | mV | row offset_untrimmed, operating point, extracted leaves |
+| Channel gain, 40 dB range | 500 Hz, 1 kHz band, every corner | 39.2 to 40.2 | 39.72 to 39.91 | dB | row gain_40, whole-channel transient with its logic, extracted leaves |
+| Channel gain, 52 dB range | 500 Hz, 1 kHz band, every corner | 51.2 to 52.2 | 51.74 to 51.93 | dB | row gain_52, whole-channel transient with its logic, extracted leaves |
 | Channel gain, EEG use | 100 Hz, 150 Hz band, 52 dB range, tt | 50.5 to 51.8 | 51.26 | dB | row eeg_gain, whole-channel transient with its logic, extracted leaves |
 | VREF error at the sampling instants | end of each early phase, both ranges of the 1 kHz band at every corner, and the 150 Hz band at tt | reported | 0.022 to 0.033 | mV | vref_err_mv printed by the channel bench in the same runs, extracted leaves |
-| Supply current | logic running, both bands, tt | at most 90 | 37.23 (150 Hz band), 37.11 (1 kHz band) | uA | row supply_current, transient with the logic as kit cells, extracted leaves |
-| Start-up time | from the end of a 10 us or 1 ms supply ramp until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, every corner | at most 100 | 11.4 worst (ss_1v62_0c) | us | row startup, transient, extracted ota (reference buffer), the rest schematic |
-| Start-up with a core amplifier offset | as above, with a worst-case offset of each sign on the bandgap core's amplifier | at most 100 | 14.0 worst (ss_1v62_0c) | us | row startup_core_offset, transient, extracted ota (reference buffer), the rest schematic |
+| Supply current | logic running, both bands, tt | at most 90 | 37.29 (150 Hz band), 37.11 (1 kHz band) | uA | row supply_current, transient with the logic as kit cells, extracted leaves |
+| Start-up time | from the end of a 10 us or 1 ms supply ramp until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, every corner | at most 100 | 10.1 worst (tt) | us | row startup, transient, extracted ota (reference buffer), the rest schematic |
+| Start-up with a core amplifier offset | as above, with a worst-case offset of each sign on the bandgap core's amplifier | at most 100 | 13.5 worst (ss_1v62_0c) | us | row startup_core_offset, transient, extracted ota (reference buffer), the rest schematic |
 | Phase margin | balancing loop in both ranges, each biquad integrator, reference buffer, every corner | at least 45 | 65.1 worst (ss_1v62_0c) | deg | row stability, .ac with the loop broken, extracted leaves |
-| Balancing loop DC gain | 52 dB range, every corner | at least 40 | 51.9 worst (ff_1v98_70c) to 56.2 | dB | row loop_gain, from the stability bench, extracted leaves |
+| Balancing loop DC gain | 52 dB range, every corner | at least 40 | 52.0 worst (ff_1v98_70c) to 56.2 | dB | row loop_gain, from the stability bench, extracted leaves |
 
 The plot run (`make plots`, tt, 1.8 V, 27 C, run before the ota, divider and trim DAC were drawn, with the input stage extracted and the rest schematic) adds the following figures.
 
@@ -246,7 +246,8 @@ Biquad magnitude from its block transient at six tones in the 1 kHz band, driven
 
 ## Known limits
 
-- The 100 dB CMRR stretch figure is missed on 2 of the 10 mismatch samples at tt on the extracted core (94.7 dB worst, sign-off run above); the 85 dB limit is met on all of them. The fast, hot corner has the least headroom in the input stack: before the stage was drawn, `signoff sim` of the cmrr bench at ff_1v98_70c read 93.6 dB worst of ten samples on the schematic. That corner has not been run on the extraction, since the specification holds CMRR at the typical corner.
+- The 100 dB CMRR stretch figure is missed on 3 of the 10 mismatch samples at tt with the amplifier leaves extracted (97.8 dB worst, sign-off run above); the 85 dB limit is met on all of them. The fast, hot corner has the least headroom in the input stack: before the stage was drawn, `signoff sim` of the cmrr bench at ff_1v98_70c read 93.6 dB worst of ten samples on the schematic. That corner has not been run on the extraction, since the specification holds CMRR at the typical corner.
+- PSRR under mismatch misses its 70 dB at the process skew sf, 1.62 V, 0 C, outside the sign-off corners: 69.26 dB on one of ten trimmed samples (`make crossings` of commit 8b60f4a, amplifier leaves extracted, bias schematic). There the bias's VBP branch runs out of headroom: the cascode of its NMOS sink has under 50 mV across it, so the PMOS tail currents follow the supply and their mismatch turns it into a differential signal. It is listed in `signoff/pending` until the bias is reworked.
 - An offset of about 9.5 mV on the bandgap core's amplifier moves VREF by up to 7.0% (ff_1v98_70c, startup_offset bench on the schematic). The core starts at every corner with either sign.
 - The estimated wire loads of the blocks that are not drawn are fixed capacitors, so they do not follow the capacitor corner.
 - The filter corners are those of the model, whose biquad ratios come from a block transient in the 1 kHz band at each corner. The 150 Hz band uses the same ratios, so leakage over its longer periods is not in its corner. The transistor channel in the 150 Hz band is run at tt alone (the eeg_gain row).
