@@ -66,7 +66,7 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - medium
      - 8 ms of settling, 2 ns clock edges, a timed 1 ms slice, CPU time in every log.
      - Each bench's log keeps ngspice's ``rusage`` figures.
-     - over the aim by 17 minutes: the clean-clone ``.ci/run`` of commit 8b60f4a, with the input stage, ota, divider and trim DAC extracted and a configuration of its own for each drawn leaf, took 2820 s (47.0 minutes) on 8 cores with ``make crossings`` running beside it, and 172.4 CPU-minutes, under the 200 that a 2-core machine allows in CI's 120 minutes; ``signoff/rovelle.toml`` took 2703 s and the four leaf configurations 1376 s one after another beside it. Earlier, the clean-clone ``.ci/run`` of commit 40848c1, which added the model, agreement, logic and flow benches, took 2667 s (44.5 minutes) on 8 cores. ``signoff/rovelle.toml`` took 2531 s; its 150 Hz channel run started 4.5 minutes after the configuration and took 2128 s on one core, beside the agreement bench's six 1 kHz channel runs (each 1 kHz channel run 375 to 423 s). Before those benches, the clean-clone ``.ci/run`` of commit 2b3aada took 2134 s (35.6 minutes). Its configurations ran side by side: ``signoff/rovelle.toml`` took 2042 s, of which the 150 Hz channel run took 1818 s on one core (each 1 kHz channel run 327 to 372 s), and ``signoff/rovelle_ia_core.toml`` took 62 s; the build and pytest took the rest. Tried: 10 ns clock edges and a 1 us step (20% less analysis time on a 1 ms slice; gains moved by under 0.001 dB), in the design; the channel benches on the extraction with its parallel fingers merged (113 devices against Magic's 954, which made a 1 kHz run more than four times as long), in the design; ``.option bypass=1`` (31% less analysis time, but the 1 kHz gains at tt moved by -0.03 and -0.05 dB), not used; tmax, trtol and gear, which changed the time points by at most 5%. CI at the landing of commit 2b3aada reported 2569 s.
+     - over the aim by 5 minutes: the clean-clone ``.ci/run`` of commit c0f44bd, with the input stage, ota, divider and trim DAC extracted and a configuration of its own for each drawn leaf, took 2090 s (34.8 minutes) on 8 cores and 148.6 CPU-minutes, under the 200 that a 2-core machine allows in CI's 120 minutes; ``signoff/rovelle.toml`` took 1984 s and the four leaf configurations 755 s one after another beside it. Earlier, the clean-clone ``.ci/run`` of commit 40848c1, which added the model, agreement, logic and flow benches, took 2667 s (44.5 minutes) on 8 cores. ``signoff/rovelle.toml`` took 2531 s; its 150 Hz channel run started 4.5 minutes after the configuration and took 2128 s on one core, beside the agreement bench's six 1 kHz channel runs (each 1 kHz channel run 375 to 423 s). Before those benches, the clean-clone ``.ci/run`` of commit 2b3aada took 2134 s (35.6 minutes). Its configurations ran side by side: ``signoff/rovelle.toml`` took 2042 s, of which the 150 Hz channel run took 1818 s on one core (each 1 kHz channel run 327 to 372 s), and ``signoff/rovelle_ia_core.toml`` took 62 s; the build and pytest took the rest. Tried: 10 ns clock edges and a 1 us step (20% less analysis time on a 1 ms slice; gains moved by under 0.001 dB), in the design; the channel benches on the extraction with its parallel fingers merged (113 devices against Magic's 954, which made a 1 kHz run more than four times as long), in the design; ``.option bypass=1`` (31% less analysis time, but the 1 kHz gains at tt moved by -0.03 and -0.05 dB), not used; tmax, trtol and gear, which changed the time points by at most 5%. CI at the landing of commit 2b3aada reported 2569 s.
    * - 10
      - With its own core for VREF, the startup row no longer sees a beta multiplier stuck at zero.
      - medium
@@ -136,7 +136,7 @@ The part of the plan that draws every leaf and adds power-down was reviewed agai
      - high
      - Mirror load and second stage in nfet_01v8_lvt, the input pair at W = 10, L = 4 in two fingers (a quarter of its former W/L, twice its L), the second stage at L = 4. Three attempts are in ``doc/failures.md``.
      - Own row ``loop_gain`` (at least 40 dB at every corner); the stability bench prints the tail and pair margins from node voltages; ``make crossings`` runs stability at the skews sf and fs.
-     - met: ``loop_gain`` read 52.0 dB (ff_1v98_70c) to 56.2 dB (ss_1v62_0c) in CI (commit 8b60f4a, amplifier leaves extracted), and 48.8 dB worst at the skews (fs_1v98_70c) in ``make crossings`` of the same commit
+     - met: ``loop_gain`` read 52.0 dB (ff_1v98_70c) to 56.2 dB (ss_1v62_0c) in CI (commit c0f44bd, amplifier leaves extracted), and 48.8 dB worst at the skews (fs_1v98_70c) in ``make crossings`` of the same commit
    * - 19
      - At process sf, 1.62 V, 0 C one of ten trimmed mismatch samples reads a PSRR of 68.9 dB.
      - medium
@@ -148,22 +148,22 @@ The part of the plan that draws every leaf and adds power-down was reviewed agai
      - medium
      - Trim units of two fingers of W = 0.5, L = 16.6, each finger its own instance, copying VBT diodes of the same fingers at L = 16. Units of W = 1, L = 16.8 (the same area) read 2.0% current mismatch against 4.4% for the former W = 0.5, L = 8.8, from 62 copies of each in one ``signoff sim`` run at tt. At mid-scale all 31 units change sides, so the step's error has a sigma of about 11% and stays within half a step at three sigma.
      - Row ``offset_trimmed`` of ``signoff/rovelle_trim_dac.toml`` and of ``signoff/rovelle.toml``; the Monte Carlo record of the next work gives the spread.
-     - met: offset after trim 0.227 mV worst over eight samples at every corner in ``signoff/rovelle_trim_dac.toml`` (Magic's extraction as written) and 0.231 mV in ``signoff/rovelle.toml``; the model bench read the step at mid-scale as 0.410, 0.412 and 0.411 mV at ss_1v62_0c, tt and ff_1v98_70c (CI, commit 8b60f4a). The spread of the step over many parts waits for the Monte Carlo record.
+     - met: offset after trim 0.227 mV worst over eight samples at every corner in ``signoff/rovelle_trim_dac.toml`` (Magic's extraction as written) and 0.231 mV in ``signoff/rovelle.toml``; the model bench read the step at mid-scale as 0.410, 0.412 and 0.411 mV at ss_1v62_0c, tt and ff_1v98_70c (CI, commit c0f44bd). The spread of the step over many parts waits for the Monte Carlo record.
    * - 21
      - Long rows on every drawn leaf would double CI, and an unmerged extraction would run past a bench's limit.
      - medium
      - Each leaf's own row is short (stability for the ota and the divider, offset after trim for the DAC) and runs on Magic's extraction as written; every extraction that the channel's rows simulate has its parallel fingers merged. The trim DAC unmerged in the channel's rows cost a quarter more CPU and took CI past its budget (``doc/failures.md``), so the channel keeps the merged DAC. A 1 ms slice of the 150 Hz channel run took 107 s of CPU with the three leaves as schematic and 115 s with them extracted (``signoff sim`` at tt).
      - CI's time, with each configuration's time.
-     - met: the clean-clone ``.ci/run`` of commit 8b60f4a took 172.4 CPU-minutes and 2820 s on 8 cores; configuration times 2703 s (channel), 265 s (ia_core), 344 s (ota), 221 s (gain_div), 546 s (trim_dac)
+     - met: the clean-clone ``.ci/run`` of commit c0f44bd took 148.6 CPU-minutes and 2090 s on 8 cores; configuration times 1984 s (channel), 122 s (ia_core), 152 s (ota), 107 s (gain_div), 374 s (trim_dac)
    * - 22
      - A 0.35 um res_high_po extracts as the fixed-width 0p35 device, 14% higher, silent in .noise and another class for LVS.
      - high
      - The divider's sixteen units (each two straight halves of l = 50.85) and the ota's nulling resistor (two segments of l = 22.76) are 0.36 um wide, with l set for the same value at tt.
      - lvs of each leaf's configuration; every row of ``signoff/rovelle.toml``; ``tests/test_layout.py`` refuses a drawn resistor under 0.36 um.
-     - met: lvs, drc and pex passed in each leaf's configuration (CI, commit 8b60f4a), every res_high_po of the three leaves 0.36 um wide
+     - met: lvs, drc and pex passed in each leaf's configuration (CI, commit c0f44bd), every res_high_po of the three leaves 0.36 um wide
    * - 23
      - The stability bench read the ota tail's vdsat by instance name, which an extraction renumbers.
      - medium
      - The bench reads the tail's and the input pair's voltages from nodes and holds them against the largest vdsat that a schematic run read over the corners and skews (0.19 and 0.13 V).
      - Row ``stability`` of ``signoff/rovelle_ota.toml``, ``signoff/rovelle_gain_div.toml`` and ``signoff/rovelle.toml``, all on the extracted ota.
-     - met: 65.07 deg worst in ``signoff/rovelle_ota.toml``, ``signoff/rovelle_gain_div.toml`` and ``signoff/rovelle.toml`` (CI, commit 8b60f4a), each on the extracted ota
+     - met: 65.07 deg worst in ``signoff/rovelle_ota.toml``, ``signoff/rovelle_gain_div.toml`` and ``signoff/rovelle.toml`` (CI, commit c0f44bd), each on the extracted ota

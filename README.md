@@ -22,7 +22,7 @@ Rovelle is a two-range biopotential input channel on SKY130 for a wearable ECG a
 ## Results
 
 <!-- RESULTS BEGIN -->
-The table below is the spec check that `signoff run signoff/rovelle.toml` (the sign-off step of CI) wrote in a `.ci/run` of commit 8b60f4a on a clean clone with an empty HOME (exit 0, 2703 s; SIGNOFF PASS). The View column, added by `tools/results.py` from each bench's cells in that run, says row by row which drawn leaves the bench simulated from their extractions (Magic's capacitance-only extraction, each set of parallel fingers merged by `tools/merge_fingers.py` into one instance of the finger with m and mult), or whether the row's bench simulates no circuit (the logic testbenches and the flow); blocks not drawn are simulated as schematics with estimated wire loads. The model rows run the model on parameters from block simulations at the same corner, in which the same leaves are extracted. signoff's own Status column says "on the schematic" for every row that simulates a circuit, because some block of each bench is simulated from its netlist.
+The table below is the spec check that `signoff run signoff/rovelle.toml` (the sign-off step of CI) wrote in a `.ci/run` of commit c0f44bd on a clean clone with an empty HOME (exit 0, 1984 s; SIGNOFF PASS). The View column, added by `tools/results.py` from each bench's cells in that run, says row by row which drawn leaves the bench simulated from their extractions (Magic's capacitance-only extraction, each set of parallel fingers merged by `tools/merge_fingers.py` into one instance of the finger with m and mult), or whether the row's bench simulates no circuit (the logic testbenches and the flow); blocks not drawn are simulated as schematics with estimated wire loads. The model rows run the model on parameters from block simulations at the same corner, in which the same leaves are extracted. signoff's own Status column says "on the schematic" for every row that simulates a circuit, because some block of each bench is simulated from its netlist.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
@@ -63,16 +63,16 @@ In the same run every drawn leaf's own configuration ended in SIGNOFF PASS, each
 
 | Configuration | Row | Worst | Limit | Area (um2) | Time (s) |
 |---|---|---|---|---|---|
-| `signoff/rovelle_ia_core.toml` | noise | 1.321 uVrms (ss_1v62_0c, 70 C) | at most 5 | 80,408 | 265 |
-| `signoff/rovelle_ota.toml` | stability | 65.07 deg (ss_1v62_0c) | at least 45 | 12,686 | 344 |
-| `signoff/rovelle_gain_div.toml` | stability | 65.07 deg (ss_1v62_0c) | at least 45 | 5,869 | 221 |
-| `signoff/rovelle_trim_dac.toml` | offset_trimmed, 8 mismatch samples | 0.227 mV (tt, 0 C, 1.98 V) | at most 0.5 | 28,913 | 546 |
+| `signoff/rovelle_ia_core.toml` | noise | 1.321 uVrms (ss_1v62_0c, 70 C) | at most 5 | 80,408 | 122 |
+| `signoff/rovelle_ota.toml` | stability | 65.07 deg (ss_1v62_0c) | at least 45 | 12,686 | 152 |
+| `signoff/rovelle_gain_div.toml` | stability | 65.07 deg (ss_1v62_0c) | at least 45 | 5,869 | 107 |
+| `signoff/rovelle_trim_dac.toml` | offset_trimmed, 8 mismatch samples | 0.227 mV (tt, 0 C, 1.98 V) | at most 0.5 | 28,913 | 374 |
 
 The input stage's configuration caught its fault `ia_core_r1_contact` (one R1 contact on the other half's net) by lvs. The channel configuration caught its three faults: `startup_branch_cut` (spec:startup), `couple_unit_wide` (a coupling capacitor of the biquad at twice its width, spec:filter_corner_1k) and `ph2_early` (ph2 rising one master cycle early, spec:logic_bench). The channel runs printed VREF's error at the biquad's sampling instants: 0.023 to 0.033 mV over the three corners in both ranges of the 1 kHz band, and 0.022 mV in the 150 Hz band at tt. The model bench read the trim step at mid-scale as 0.410 mV (ss_1v62_0c), 0.412 mV (tt) and 0.411 mV (ff_1v98_70c). `signoff/pending` lists the blocks not drawn yet (bias, biquad_sc, phase_buf and the top) and one crossing outside CI (PSRR under mismatch at process sf, 1.62 V, 0 C; `doc/crossings.md`).
 
 Against the previous sign-off (a clean-clone `.ci/run` of commit 40848c1, with the input stage alone extracted and the ota, divider and trim DAC as schematics), these figures moved: noise 1.343 to 1.321 uVrms worst; CMRR 94.7 to 97.8 dB worst (3 of 10 samples below the 100 dB stretch figure, against 2); PSRR 98.4 to 103.1 dB worst and, under mismatch, 103.0 to 97.4 dB; offset before trim from -0.48..+0.60 to -1.24..+0.90 mV and after trim 0.157 to 0.231 mV worst, now that the mismatch of the ota, divider and DAC devices enters each sample (which of them moves it most was not separated); the planted +5 mV part 0.058 to 0.214 mV after trim; start-up 13.4 to 10.1 us worst and with a core amplifier offset 12.7 to 13.5 us; channel gains 39.76..39.85 to 39.72..39.91 dB and 51.77..51.82 to 51.74..51.93 dB; filter corners 149.97..150.23 to 149.65..149.85 Hz and 1000.0..1001.7 to 997.9..999.6 Hz; the model's 500 Hz gain now lies within 0.027 dB (tt), 0.019 dB (ss_1v62_0c) and 0.042 dB (ff_1v98_70c) of the whole circuit on transistors, against 0.017, 0.075 and 0.095 dB. The phase margin stayed 65.07 deg, and the new row `loop_gain` read 52.0 dB (ff_1v98_70c) to 56.2 dB (ss_1v62_0c). The supply current read 37.29 uA in the 150 Hz band and 37.11 uA in the 1 kHz band.
 
-The CI run took 2820 s (47.0 minutes) on an 8-core machine, with `make crossings` running beside it for most of that time, and 172.4 CPU-minutes (10,188 s user and 156 s system), against the 200 CPU-minutes that a 2-core machine allows in its 120 minutes. The channel's configuration took 2703 s, most of it the 150 Hz channel run on a core of its own, while the four leaf configurations ran one after another beside it (1376 s in all). The clean-clone run of commit d3bea5a, before the finger merge kept each finger's corner (`doc/failures.md`), took 2638 s and 186.8 CPU-minutes.
+The CI run took 2090 s (34.8 minutes) on an 8-core machine and 148.6 CPU-minutes (8,785 s user and 131 s system), against the 200 CPU-minutes that a 2-core machine allows in its 120 minutes. The channel's configuration took 1984 s, most of it the 150 Hz channel run on a core of its own, while the four leaf configurations ran one after another beside it (755 s in all). The clean-clone run of commit 8b60f4a printed the same figures in every configuration (2820 s and 172.4 CPU-minutes, with `make crossings` running beside it), and the one of commit d3bea5a, before the finger merge kept each finger's corner (`doc/failures.md`), took 2638 s and 186.8 CPU-minutes.
 
 ## Getting started
 

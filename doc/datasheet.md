@@ -108,7 +108,7 @@ The IA's input stage (rovelle_ia_core) is drawn by `layout/rovelle_ia_core.py`, 
 - Each pair device and each cascode block has its own n-well, tied to its source (pairs) or drain (cascodes), with tap strips above and below. The tails share one n-well at VDD, interdigitated unit by unit.
 - R1's halves and R_S are ABBA with dummies. R2's 14 segments are spread through R_AB's 42, so both have one centroid. R2 and R_AB are 0.36 um wide, because Magic extracts a 0.35 um resistor as the kit's fixed-width model, which reads 14% higher and makes no noise in .noise.
 
-In the clean-clone `.ci/run` of commit 8b60f4a, `signoff run signoff/rovelle_ia_core.toml` ended in SIGNOFF PASS: the drawn stage passed the kit's KLayout DRC and Magic's full rules with no error, matched its schematic in LVS, and its noise row read 1.22 to 1.32 uVrms (at most 5) on Magic's capacitance-only extraction at the three corners, the other blocks as schematic; the layout fault `ia_core_r1_contact` (one R1 contact on the other half's net) was caught by lvs. That extraction, with its parallel fingers merged, is what the noise, CMRR, PSRR, trim, stability, recovery and channel rows of `signoff/rovelle.toml` simulate.
+In the clean-clone `.ci/run` of commit c0f44bd, `signoff run signoff/rovelle_ia_core.toml` ended in SIGNOFF PASS: the drawn stage passed the kit's KLayout DRC and Magic's full rules with no error, matched its schematic in LVS, and its noise row read 1.22 to 1.32 uVrms (at most 5) on Magic's capacitance-only extraction at the three corners, the other blocks as schematic; the layout fault `ia_core_r1_contact` (one R1 contact on the other half's net) was caught by lvs. That extraction, with its parallel fingers merged, is what the noise, CMRR, PSRR, trim, stability, recovery and channel rows of `signoff/rovelle.toml` simulate.
 
 ## Drawn amplifier leaves
 
@@ -190,7 +190,7 @@ Synthesis gives 65 cells (676 um2), and the routed block uses 827 um2 of a 60 by
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI (a `.ci/run` of commit 8b60f4a on a clean clone with an empty HOME, which ended in SIGNOFF PASS for every configuration), as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view: "extracted leaves" means that the input stage, the ota (all four instances), the gain divider and the trim DAC were simulated from Magic's capacitance-only extractions of their layouts (each set of parallel fingers merged by `tools/merge_fingers.py` into one instance of the finger with m and mult, every capacitor kept) and every other block from its schematic with estimated wire loads; "schematic" means every block from its schematic with estimated wire loads. Junction areas are on every MOSFET.
+The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI (a `.ci/run` of commit c0f44bd on a clean clone with an empty HOME, which ended in SIGNOFF PASS for every configuration), as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view: "extracted leaves" means that the input stage, the ota (all four instances), the gain divider and the trim DAC were simulated from Magic's capacitance-only extractions of their layouts (each set of parallel fingers merged by `tools/merge_fingers.py` into one instance of the finger with m and mult, every capacitor kept) and every other block from its schematic with estimated wire loads; "schematic" means every block from its schematic with estimated wire loads. Junction areas are on every MOSFET.
 
 | Parameter | Conditions | Limit | Value | Unit | Source |
 |---|---|---|---|---|---|
