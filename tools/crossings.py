@@ -131,6 +131,7 @@ def collect(config, out):
 
 def document(corners, lines, day, source=""):
     by_name = {corner["name"]: corner for corner in corners}
+    origin = f", from {source}" if source else ""
     text = [
         "# Crossings",
         "",
@@ -141,7 +142,7 @@ def document(corners, lines, day, source=""):
         "samples of PSRR among their testbenches. CI does not run these corners. The drawn leaves (ia_core, "
         "ota, gain_div, trim_dac) are simulated from their extractions with parallel fingers merged, and the "
         "other blocks from their schematics with junction areas and the estimated wire loads of "
-        f"tools/wire_loads.py. The figures were written by `make crossings` on {day.isoformat()}{source}. The wire "
+        f"tools/wire_loads.py. The figures were written by `make crossings` on {day.isoformat()}{origin}. The wire "
         "loads are fixed capacitors, so they do not follow the capacitor corner.",
         "",
         "| Crossing | Transistors | Supply (V) | Temperature (C) | Resistors and capacitors |",
@@ -180,8 +181,7 @@ def main(argv=None):
     except (OSError, ValueError, tomllib.TOMLDecodeError, CrossingError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-    source = f", from {args.source}" if args.source else ""
-    Path(args.doc).write_text(document(corners, lines, datetime.date.today(), source))
+    Path(args.doc).write_text(document(corners, lines, datetime.date.today(), args.source))
     for failure in failures:
         print(f"crossings: {failure}", file=sys.stderr)
     return 1 if failures else 0
