@@ -42,7 +42,7 @@ build/clkgen/rovelle_clkgen.json: rtl/rovelle_clkgen.sv
 
 build/clkgen/rovelle_clkgen_cells.sp: build/clkgen/rovelle_clkgen.json tools/cells2spice.py tools/wire_loads.py
 	$(PYTHON) tools/cells2spice.py $< --top rovelle_clkgen --kit-spice $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
-	  --ports clk,rst_n,band,ph1,ph2,ph1e,ph2e --out $@
+	  --ports clk,rst_n,pd,band,ph1,ph2,ph1e,ph2e --out $@
 
 # CLOCK LOGIC THROUGH THE STOCK FLOW
 # Outside CI's build: the flow bench runs the same script under signoff.

@@ -8,7 +8,13 @@ Rovelle channel gain, whole circuit with its clock logic
 .param band_level={band_hz > 500 ? vdd : 0}
 .param amplitude={range_db > 46 ? 0.5m : 2m}
 .param settle={band_hz > 500 ? 1m : 8m}
-.param stop={settle + 1/tone_hz}
+* pd_cycle=1 reads the gain in a tone period before a 200 us power-down and again in the last period after it
+.param pd_cycle=0
+.csparam pd_cycle={pd_cycle}
+.csparam settle_s={settle}
+.param pd_on={settle + 1/tone_hz}
+.param pd_off={pd_on + 200u}
+.param stop={settle + 1/tone_hz + pd_cycle * (200u + settle + 1/tone_hz)}
 
 * SUPPLY
 vsupply vdd_src 0 {vdd}
@@ -31,6 +37,8 @@ vclk clk_src 0 pulse(0 {vdd} 100n 10n 10n 406.67n 833.33n)
 rclk clk_src CLK 100
 vrst rst_src 0 pwl(0 0 5u 0 5.002u {vdd})
 rrst rst_src RST_N 1k
+vpd pd_src 0 pwl(0 0 {pd_on} 0 {pd_on + 10n} {pd_cycle * vdd} {pd_off} {pd_cycle * vdd} {pd_off + 10n} 0)
+rpd pd_src PD 1k
 vband band_src 0 {band_level}
 rband band_src BAND 1k
 vgain gain_src 0 {gain_level}
@@ -42,14 +50,14 @@ vtrim1 TRIM1 0 0
 vtrim0 TRIM0 0 0
 
 * CHANNEL
-xtop VDD 0 INP INN OUT OUT_IA VREF CLK CLKI P1 P2 P1E P2E GAIN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rovelle_top
+xtop VDD 0 PD INP INN OUT OUT_IA VREF CLK CLKI P1 P2 P1E P2E GAIN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rovelle_top
 xload OUT 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF
 
 * CLOCK LOGIC
 * Bridge thresholds sit together at mid-supply, because an unknown band between them reads as a second clock edge.
-abridge_in [CLKI RST_N BAND] [dclk drst dband] logic_in
+abridge_in [CLKI RST_N PD BAND] [dclk drst dpd dband] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
-aclkgen [dclk drst dband] [dph1 dph2 dph1e dph2e] clkgen
+aclkgen [dclk drst dpd dband] [dph1 dph2 dph1e dph2e] clkgen
 .model clkgen d_cosim simulation="ivlng" sim_args=["$ROOT/build/clkgen/rovelle_clkgen.vvp"]
 abridge_out [dph1 dph2 dph1e dph2e] [P1 P2 P1E P2E] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
@@ -89,6 +97,19 @@ if (out_s = 0 and out_c = 0) or (in_s = 0 and in_c = 0)
 end
 let gain_db = 20 * log10(sqrt(out_s^2 + out_c^2) / sqrt(in_s^2 + in_c^2))
 print gain_db
+
+* GAIN BEFORE A POWER-DOWN CYCLE
+if pd_cycle > 0.5
+  let tbefore = tstart - 200e-6 - settle_s - 1 / f0
+  let tbefore_end = tbefore + 1 / f0
+  meas tran before_out_s integ ys from=$&tbefore to=$&tbefore_end
+  meas tran before_out_c integ yc from=$&tbefore to=$&tbefore_end
+  meas tran before_in_s integ xs from=$&tbefore to=$&tbefore_end
+  meas tran before_in_c integ xc from=$&tbefore to=$&tbefore_end
+  let gain_before_db = 20 * log10(sqrt(before_out_s^2 + before_out_c^2) / sqrt(before_in_s^2 + before_in_c^2))
+  let pd_shift_db = gain_db - gain_before_db
+  print gain_before_db pd_shift_db
+end
 
 * VREF AT THE SAMPLING INSTANTS
 * vref_err_mv is the largest |VREF - VREF at the operating point, before the clock starts|, read at the last time

@@ -8,12 +8,12 @@ Sampled and folded noise of the biquad in the 150 Hz band, input-referred estima
 
 * SUPPLY AND BIAS
 vsupply VDD 0 {vdd}
-xbias VDD 0 VBP VBPC VBN VBNC VBT VREF_RAW rovelle_bias
+xbias VDD 0 0 VBP VBPC VBN VBNC VBT VREF_RAW rovelle_bias
 vref ref 0 dc 0.6 ac 1
 
 * AMPLIFIER AHEAD OF THE FILTER
 * 52 dB range, trim code 16, noiseless electrodes, so that only the amplifier's own noise is folded.
-xia_bias VDD 0 ia_vbp ia_vbpc ia_vbn ia_vbnc ia_vbt ia_vref_raw rovelle_bias
+xia_bias VDD 0 0 ia_vbp ia_vbpc ia_vbn ia_vbnc ia_vbt ia_vref_raw rovelle_bias
 xia_vref_buf VDD 0 ia_vref_raw ia_vref ia_vref ia_vbp ia_vbpc rovelle_ota
 xia_cvref1 ia_vref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 xia_cvref2 ia_vref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30

@@ -35,7 +35,7 @@ rtrim1 trim1_src TRIM1 1k noisy=0
 rtrim0 trim0_src TRIM0 1k noisy=0
 
 * BIAS AND REFERENCE
-xbias VDD 0 VBP VBPC VBN VBNC VBT VREF_RAW rovelle_bias
+xbias VDD 0 0 VBP VBPC VBN VBNC VBT VREF_RAW rovelle_bias
 xvref_buf VDD 0 VREF_RAW VREF VREF VBP VBPC rovelle_ota
 xcvref1 VREF 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvref2 VREF 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30

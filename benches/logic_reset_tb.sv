@@ -10,6 +10,7 @@ module logic_reset_tb;
     // after the first release.
     logic       clk = 1'b0;
     logic       rst_n;
+    logic       pd;
     logic       band;
     logic       range52;
     logic [4:0] trim;
@@ -22,10 +23,11 @@ module logic_reset_tb;
     logic model_ph1, model_ph2, model_ph1e, model_ph2e;
     real  out_ia, out;
 
-    rovelle_clkgen clocks (.clk, .rst_n, .band, .ph1, .ph2, .ph1e, .ph2e);
+    // The phase buffer parks the logic's clock high in power-down.
+    rovelle_clkgen clocks (.clk(clk || pd), .rst_n, .pd, .band, .ph1, .ph2, .ph1e, .ph2e);
 
     rovelle_channel channel (
-        .clk, .rst_n, .band, .range52, .trim, .vin, .out_ia, .out,
+        .clk, .rst_n, .pd, .band, .range52, .trim, .vin, .out_ia, .out,
         .ph1(model_ph1), .ph2(model_ph2), .ph1e(model_ph1e), .ph2e(model_ph2e)
     );
 
@@ -55,6 +57,7 @@ module logic_reset_tb;
     // SEQUENCE
     initial begin
         rst_n   = 1'b0;
+        pd      = 1'b0;
         band    = $test$plusargs("band_x") ? 1'bx : 1'b0;
         range52 = 1'b0;
         trim    = 5'd16;
@@ -82,6 +85,19 @@ module logic_reset_tb;
         rst_n    = 1'b1;
         counting = 1'b1;
         repeat (100) @(negedge clk);
+
+        // power-down in the middle of ph2, released in band 0
+        while (!ph2) @(negedge clk);
+        repeat (2) @(negedge clk);
+        #(HALF_CYCLE_NS / 2.0);
+        counting = 1'b0;
+        pd       = 1'b1;
+        band     = 1'b0;
+        repeat (3) @(negedge clk);
+        #(HALF_CYCLE_NS / 2.0);
+        pd       = 1'b0;
+        counting = 1'b1;
+        repeat (200) @(negedge clk);
 
         $display("reset unknowns = %0d", unknowns);
         $finish;

@@ -22,6 +22,7 @@ module logic_tb;
     // INPUTS
     logic       clk = 1'b0;
     logic       rst_n;
+    logic       pd = 1'b0;
     logic       band;
     logic       range52;
     logic [4:0] trim;
@@ -34,10 +35,11 @@ module logic_tb;
     logic model_ph1, model_ph2, model_ph1e, model_ph2e;
     real  out_ia, out;
 
-    rovelle_clkgen clocks (.clk, .rst_n, .band, .ph1, .ph2, .ph1e, .ph2e);
+    // The phase buffer parks the logic's clock high in power-down.
+    rovelle_clkgen clocks (.clk(clk || pd), .rst_n, .pd, .band, .ph1, .ph2, .ph1e, .ph2e);
 
     rovelle_channel channel (
-        .clk, .rst_n, .band, .range52, .trim, .vin, .out_ia, .out,
+        .clk, .rst_n, .pd, .band, .range52, .trim, .vin, .out_ia, .out,
         .ph1(model_ph1), .ph2(model_ph2), .ph1e(model_ph1e), .ph2e(model_ph2e)
     );
 
@@ -93,10 +95,11 @@ module logic_tb;
 
     always @(negedge clk) begin
         // Icarus 13 gives $isunknown of a concatenation as 1 even when every bit is known, so the reduction is used.
-        if (^{ph1, ph2, ph1e, ph2e, rst_n} === 1'bx) begin
-            fail($sformatf("unknown phase or reset: ph1 %b ph2 %b ph1e %b ph2e %b rst_n %b", ph1, ph2, ph1e, ph2e, rst_n));
-        end else if (!rst_n) begin
-            if (ph1 || ph2 || ph1e || ph2e) fail("a phase is high during reset");
+        if (^{ph1, ph2, ph1e, ph2e, rst_n, pd} === 1'bx) begin
+            fail($sformatf("unknown phase, reset or power-down: ph1 %b ph2 %b ph1e %b ph2e %b rst_n %b pd %b",
+                           ph1, ph2, ph1e, ph2e, rst_n, pd));
+        end else if (!rst_n || pd) begin
+            if (ph1 || ph2 || ph1e || ph2e) fail("a phase is high during reset or power-down");
             {last_ph1, last_ph2, last_ph1e, last_ph2e} = 4'b0000;
             both_low = 0;
             open     = 1'b0;
@@ -229,6 +232,37 @@ module logic_tb;
         expect_period(new_band ? 12 : 80, {what, ", first period after release"});
     endtask
 
+    // Asserts pd in the same way, checks that every phase has fallen 1 ns later, holds it for some cycles and
+    // checks the first period after release. The release waits two master cycles in the logic's synchroniser.
+    task automatic power_down_in_phase(input int index, input logic new_band, input int held, input string what);
+        int start;
+        int waited;
+        wait_cycles(index);
+        #(HALF_CYCLE_NS / 2.0);
+        if (!(ph1 || ph2)) fail($sformatf("%s: no phase high when pd was asserted", what));
+        start = cycle;
+        pd = 1'b1;
+        #1;
+        if ({ph1, ph2, ph1e, ph2e, model_ph1, model_ph2, model_ph1e, model_ph2e} !== 8'b0)
+            fail($sformatf("%s: phases %b, model %b, 1 ns after pd rose", what,
+                           {ph1, ph2, ph1e, ph2e}, {model_ph1, model_ph2, model_ph1e, model_ph2e}));
+        if (cycle != start) fail($sformatf("%s: a clock edge came between pd and the check", what));
+        band = new_band;
+        wait_cycles(held);
+        #(HALF_CYCLE_NS / 2.0);
+        pd = 1'b0;
+
+        waited = 0;
+        while (!ph1 && waited < 6) begin
+            @(negedge clk);
+            waited++;
+            if (ph2 || ph1e && !ph1 || ph2e)
+                fail($sformatf("%s: a phase other than ph1 rose first after release", what));
+        end
+        if (!ph1) fail($sformatf("%s: ph1 did not rise within 6 master cycles of release", what));
+        expect_period(new_band ? 12 : 80, {what, ", first period after release"});
+    endtask
+
     function automatic real ideal_db(input real ratio);   // two-pole Butterworth at f/fc
         return -10.0 * $log10(1.0 + ratio ** 4);
     endfunction
@@ -308,6 +342,12 @@ module logic_tb;
         reset_in_phase(45, 1'b1, "reset during ph2, band 0 to 1");
         reset_in_phase(8, 1'b1, "reset during ph2, band 1");
         reset_in_phase(2, 1'b0, "reset during ph1, band 1 to 0");
+
+        // power-down in the middle of a phase
+        power_down_in_phase(20, 1'b0, 4, "power-down during ph1, band 0");
+        power_down_in_phase(45, 1'b1, 200, "power-down during ph2, band 0 to 1");
+        power_down_in_phase(8, 1'b1, 4, "power-down during ph2, band 1");
+        power_down_in_phase(2, 1'b0, 30, "power-down during ph1, band 1 to 0");
 
         // passband and corner
         check_tone(1'b1, 1'b0, 0.1, TOLERANCE_PASSBAND_DB);

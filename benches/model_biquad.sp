@@ -4,7 +4,7 @@
 
 * SUPPLY AND BIAS
 vsupply VDD 0 {vdd}
-xbias VDD 0 VBP VBPC VBN VBNC VBT VREF_RAW rovelle_bias
+xbias VDD 0 0 VBP VBPC VBN VBNC VBT VREF_RAW rovelle_bias
 xvref VDD 0 VREF_RAW VREF VREF VBP VBPC rovelle_ota
 xdecouple_1 VREF 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecouple_2 VREF 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -14,7 +14,7 @@ vp1 P1 0 pulse(0 {vdd} {tm} {edge} {edge} {5*tm-edge} {period})
 vp1e P1E 0 pulse(0 {vdd} {tm} {edge} {edge} {4*tm-edge} {period})
 vp2 P2 0 pulse(0 {vdd} {7*tm} {edge} {edge} {5*tm-edge} {period})
 vp2e P2E 0 pulse(0 {vdd} {7*tm} {edge} {edge} {4*tm-edge} {period})
-xphase VDD 0 0 CLKI P1 P2 P1E P2E PH1 PH1B PH2 PH2B PH1E PH1EB PH2E PH2EB rovelle_phase_buf
+xphase VDD 0 0 0 CLKI P1 P2 P1E P2E PH1 PH1B PH2 PH2B PH1E PH1EB PH2E PH2EB rovelle_phase_buf
 
 * SOURCE AND LOAD
 * A tone rather than a step, so that the input is not a constant that the fit confuses with the

@@ -29,14 +29,14 @@ vref ref 0 0.6 $ quiet VREF for the integrators
 * level, and its pole lies below 100 Hz.
 
 * REFERENCE BUFFER, VOLTAGE INJECTION
-xvb_v_bias VDD 0 vb_v_vbp vb_v_vbpc vb_v_vbn vb_v_vbnc vb_v_vbt vb_v_raw rovelle_bias
+xvb_v_bias VDD 0 0 vb_v_vbp vb_v_vbpc vb_v_vbn vb_v_vbnc vb_v_vbt vb_v_raw rovelle_bias
 xvb_v_ota VDD 0 vb_v_raw vb_v_b vb_v_a vb_v_vbp vb_v_vbpc rovelle_ota
 vvb_v vb_v_b vb_v_a dc 0 ac 1
 xvb_v_dec1 vb_v_b 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 xvb_v_dec2 vb_v_b 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * REFERENCE BUFFER, CURRENT INJECTION
-xvb_i_bias VDD 0 vb_i_vbp vb_i_vbpc vb_i_vbn vb_i_vbnc vb_i_vbt vb_i_raw rovelle_bias
+xvb_i_bias VDD 0 0 vb_i_vbp vb_i_vbpc vb_i_vbn vb_i_vbnc vb_i_vbt vb_i_raw rovelle_bias
 xvb_i_ota VDD 0 vb_i_raw vb_i_b vb_i_a vb_i_vbp vb_i_vbpc rovelle_ota
 vvb_i vb_i_b vb_i_a dc 0 ac 0
 ivb_i 0 vb_i_b dc 0 ac 1
@@ -44,7 +44,7 @@ xvb_i_dec1 vb_i_b 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 xvb_i_dec2 vb_i_b 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * FIRST INTEGRATOR IN PH2, VOLTAGE INJECTION
-xint1_v_bias VDD 0 int1_v_vbp int1_v_vbpc int1_v_vbn int1_v_vbnc int1_v_vbt int1_v_raw rovelle_bias
+xint1_v_bias VDD 0 0 int1_v_vbp int1_v_vbpc int1_v_vbn int1_v_vbnc int1_v_vbt int1_v_raw rovelle_bias
 xint1_v_ota VDD 0 ref int1_v_sum int1_v_a int1_v_vbp int1_v_vbpc rovelle_ota
 vint1_v int1_v_b int1_v_a dc 0 ac 1
 xint1_v_hold int1_v_sum int1_v_b sky130_fd_pr__cap_mim_m3_1 w=33.4 l=33.4 $ 22.515 units
@@ -59,7 +59,7 @@ xint1_v_feedback_n int1_v_feedback VDD ref 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0
 xint1_v_feedback_p int1_v_feedback 0 ref VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FIRST INTEGRATOR IN PH2, CURRENT INJECTION
-xint1_i_bias VDD 0 int1_i_vbp int1_i_vbpc int1_i_vbn int1_i_vbnc int1_i_vbt int1_i_raw rovelle_bias
+xint1_i_bias VDD 0 0 int1_i_vbp int1_i_vbpc int1_i_vbn int1_i_vbnc int1_i_vbt int1_i_raw rovelle_bias
 xint1_i_ota VDD 0 ref int1_i_sum int1_i_a int1_i_vbp int1_i_vbpc rovelle_ota
 vint1_i int1_i_b int1_i_a dc 0 ac 0
 iint1_i 0 int1_i_b dc 0 ac 1
@@ -75,7 +75,7 @@ xint1_i_feedback_n int1_i_feedback VDD ref 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0
 xint1_i_feedback_p int1_i_feedback 0 ref VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SECOND INTEGRATOR IN PH2, VOLTAGE INJECTION
-xint2_v_bias VDD 0 int2_v_vbp int2_v_vbpc int2_v_vbn int2_v_vbnc int2_v_vbt int2_v_raw rovelle_bias
+xint2_v_bias VDD 0 0 int2_v_vbp int2_v_vbpc int2_v_vbn int2_v_vbnc int2_v_vbt int2_v_raw rovelle_bias
 xint2_v_ota VDD 0 ref int2_v_sum int2_v_a int2_v_vbp int2_v_vbpc rovelle_ota
 vint2_v int2_v_b int2_v_a dc 0 ac 1
 xint2_v_hold int2_v_sum int2_v_b sky130_fd_pr__cap_mim_m3_1 w=23.05 l=23.05 $ 10.761 units
@@ -96,7 +96,7 @@ xint2_v_feedback_top_n int2_v_feedback_top VDD ref 0 sky130_fd_pr__nfet_01v8_lvt
 xint2_v_feedback_top_p int2_v_feedback_top 0 ref VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SECOND INTEGRATOR IN PH2, CURRENT INJECTION
-xint2_i_bias VDD 0 int2_i_vbp int2_i_vbpc int2_i_vbn int2_i_vbnc int2_i_vbt int2_i_raw rovelle_bias
+xint2_i_bias VDD 0 0 int2_i_vbp int2_i_vbpc int2_i_vbn int2_i_vbnc int2_i_vbt int2_i_raw rovelle_bias
 xint2_i_ota VDD 0 ref int2_i_sum int2_i_a int2_i_vbp int2_i_vbpc rovelle_ota
 vint2_i int2_i_b int2_i_a dc 0 ac 0
 iint2_i 0 int2_i_b dc 0 ac 1
@@ -122,7 +122,7 @@ vbal_supply bal_vdd 0 {vdd}
 vbal_bias bal_bias 0 0.6
 
 * 40 DB RANGE, VOLTAGE INJECTION
-xbal40_v_bias bal_vdd 0 bal40_v_vbp bal40_v_vbpc bal40_v_vbn bal40_v_vbnc bal40_v_vbt bal40_v_vref_raw rovelle_bias
+xbal40_v_bias bal_vdd 0 0 bal40_v_vbp bal40_v_vbpc bal40_v_vbn bal40_v_vbnc bal40_v_vbt bal40_v_vref_raw rovelle_bias
 xbal40_v_vref_buf bal_vdd 0 bal40_v_vref_raw bal40_v_vref bal40_v_vref bal40_v_vbp bal40_v_vbpc rovelle_ota
 xbal40_v_cvref1 bal40_v_vref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xbal40_v_cvref2 bal40_v_vref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -146,7 +146,7 @@ xbal40_v_load bal40_v_out 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 vbal40_v_inject bal40_v_out bal40_v_ota_out dc 0 ac 1
 
 * 40 DB RANGE, CURRENT INJECTION
-xbal40_i_bias bal_vdd 0 bal40_i_vbp bal40_i_vbpc bal40_i_vbn bal40_i_vbnc bal40_i_vbt bal40_i_vref_raw rovelle_bias
+xbal40_i_bias bal_vdd 0 0 bal40_i_vbp bal40_i_vbpc bal40_i_vbn bal40_i_vbnc bal40_i_vbt bal40_i_vref_raw rovelle_bias
 xbal40_i_vref_buf bal_vdd 0 bal40_i_vref_raw bal40_i_vref bal40_i_vref bal40_i_vbp bal40_i_vbpc rovelle_ota
 xbal40_i_cvref1 bal40_i_vref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xbal40_i_cvref2 bal40_i_vref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -171,7 +171,7 @@ vbal40_i_sense bal40_i_ota_out bal40_i_out dc 0
 ibal40_i_inject 0 bal40_i_out dc 0 ac 1
 
 * 52 DB RANGE, VOLTAGE INJECTION
-xbal52_v_bias bal_vdd 0 bal52_v_vbp bal52_v_vbpc bal52_v_vbn bal52_v_vbnc bal52_v_vbt bal52_v_vref_raw rovelle_bias
+xbal52_v_bias bal_vdd 0 0 bal52_v_vbp bal52_v_vbpc bal52_v_vbn bal52_v_vbnc bal52_v_vbt bal52_v_vref_raw rovelle_bias
 xbal52_v_vref_buf bal_vdd 0 bal52_v_vref_raw bal52_v_vref bal52_v_vref bal52_v_vbp bal52_v_vbpc rovelle_ota
 xbal52_v_cvref1 bal52_v_vref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xbal52_v_cvref2 bal52_v_vref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -195,7 +195,7 @@ xbal52_v_load bal52_v_out 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 vbal52_v_inject bal52_v_out bal52_v_ota_out dc 0 ac 1
 
 * 52 DB RANGE, CURRENT INJECTION
-xbal52_i_bias bal_vdd 0 bal52_i_vbp bal52_i_vbpc bal52_i_vbn bal52_i_vbnc bal52_i_vbt bal52_i_vref_raw rovelle_bias
+xbal52_i_bias bal_vdd 0 0 bal52_i_vbp bal52_i_vbpc bal52_i_vbn bal52_i_vbnc bal52_i_vbt bal52_i_vref_raw rovelle_bias
 xbal52_i_vref_buf bal_vdd 0 bal52_i_vref_raw bal52_i_vref bal52_i_vref bal52_i_vbp bal52_i_vbpc rovelle_ota
 xbal52_i_cvref1 bal52_i_vref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xbal52_i_cvref2 bal52_i_vref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30

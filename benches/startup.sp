@@ -1,9 +1,11 @@
-Reference start-up from zero state after fast and slow supply ramps
+Reference start-up from zero state after fast and slow supply ramps, and wake-up from power-down
 .include ../design/rovelle_bias.sp
 .include ../design/rovelle_ota.sp
 
 .param vdd=1.8
 .param ramp=10u
+.param wake=0 sign=0
+.param release=100u
 .param plot_data=0
 .csparam plot_data={plot_data}
 
@@ -12,15 +14,21 @@ vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply VDD 10
 
 * BIAS AND REFERENCE BUFFER
-xbias VDD 0 VBP VBPC VBN VBNC VBT VREF_RAW rovelle_bias
+vpd pd_src 0 pwl(0 {wake * vdd} {release} {wake * vdd} {release + 10n} 0)
+rpd pd_src PD 1k
+xbias VDD 0 PD VBP VBPC VBN VBNC VBT VREF_RAW rovelle_bias
 xvref_buf VDD 0 VREF_RAW VREF VREF VBP VBPC rovelle_ota
 xdecouple_1 VREF 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecouple_2 VREF 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* AMPLIFIER OFFSET
+* For the wake-up cases, an offset of either sign on the bandgap amplifier, drawn as in startup_offset.
+boffset xbias.amp_mirror 0 i = {sign} * 1.1e-6 * (v(VDD) - v(xbias.pair_source))
+
 * CHANNEL LOAD ON VREF
 * The gain divider is taken to an output railed low, the worst pull on VREF while the channel starts.
 xload_pins VREF 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xload_divider VREF 0 0 sky130_fd_pr__res_high_po w=0.35 l=500
+xload_divider VREF 0 0 sky130_fd_pr__res_high_po w=0.36 l=515
 
 .control
 set num_threads=1
@@ -68,6 +76,39 @@ foreach ramp 10e-6 1e-3
     set wr_vecnames
     wrdata startup_{$ramp}.dat vdd_v vref_v drop
   end
+end
+
+* WAKE-UP
+* The supply ramps in 10 us with PD high, and PD falls 100 us later.
+alterparam ramp = 10e-6
+alterparam wake = 1
+foreach sign 1 -1
+  alterparam sign = $sign
+  reset
+  tran 0.2u 400u 0 1u uic
+
+  let last = length(time) - 1
+  let vref_final = v(VREF)[last]
+  let vref_out = abs(v(VREF) - 0.6) gt 0.06
+  let t_vref = vecmax(vref_out * time)
+  let drop = v(VDD) - v(xbias.pair_source)
+  let drop_final = drop[last]
+  let t_drop = time[last]
+  if drop_final > 0.03
+    let drop_out = abs(drop - drop_final) gt (0.1 * drop_final)
+    let t_drop = vecmax(drop_out * time)
+  end
+  let t_wake = t_vref
+  if t_drop > t_vref
+    let t_wake = t_drop
+  end
+  let t_wake_us = (t_wake - 100e-6) * 1e6
+  if t_wake_us < 0
+    let t_wake_us = 0
+  end
+  let wake_vref_err_pct = 100 * (vref_final - 0.6) / 0.6
+  echo "t_wake_us = $&t_wake_us"
+  echo "wake_vref_err_pct = $&wake_vref_err_pct"
 end
 .endc
 

@@ -11,7 +11,7 @@ vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply VDD 10
 
 * BIAS AND REFERENCE BUFFER
-xbias VDD 0 VBP VBPC VBN VBNC VBT VREF_RAW rovelle_bias
+xbias VDD 0 0 VBP VBPC VBN VBNC VBT VREF_RAW rovelle_bias
 xvref_buf VDD 0 VREF_RAW VREF VREF VBP VBPC rovelle_ota
 xdecouple_1 VREF 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecouple_2 VREF 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -26,7 +26,7 @@ boffset xbias.amp_mirror 0 i = {sign} * 1.1e-6 * (v(VDD) - v(xbias.pair_source))
 * CHANNEL LOAD ON VREF
 * The gain divider is taken to an output railed low, the worst pull on VREF while the channel starts.
 xload_pins VREF 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xload_divider VREF 0 0 sky130_fd_pr__res_high_po w=0.35 l=500
+xload_divider VREF 0 0 sky130_fd_pr__res_high_po w=0.36 l=515
 
 .control
 set num_threads=1

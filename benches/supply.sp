@@ -25,6 +25,7 @@ vclk clk_src 0 pulse(0 {vdd} 100n 2n 2n 414.67n 833.33n)
 rclk clk_src CLK 100
 vrst rst_src 0 pwl(0 0 5u 0 5.002u {vdd})
 rrst rst_src RST_N 1k
+vpd PD 0 0
 vband band_src 0 {band_level}
 rband band_src BAND 1k
 vgain gain_src 0 {vdd}
@@ -36,8 +37,8 @@ vtrim1 TRIM1 0 0
 vtrim0 TRIM0 0 0
 
 * CHANNEL AND LOGIC
-xtop VDD 0 INP INN OUT OUT_IA VREF CLK CLKI P1 P2 P1E P2E GAIN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rovelle_top
-xclkgen CLKI RST_N BAND P1 P2 P1E P2E VDD 0 rovelle_clkgen_cells
+xtop VDD 0 PD INP INN OUT OUT_IA VREF CLK CLKI P1 P2 P1E P2E GAIN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rovelle_top
+xclkgen CLKI RST_N PD BAND P1 P2 P1E P2E VDD 0 rovelle_clkgen_cells
 cload OUT 0 2p
 
 * KLU and a looser charge tolerance cut the time points at each 2 ns clock edge about threefold. The default

@@ -1,45 +1,97 @@
-.subckt rovelle_bias VDD VSS VBP VBPC VBN VBNC VBT VREF_RAW
+.subckt rovelle_bias VDD VSS PD VBP VBPC VBN VBNC VBT VREF_RAW
 
 * BETA MULTIPLIER PAIR
 * The K devices sit in a well tied to their common source, so body effect does not enter I x R_B.
-xpair_a pair_drain_a pair_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ gm/ID 17.5 at 0.033 uA/um, tt 27C
-xpair_b1 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ K = 8, gm/ID 20.4 at 0.0041 uA/um, tt 27C
-xpair_b2 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpair_b3 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpair_b4 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpair_b5 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpair_b6 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpair_b7 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpair_b8 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xrb VDD pair_source VSS sky130_fd_pr__res_high_po w=0.35 l=105 $ R_B, 105 kOhm for 1.0 uA at tt 27C
+xpair_a pair_drain_a pair_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ gm/ID 17.5 at 0.033 uA/um, tt 27C
+xpair_b1 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ K = 8, gm/ID 20.4 at 0.0041 uA/um, tt 27C
+xpair_b2 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xpair_b3 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xpair_b4 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xpair_b5 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xpair_b6 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xpair_b7 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xpair_b8 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xrb VDD pair_source VSS sky130_fd_pr__res_high_po w=0.36 l=100.71 $ R_B, 98 kOhm for 1.0 uA at tt 27C
 
 * PAIR CASCODES
 * R_CA leaves about 0.12 V across the K devices and 0.21 V across the unit device.
 xcasc_a pair_gate pair_cascode pair_drain_a VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 16.4 at 0.065 uA/um, tt 27C
 xcasc_b VBNC pair_cascode pair_drain_b VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrca pair_gate pair_cascode VSS sky130_fd_pr__res_high_po w=0.35 l=320
+xrca pair_gate pair_cascode VSS sky130_fd_pr__res_high_po w=0.36 l=330.49
 
 * NMOS MIRROR AND VBN, VBNC
 * R_C puts the lower device 50 mV above its vdsat, as in every VBN unit.
-xrcb VBNC VBN VSS sky130_fd_pr__res_high_po w=0.35 l=195
-xsink_b VBN VBNC sink_b VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 16.3 at 1.06 uA/um, tt 27C
-xdiode_b sink_b VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 1.0 uA at tt 27C, vdsat 0.12 V at 0.96 uA/um
-xsink_a pair_cascode VBNC sink_a VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmirror_a sink_a VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrcb VBNC VBN VSS sky130_fd_pr__res_high_po w=0.36 l=201.4
+xsink_b VBN VBNC sink_b VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 16.3 at 1.06 uA/um, tt 27C
+xdiode_b sink_b VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 1.0 uA at tt 27C, vdsat 0.12 V at 0.96 uA/um
+xsink_a pair_cascode VBNC sink_a VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror_a sink_a VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* VBP AND VBPC
-* The sink's cascode is an lvt device at VBN, which holds the lower device at the unit's V_DS and still fits
-* under VBPC (0.25 V) at ss, 1.62 V, 0 C.
-xunit unit_mid VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.0 uA at tt 27C, vdsat 0.16 V at 0.49 uA/um
-xunit_casc VBP VBPC unit_mid VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 12.9 at 0.53 uA/um, tt 27C
-xrp VBP VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=190 $ unit device 50 mV above its vdsat
-xsink_c_casc VBPC VBN sink_c VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 21.6 at 0.23 uA/um, tt 27C
-xsink_c sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VBP
+* Twelve units in parallel, each the copy of a tail unit, so that the reference's own mismatch is a twelfth
+* of one unit's. Their sinks repeat the diode_b branch, so each lower device sits at diode_b's V_DS.
+xunit_1 unit_mid_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.0 uA at tt 27C, vdsat 0.16 V at 0.49 uA/um
+xunit_casc_1 VBP VBPC unit_mid_1 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 12.9 at 0.53 uA/um, tt 27C
+xunit_2 unit_mid_2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_casc_2 VBP VBPC unit_mid_2 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_3 unit_mid_3 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_casc_3 VBP VBPC unit_mid_3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_4 unit_mid_4 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_casc_4 VBP VBPC unit_mid_4 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_5 unit_mid_5 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_casc_5 VBP VBPC unit_mid_5 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_6 unit_mid_6 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_casc_6 VBP VBPC unit_mid_6 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_7 unit_mid_7 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_casc_7 VBP VBPC unit_mid_7 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_8 unit_mid_8 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_casc_8 VBP VBPC unit_mid_8 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_9 unit_mid_9 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_casc_9 VBP VBPC unit_mid_9 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_10 unit_mid_10 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_casc_10 VBP VBPC unit_mid_10 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_11 unit_mid_11 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_casc_11 VBP VBPC unit_mid_11 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_12 unit_mid_12 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit_casc_12 VBP VBPC unit_mid_12 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_c_casc_1 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_1 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_casc_2 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_2 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_casc_3 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_3 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_casc_4 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_4 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_casc_5 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_5 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_casc_6 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_6 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_casc_7 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_7 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_casc_8 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_8 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_casc_9 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_9 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_casc_10 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_10 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_casc_11 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_11 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_casc_12 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c_12 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* VBPC
+* A branch of its own, so that the VBP branch's sink has VBP above it rather than VBPC. The diode is a
+* unit, so VBPC sits I x R_P below VBP as before and the unit device stays 50 mV above its vdsat.
+xvbpc_diode vbpc_top vbpc_top VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp vbpc_top VBPC VSS sky130_fd_pr__res_high_po w=0.36 l=196.24
+xvbpc_sink VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ no cascode, fits under VBPC (0.2 V) at sf, 1.62 V, 0 C
 
 * BETA MULTIPLIER START-UP
 * The pull-up hangs from pair_gate rather than VDD, so it is cut off once the pair conducts. What still leaks
-* through it (4 nA at ff, 70 C) only adds to the unit device's current.
-xkick_up kick VBNC pair_gate VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only charges the kick gate
+* through it (4 nA at ff, 70 C) only adds to the unit device's current. Power-down takes pair_gate to VDD
+* and VBNC to VSS, which would turn the pull-up fully on, so it is cut by kick_cut and kick is held low.
+xkick_cut kick_src PD pair_gate VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkick_up kick VBNC kick_src VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only charges the kick gate
 xkick_off kick VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkick pair_cascode kick VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the pair gates low
 
@@ -94,15 +146,15 @@ xq2_21 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_22 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_23 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_24 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xr1 core_b emitter_b VSS sky130_fd_pr__res_high_po w=0.35 l=178 $ R2/R1 sets the zero temperature coefficient
-xr2a core_a VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1245
-xr2b core_b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1245
-xrout VREF_RAW VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1205 $ R_OUT, 0.60 V at 0.5 uA
+xr1 core_b emitter_b VSS sky130_fd_pr__res_high_po w=0.36 l=183.85 $ R2/R1 sets the zero temperature coefficient
+xr2a core_a VSS VSS sky130_fd_pr__res_high_po w=0.36 l=1285.76
+xr2b core_b VSS VSS sky130_fd_pr__res_high_po w=0.36 l=1285.76
+xrout VREF_RAW VSS VSS sky130_fd_pr__res_high_po w=0.36 l=1244.45 $ R_OUT, 0.60 V at 0.5 uA
 xvref_cap VREF_RAW VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * BANDGAP AMPLIFIER
 * An NMOS pair, because at ff, 70 C the output sits near 1 V, above where a PMOS pair's sources would be.
-xamp_tail amp_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VBN unit
+xamp_tail amp_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VBN unit
 xamp_b amp_mirror core_b amp_tail VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 23.6 at 0.031 uA/um, tt 27C
 xamp_a core_gate core_a amp_tail VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xload_diode1 amp_mirror amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core units at the core's density, so the amplifier has no systematic offset
@@ -159,32 +211,63 @@ xrelease3 release_down2 trim_gate release_down3 VSS sky130_fd_pr__nfet_01v8 W=1 
 xrelease4 release_down3 trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcore_kick core_gate release VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outdrives the amplifier's 1 uA
 
+* POWER-DOWN
+* PD high takes every gate node of the multiplier, its mirrors and the bandgap core to the rail that turns it
+* off, so that no bias or ota current flows, and holds both start-up nodes low. Long switches, because their
+* leakage in normal operation lands on the VBT and VBP diodes.
+xpd_inv_p pd_b PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd_inv_n pd_b PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_pair_gate pair_gate pd_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_vbp VBP pd_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_vbpc VBPC pd_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_core_gate core_gate pd_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_vbt VBT pd_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_vbn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_vbnc VBNC PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_trim_gate trim_gate PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_kick kick PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_release release PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * WIRE LOADS
 * Written by tools/wire_loads.py from the instances of this subcircuit; do not edit
 cw_pair_drain_a pair_drain_a VSS 4f
-cw_pair_gate pair_gate VSS 14f
+cw_pair_gate pair_gate VSS 15f
 cw_pair_drain_b pair_drain_b VSS 11f
 cw_pair_source pair_source VSS 19f
 cw_pair_cascode pair_cascode VSS 7f
-cw_vbnc VBNC VSS 8f
-cw_vbn VBN VSS 9f
+cw_vbnc VBNC VSS 21f
+cw_vbn VBN VSS 21f
 cw_sink_b sink_b VSS 4f
 cw_sink_a sink_a VSS 4f
-cw_unit_mid unit_mid VSS 4f
-cw_vbp VBP VSS 13f
-cw_vbpc VBPC VSS 5f
-cw_sink_c sink_c VSS 4f
-cw_kick kick VSS 5f
+cw_unit_mid_1 unit_mid_1 VSS 4f
+cw_vbp VBP VSS 47f
+cw_vbpc VBPC VSS 17f
+cw_unit_mid_2 unit_mid_2 VSS 4f
+cw_unit_mid_3 unit_mid_3 VSS 4f
+cw_unit_mid_4 unit_mid_4 VSS 4f
+cw_unit_mid_5 unit_mid_5 VSS 4f
+cw_unit_mid_6 unit_mid_6 VSS 4f
+cw_unit_mid_7 unit_mid_7 VSS 4f
+cw_unit_mid_8 unit_mid_8 VSS 4f
+cw_unit_mid_9 unit_mid_9 VSS 4f
+cw_unit_mid_10 unit_mid_10 VSS 4f
+cw_unit_mid_11 unit_mid_11 VSS 4f
+cw_unit_mid_12 unit_mid_12 VSS 4f
+cw_sink_c sink_c VSS 26f
+cw_vbpc_top vbpc_top VSS 5f
+cw_kick_src kick_src VSS 4f
+cw_pd PD VSS 10f
+cw_kick kick VSS 6f
 cw_core_a core_a VSS 13f
-cw_core_gate core_gate VSS 30f
+cw_core_gate core_gate VSS 31f
 cw_core_b core_b VSS 13f
 cw_vref_raw VREF_RAW VSS 8f
-cw_trim_gate trim_gate VSS 12f
+cw_trim_gate trim_gate VSS 13f
 cw_emitter_b emitter_b VSS 27f
 cw_amp_tail amp_tail VSS 5f
 cw_amp_mirror amp_mirror VSS 15f
 cw_trim_diode_mid trim_diode_mid VSS 4f
-cw_vbt VBT VSS 39f
+cw_vbt VBT VSS 40f
 cw_trim_mirror_mid trim_mirror_mid VSS 4f
 cw_release_up1 release_up1 VSS 4f
 cw_release_up2 release_up2 VSS 4f
@@ -193,9 +276,10 @@ cw_release_up4 release_up4 VSS 4f
 cw_release_up5 release_up5 VSS 4f
 cw_release_up6 release_up6 VSS 4f
 cw_release_up7 release_up7 VSS 4f
-cw_release release VSS 5f
+cw_release release VSS 6f
 cw_release_down1 release_down1 VSS 4f
 cw_release_down2 release_down2 VSS 4f
 cw_release_down3 release_down3 VSS 4f
+cw_pd_b pd_b VSS 9f
 * END OF WIRE LOADS
 .ends rovelle_bias

@@ -1,12 +1,16 @@
-.subckt rovelle_phase_buf VDD VSS CLK CLKI P1 P2 P1E P2E PH1 PH1B PH2 PH2B PH1E PH1EB PH2E PH2EB
+.subckt rovelle_phase_buf VDD VSS PD CLK CLKI P1 P2 P1E P2E PH1 PH1B PH2 PH2B PH1E PH1EB PH2E PH2EB
 
 * Minimum inverters take each input, and 2x inverters drive the lines. A phase line carries two to four
 * lvt transmission gates, about 20 fF, so its edge stays near 0.1 ns. The complement passes one more
 * inverter than the true line, which skews them by a few tens of picoseconds.
 
 * CLOCK INPUT
+* A NOR with PD stops the clock at the first gate and parks CLKI high, so that neither entering nor leaving
+* power-down makes a rising edge that the logic could take after its reset is released.
 xclk_n1 clk_n CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xclk_p1 clk_n CLK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclk_npd clk_n PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclk_ppd clk_mid PD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair twice the inverter's width
+xclk_p1 clk_n CLK clk_mid VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclk_n2 CLKI clk_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xclk_p2 CLKI clk_n VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -52,8 +56,10 @@ xph2e_p4 PH2EB ph2e_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as
 
 * WIRE LOADS
 * Written by tools/wire_loads.py from the instances of this subcircuit; do not edit
-cw_clk_n clk_n VSS 6f
+cw_clk_n clk_n VSS 7f
 cw_clk CLK VSS 4f
+cw_pd PD VSS 4f
+cw_clk_mid clk_mid VSS 4f
 cw_clki CLKI VSS 4f
 cw_ph1_n ph1_n VSS 8f
 cw_p1 P1 VSS 4f

@@ -17,6 +17,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_input_delay -clock clk -max [expr {0.2 * $period}] $inputs
 set_input_delay -clock clk -min 0 $inputs
 
+# pd comes from outside clk's domain and only sets the two synchroniser flip-flops, whose release is timed.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports pd]
+set_false_path -from [get_ports pd]
+
 # OUTPUTS
 # Each phase feeds one minimum inverter of the phase buffer and its wire.
 set outputs [get_ports {ph1 ph2 ph1e ph2e}]

@@ -4,6 +4,7 @@
 module rovelle_channel (
     input  logic       clk,       // 1.2 MHz master clock
     input  logic       rst_n,
+    input  logic       pd,        // 1: powered down
     input  logic       band,      // 0: 150 Hz, 1: 1 kHz
     input  logic       range52,   // 0: 40 dB, 1: 52 dB
     input  logic [4:0] trim,
@@ -39,8 +40,9 @@ module rovelle_channel (
     localparam real PI = 3.14159265358979;
 
     // CLOCK LOGIC
+    // The phase buffer's first gate parks the logic's clock high in power-down.
     rovelle_clkgen clocks (
-        .clk(clk), .rst_n(rst_n), .band(band),
+        .clk(clk || pd), .rst_n(rst_n), .pd(pd), .band(band),
         .ph1(ph1), .ph2(ph2), .ph1e(ph1e), .ph2e(ph2e)
     );
 
@@ -174,22 +176,23 @@ module rovelle_channel (
         sampled_int1 = 0.0;
     end
 
-    // The amplifier is read at every master edge for probes, and at the fall of ph1e by the biquad.
-    always @(posedge clk) out_ia <= amplifier(vin, noise_now, range52, trim);
+    // The amplifier is read at every master edge for probes, and at the fall of ph1e by the biquad. Powered
+    // down, both outputs read 0; the wake-up time is not modelled.
+    always @(posedge clk) out_ia <= pd ? 0.0 : amplifier(vin, noise_now, range52, trim);
 
-    // Reset drops the phases too, and those falls must not move the integrators.
-    always @(negedge ph1e) if (rst_n) begin
+    // Reset and power-down drop the phases too, and those falls must not move the integrators.
+    always @(negedge ph1e) if (rst_n && !pd) begin
         noise_now = noise_sample(master_hz / (band ? 12.0 : 80.0));
         sampled_input = amplifier(vin, noise_now, range52, trim);
         sampled_int1 = int1;
     end
 
-    always @(negedge ph2e) if (rst_n) begin
+    always @(negedge ph2e) if (rst_n && !pd) begin
         out = (out + a_couple * sampled_int1) / (1.0 + a_damp);
         int1 = int1 + a_input * sampled_input - a_feedback * out;
     end
 
-    always @(negedge rst_n) begin
+    always @(negedge rst_n or posedge pd) begin
         int1 = 0.0;
         out = 0.0;
     end

@@ -18,7 +18,7 @@ module rovelle_channel_tb;
     logic       ph1, ph2, ph1e, ph2e;
 
     rovelle_channel channel (
-        .clk(clk), .rst_n(rst_n), .band(band), .range52(range52), .trim(trim), .vin(vin),
+        .clk(clk), .rst_n(rst_n), .pd(1'b0), .band(band), .range52(range52), .trim(trim), .vin(vin),
         .out_ia(out_ia), .out(out), .ph1(ph1), .ph2(ph2), .ph1e(ph1e), .ph2e(ph2e)
     );
 
