@@ -174,7 +174,18 @@ xcomp VDD core_gate sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ dominant pole, 5 pF
 xtrim_diode_casc trim_gate trim_gate trim_diode_mid VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 25.1 at 0.035 uA/um, tt 27C
 xtrim_diode trim_diode_mid trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 16.6 at 0.133 uA/um, tt 27C
 xtrim_mirror_casc VBT trim_gate trim_mirror_mid VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrim_mirror trim_mirror_mid trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrim_mirror1a trim_mirror_mid trim_gate trim_string1a VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four strings of three, 4/3 of the diode: the step is I_unit x R1_eff, and R1_eff is 0.77 of what it was
+xtrim_mirror1b trim_string1a trim_gate trim_string1b VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrim_mirror1c trim_string1b trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrim_mirror2a trim_mirror_mid trim_gate trim_string2a VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrim_mirror2b trim_string2a trim_gate trim_string2b VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrim_mirror2c trim_string2b trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrim_mirror3a trim_mirror_mid trim_gate trim_string3a VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrim_mirror3b trim_string3a trim_gate trim_string3b VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrim_mirror3c trim_string3b trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrim_mirror4a trim_mirror_mid trim_gate trim_string4a VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrim_mirror4b trim_string4a trim_gate trim_string4b VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrim_mirror4c trim_string4b trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvbt1a VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95 $ 9 units of two fingers, the trim unit's at L=16, share 125 nA, 14 nA each, gm/ID 15.5 at 0.014 uA/um, tt 27C
 xvbt1b VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
 xvbt2a VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
@@ -262,13 +273,21 @@ cw_core_a core_a VSS 13f
 cw_core_gate core_gate VSS 31f
 cw_core_b core_b VSS 13f
 cw_vref_raw VREF_RAW VSS 8f
-cw_trim_gate trim_gate VSS 13f
+cw_trim_gate trim_gate VSS 24f
 cw_emitter_b emitter_b VSS 27f
 cw_amp_tail amp_tail VSS 5f
 cw_amp_mirror amp_mirror VSS 15f
 cw_trim_diode_mid trim_diode_mid VSS 4f
 cw_vbt VBT VSS 40f
-cw_trim_mirror_mid trim_mirror_mid VSS 4f
+cw_trim_mirror_mid trim_mirror_mid VSS 7f
+cw_trim_string1a trim_string1a VSS 4f
+cw_trim_string1b trim_string1b VSS 4f
+cw_trim_string2a trim_string2a VSS 4f
+cw_trim_string2b trim_string2b VSS 4f
+cw_trim_string3a trim_string3a VSS 4f
+cw_trim_string3b trim_string3b VSS 4f
+cw_trim_string4a trim_string4a VSS 4f
+cw_trim_string4b trim_string4b VSS 4f
 cw_release_up1 release_up1 VSS 4f
 cw_release_up2 release_up2 VSS 4f
 cw_release_up3 release_up3 VSS 4f

@@ -3,8 +3,8 @@ from devices import Row, Strip, build_block, device_block, main, resistor_array
 
 # THE CORE
 PORTS = ["VDD", "VSS", "INP", "INN", "FB", "VREF", "BALP", "BALN", "VBP", "VBPC"]
-R1_SEGMENT = 14.13   # l of each of the two segments of an R1 half
-RS_SEGMENT = 35.84   # l of each of the two segments of R_S
+R1_SEGMENT = 17.9   # l of each of the two segments of an R1 half
+RS_SEGMENT = 17.6   # l of each of the two segments of R_S
 RES_SEGMENT = 48.56  # l of every R2 and R_AB segment
 
 
@@ -34,9 +34,9 @@ def core_rows():
                                               ([1, 2], "centre", "src_n", "met2")])
     rs = resistor_array(1.0, RS_SEGMENT, 4, [([0, 3], "sink_n", "VSS", "met2"),
                                               ([1, 2], "sink_p", "VSS", "met2")])
-    r2 = [1 + 4 * k for k in range(7)] + [30 + 4 * k for k in range(7)]
-    rab = [k for k in range(56) if k not in r2]
-    rlong = resistor_array(0.36, RES_SEGMENT, 56, [(r2, "src_fb", "src_ref", "outer"),
+    r2 = [2 + 5 * k for k in range(5)] + [29 + 5 * k for k in range(5)]
+    rab = [k for k in range(52) if k not in r2]
+    rlong = resistor_array(0.36, RES_SEGMENT, 52, [(r2, "src_fb", "src_ref", "outer"),
                                                     (rab, "BALP", "BALN", "met2")])
     rows.append(Row("resistors", [(r1, None), (rs, None), (rlong, None)],
                     ["centre", "src_p", "src_n", "sink_n", "sink_p", "src_fb", "src_ref", "BALP", "BALN"],
@@ -59,14 +59,16 @@ def core_rows():
         rows.append(Row(f"input{k}", items, ["drain_p", "drain_n", "src_p", "src_n"], ["INP", "INN"]))
 
     # TAILS
-    # One n-well on VDD for all three rows. Units of the two sides alternate along each strip.
+    # One n-well on VDD for all three rows. Units of the two sides alternate along each strip, ten a side,
+    # with the first side at both ends and in the centre.
     t1, t2 = "tail_in1", "tail_in2"
-    order = [t1, "VDD", t2, "VDD", t1, "VDD", t2, "VDD", t1, "VDD", t2]
-    tails = Strip(0, 0, 2, 2, [t1] + order + [t2], "VBP", pfet)
+    drains = [t1, t2] * 5 + [t1]
+    order = [net for drain in drains for net in (drain, "VDD")][:-1]
+    tails = Strip(0, 0, 2, 2, [t1] + order + [t1], "VBP", pfet)
     rows.append(Row("tails_in", [(tails, None)], [t1, t2], ["VBP"], tap="VDD", well=True))
 
-    order = [t1, "centre", t2, "centre", t1, "centre", t2, "centre", t1, "centre", t2]
-    cascodes = Strip(0, 0, 2, 1, [t1] + order + [t2], "VBPC", pfet)
+    order = [net for drain in drains for net in (drain, "centre")][:-1]
+    cascodes = Strip(0, 0, 2, 1, [t1] + order + [t1], "VBPC", pfet)
     fb1 = Strip(0, 0, 2, 1, ["tail_fb1", "tail_fb1", "src_fb", "src_fb"], "VBPC", pfet)
     fb2 = Strip(0, 0, 2, 1, ["src_ref", "src_ref", "tail_fb2", "tail_fb2"], "VBPC", pfet)
     rows.append(Row("tail_cascodes", [(cascodes, None), (fb1, None), (fb2, None)],
