@@ -140,6 +140,18 @@ records: deps rtl layout
 	$(PYTHON) model/records.py --params build/records/model/spec/model/tt/channel.params --out build/records \
 	  --doc doc/records.md
 
+# MONTE CARLO
+# 100 fixed-seed mismatch samples at tt, each trimmed first, with every drawn leaf extracted. Outside CI: the
+# record is doc/montecarlo.md and its histogram.
+MC_SAMPLES ?= 100
+MC_OUT ?= build/montecarlo
+.PHONY: montecarlo
+montecarlo: deps layout
+	set -o pipefail; signoff sim sim/rovelle_sim.toml montecarlo --corner tt --samples $(MC_SAMPLES) -j $(CORES) --out $(MC_OUT) \
+	  | tee $(MC_OUT).log
+	$(PYTHON) tools/montecarlo.py $(MC_OUT) --doc doc/montecarlo.md --plot doc/img/montecarlo_gain.png \
+	  --source "make montecarlo at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- design layout benches tools sim || echo ' with uncommitted changes')"
+
 # CROSSINGS
 # Two runs at a time on two cores each. Outside CI: the record is doc/crossings.md.
 CROSSINGS_OUT ?= build/crossings

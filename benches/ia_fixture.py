@@ -106,18 +106,18 @@ class Part:
         self.session.command("op")
         return self.session.value("v(OUT_IA)-v(VREF)")
 
-    def response(self, source):
-        """|OUT_IA - VREF| at 50 Hz for a unit AC on one source: dm, cm or sup."""
+    def response(self, source, frequency=TONE_HZ):
+        """|OUT_IA - VREF| at one frequency for a unit AC on one source: dm, cm or sup."""
         self.set(**{"dm_ac": 0, "cm_ac": 0, "sup_ac": 0, f"{source}_ac": 1})
-        self.session.command(f"ac lin 1 {TONE_HZ} {TONE_HZ}")
+        self.session.command(f"ac lin 1 {frequency} {frequency}")
         value = self.session.value("vm(OUT_IA,VREF)")
         pins = self.session.value("vm(INP,INN)") if source == "dm" else None
         self.set(dm_ac=0, cm_ac=0, sup_ac=0)
         return value, pins
 
-    def gain(self):
-        """52 dB range gain from the pins to OUT_IA - VREF at 50 Hz."""
-        output, pins = self.response("dm")
+    def gain(self, frequency=TONE_HZ):
+        """Gain of the range that is set, from the pins to OUT_IA - VREF."""
+        output, pins = self.response("dm", frequency)
         if not pins or not math.isfinite(output / pins):
             raise PartError("no differential signal reached the pins")
         return output / pins
@@ -125,8 +125,16 @@ class Part:
     def trim(self):
         """Search at the trim point, as production does, and keep the code."""
         self.set(temp=TRIM_TEMP, vdd=TRIM_VDD)
-        result = trim.search(self.output, rising=RISING, gain=self.gain())
+        result = trim.search(self.output, rising=RISING)
         self.code = result["code"]
+
+        # The gain is read at the kept code, because a part far off at mid-scale sits on a rail there.
+        self.set(code=self.code)
+        gain = self.gain()
+        scale = result["gain"] / gain
+        for name in ("offset_v", "untrimmed_v", "step_v"):
+            result[name] *= scale
+        result["gain"] = gain
         return result
 
     def trim_and_hold(self):

@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Trim one mismatch sample at 1.8 V and 27 C, then read its gains, rejections and offsets."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ia_fixture as fixture  # noqa: E402
+from ia_fixture import trim  # noqa: E402
+
+GAIN_HZ = 500.0
+SUPPLY_TEMPERATURE = [(1.8, 27.0), (1.62, 0.0), (1.98, 0.0), (1.62, 70.0), (1.98, 70.0)]
+BIAS_DEVICE = "@m.xbias.xpair_a.msky130_fd_pr__pfet_01v8_lvt[id]"
+
+
+def offsets(part, code, vdd, temp):
+    """Offset left at the trimmed code, the step and the offset before trim, input-referred, in volts."""
+    part.set(temp=temp, vdd=vdd, range52=1)
+    gain = part.gain()
+    kept = part.output(code)
+    other_code, _ = trim.across_zero(code, kept, fixture.RISING)
+    other = part.output(other_code)
+    step = abs(other - kept) / gain
+    offset = kept / gain
+    return offset, step, trim.untrimmed(offset, code, step, fixture.RISING)
+
+
+def main():
+    part = fixture.open_part(__doc__)
+    try:
+        found = part.trim()
+        code = found["code"]
+        part.set(code=code, range52=1)
+
+        gain52_50 = part.gain()
+        common, _ = part.response("cm")
+        supply, _ = part.response("sup")
+        gain52 = part.gain(GAIN_HZ)
+        part.set(range52=0)
+        gain40 = part.gain(GAIN_HZ)
+
+        part.set(range52=1)
+        part.session.command("op")
+        vref = part.session.value("v(VREF)")
+        supply_current = -part.session.value("i(vsupply)")
+        bias_current = abs(part.session.value(BIAS_DEVICE))
+
+        figures = {}
+        for vdd, temp in SUPPLY_TEMPERATURE:
+            offset, step, untrimmed = offsets(part, code, vdd, temp)
+            where = f"{vdd:.2f}".replace(".", "v") + f"_{temp:g}c"
+            figures[f"offset_mv_{where}"] = offset * 1e3
+            figures[f"untrimmed_mv_{where}"] = untrimmed * 1e3
+            figures[f"step_mv_{where}"] = step * 1e3
+    finally:
+        part.close()
+
+    fixture.figure("code", code)
+    fixture.figure("gain40_db", fixture.ratio_db(gain40, 1.0))
+    fixture.figure("gain52_db", fixture.ratio_db(gain52, 1.0))
+    fixture.figure("cmrr_db", fixture.ratio_db(gain52_50, common))
+    fixture.figure("psrr_db", fixture.ratio_db(gain52_50, supply))
+    fixture.figure("vref_v", vref)
+    fixture.figure("supply_ua", supply_current * 1e6)
+    fixture.figure("bias_ua", bias_current * 1e6)
+    for name, value in figures.items():
+        fixture.figure(name, value)
+
+
+if __name__ == "__main__":
+    fixture.run(main)
