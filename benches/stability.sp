@@ -12,9 +12,9 @@ Loop gain of every feedback amplifier: balancing loop in both ranges, reference 
 * The copy of rovelle_bias made by tools/break_loop.py splits core_gate between the core amplifier and the
 * current sources it drives. Each injection has a copy of its own.
 vbg_supply bg_vdd 0 {vdd}
-xbg_v bg_vdd 0 bg_v_vbp bg_v_vbpc bg_v_vbn bg_v_vbnc bg_v_vbt bg_v_vref_raw bg_v_out bg_v_gate rovelle_bias_broken_core_gate
+xbg_v bg_vdd 0 0 bg_v_vbp bg_v_vbpc bg_v_vbn bg_v_vbnc bg_v_vbt bg_v_vref_raw bg_v_out bg_v_gate rovelle_bias_broken_core_gate
 vbg_v bg_v_out bg_v_gate dc 0 ac 1
-xbg_i bg_vdd 0 bg_i_vbp bg_i_vbpc bg_i_vbn bg_i_vbnc bg_i_vbt bg_i_vref_raw bg_i_out bg_i_gate rovelle_bias_broken_core_gate
+xbg_i bg_vdd 0 0 bg_i_vbp bg_i_vbpc bg_i_vbn bg_i_vbnc bg_i_vbt bg_i_vref_raw bg_i_out bg_i_gate rovelle_bias_broken_core_gate
 vbg_i bg_i_out bg_i_gate dc 0
 ibg_i 0 bg_i_gate dc 0 ac 1
 

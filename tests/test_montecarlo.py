@@ -54,6 +54,7 @@ def test_reads_every_sample_and_keeps_a_failed_one(tmp_path):
     assert rows["cmrr_db"]["below_stretch"] == 2
     text = montecarlo.document(runs, list(rows.values()), "a test", "plot.png")
     assert "kept in the record as failed: 3" in text
+    assert "40 dB range: a sigma of 0.141 dB, above the 0.1 dB" in text
 
 
 def test_garbled_figure_fails(tmp_path):

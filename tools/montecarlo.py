@@ -147,7 +147,7 @@ def document(runs, rows, source, plot_name):
     for row in rows:
         if row["sigma_limit"] is not None:
             verdict = "within" if row["sigma"] <= row["sigma_limit"] else "above"
-            lines.append(f"- The sigma of the {row['words'].lower()} is {row['sigma']:.3f} dB, {verdict} the "
+            lines.append(f"- {row['words']}: a sigma of {row['sigma']:.3f} dB, {verdict} the "
                          f"{row['sigma_limit']} dB that the gain_sigma row holds on ten samples.")
     if failed:
         lines.append(f"- Samples that printed no figures, kept in the record as failed: "
