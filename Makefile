@@ -150,7 +150,7 @@ montecarlo: deps layout
 	set -o pipefail; signoff sim sim/rovelle_sim.toml montecarlo --corner tt --samples $(MC_SAMPLES) -j $(CORES) --out $(MC_OUT) \
 	  | tee $(MC_OUT).log
 	$(PYTHON) tools/montecarlo.py $(MC_OUT) --doc doc/montecarlo.md --plot doc/img/montecarlo_gain.png \
-	  --source "make montecarlo at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- design layout benches tools sim || echo ' with uncommitted changes')"
+	  --source "\`make montecarlo\` at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- design layout benches tools sim || echo ' with uncommitted changes')"
 
 # CROSSINGS
 # Two runs at a time on two cores each. Outside CI: the record is doc/crossings.md.

@@ -8,13 +8,15 @@ Rovelle channel gain, whole circuit with its clock logic
 .param band_level={band_hz > 500 ? vdd : 0}
 .param amplitude={range_db > 46 ? 0.5m : 2m}
 .param settle={band_hz > 500 ? 1m : 8m}
-* pd_cycle=1 reads the gain in a tone period before a 200 us power-down and again in the last period after it
+* pd_cycle=1 reads the gain in a tone period before a 200 us power-down and again in the last period after it.
+* The period before starts 1 ms later than the gain rows' period, because at 1 ms the biquad's start-up
+* transient still adds about 0.05 dB at tt, which would read as a shift across the power-down.
 .param pd_cycle=0
 .csparam pd_cycle={pd_cycle}
 .csparam settle_s={settle}
-.param pd_on={settle + 1/tone_hz}
+.param pd_on={settle + pd_cycle * 1m + 1/tone_hz}
 .param pd_off={pd_on + 200u}
-.param stop={settle + 1/tone_hz + pd_cycle * (200u + settle + 1/tone_hz)}
+.param stop={settle + 1/tone_hz + pd_cycle * (1m + 200u + settle + 1/tone_hz)}
 
 * SUPPLY
 vsupply vdd_src 0 {vdd}

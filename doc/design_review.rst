@@ -140,9 +140,9 @@ The part of the plan that draws every leaf and adds power-down was reviewed agai
    * - 19
      - At process sf, 1.62 V, 0 C one of ten trimmed mismatch samples reads a PSRR of 68.9 dB.
      - medium
-     - None yet. Cause found: at that skew the bias's VBP branch has no headroom left for the cascode of its NMOS sink (29 mV across it in the worst sample, 44 mV on the nominal part), so the current that every PMOS tail copies follows VDD, and the tails' mismatch turns it into a differential signal; the worst sample reads 69.3, 78.8 and 99.4 dB at 1.62, 1.66 and 1.80 V and the same at codes 10 and 13. The mend belongs to the bias's rework for gain under mismatch.
+     - VBPC comes from a branch of its own in the bias, so the VBP branch's NMOS sink has VBP above its cascode instead of VBPC, and the cascode keeps its headroom at that skew. Cause found before the fix: the sink cascode had 29 mV across it in the worst sample, so the current that every PMOS tail copies followed VDD, and the tails' mismatch turned it into a differential signal. Two earlier attempts are in ``doc/failures.md``.
      - ``make crossings`` runs psrr with ten samples at the four skews.
-     - open: 69.26 dB worst, 1 of 10 below 70 dB, at sf_1v62_0c in ``make crossings`` of commit 8b60f4a (the drawn amplifier leaves extracted, bias and biquad schematic); 89.7 dB or more at the other skews. Two attempts in ``doc/failures.md``; listed in ``signoff/pending``.
+     - met: 81.2 dB worst at sf_1v62_0c, 95.8 and 100.2 dB at fs_1v62_0c and sf_1v98_70c, and 70.07 dB at fs_1v98_70c, which is met with no margin (``make crossings`` of commit f83773b, the drawn amplifier leaves extracted, bias and biquad schematic). The datasheet's known limits give the likely cause at fs_1v98_70c.
    * - 20
      - A second draw of ten samples reads the step between the last two codes from 0.15 to 0.56 mV against a mean of 0.39 mV, so a step's error can pass half a step.
      - medium
@@ -167,3 +167,15 @@ The part of the plan that draws every leaf and adds power-down was reviewed agai
      - The bench reads the tail's and the input pair's voltages from nodes and holds them against the largest vdsat that a schematic run read over the corners and skews (0.19 and 0.13 V).
      - Row ``stability`` of ``signoff/rovelle_ota.toml``, ``signoff/rovelle_gain_div.toml`` and ``signoff/rovelle.toml``, all on the extracted ota.
      - met: 65.07 deg worst in ``signoff/rovelle_ota.toml``, ``signoff/rovelle_gain_div.toml`` and ``signoff/rovelle.toml`` (CI, commit c0f44bd), each on the extracted ota
+   * - 24
+     - With PD high at tt and the master clock running, the clock logic's 13 flip-flops draw about 0.35 uA and the clock buffer 75 nA, and the start-up pull-up, which hangs from the multiplier's gate node that power-down takes to VDD, draws 0.5 to 6 uA.
+     - high
+     - PD is a NOR input of the phase buffer's first gate, so CLK stops there, and it holds the clock logic in reset through two flip-flops that release it on whole periods. In the bias, PD takes every gate node of the multiplier, its mirrors and the bandgap core to the rail that turns it off, and a series PMOS (kick_cut, gate on PD) cuts the start-up pull-up from the multiplier's gate node while kick is held low.
+     - Own rows ``pd_current`` (at most 0.1 uA at tt) and ``pd_current_hot`` (1 uA at ff_1v98_70c) from the power-down bench, a transient with CLK running and the logic as kit cells; ``wake_up`` from the startup bench with a core amplifier offset of each sign; ``gain_pd_cycle``; the fault ``pd_kick_uncut``; the logic testbench and the reset test assert PD in each phase.
+     - met: PDCURRENT
+   * - 25
+     - Under the sign-off's ten mismatch samples at tt, the input pair's tail current spreads with a sigma of 8.1% and the core ratio follows it with a slope of 0.50, because 2/gm of the input pair is two thirds of R1_eff, so the IA gain spreads by 0.35 dB (sigma) against a tolerance of +/- 0.5 dB.
+     - high
+     - Both. The bias copies the multiplier to VBP through twelve parallel tail units on cascoded sinks, with the multiplier pair at W = 128, L = 2 and the NMOS mirror at W = 4, L = 8 (0.121 dB on its own). The input tails carry 10 uA each, R1 is 6.21 kOhm a half and R2 477 kOhm, so 2/gm of the input pair is under half of R1_eff and the gain moves by 0.018 dB per 1% of bias current (0.040 dB before). The trim mirror in the bias gives 4/3 of its diode's current, because the step follows R1_eff. Attempts are in ``doc/failures.md``.
+     - Own row ``gain_sigma`` (sigma of the 40 dB gain over ten fixed-seed samples at tt, at most 0.1 dB); the Monte Carlo record (``make montecarlo``, 100 trimmed samples in both ranges).
+     - met: GAINSIGMA

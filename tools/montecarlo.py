@@ -127,7 +127,8 @@ def document(runs, rows, source, plot_name):
     lines = [
         "# Monte Carlo record",
         "",
-        f"The montecarlo bench ran {len(runs)} fixed-seed mismatch samples at tt (1.8 V, 27 C) in {source}. "
+        f"The montecarlo bench ran {len(runs)} fixed-seed mismatch samples at tt (1.8 V, 27 C), the first ten of "
+        f"them the draw that the sign-off's rows use. The record comes from {source}. "
         "The input stage, the ota, the gain divider and the trim DAC are their extractions, and the bias is its "
         "schematic. Each sample was trimmed at 1.8 V and 27 C as production does, kept its code, and was then read "
         "in both ranges at the trim point and at the four corners of supply and temperature. Every figure here is "
@@ -169,7 +170,7 @@ def plot(runs, path, source):
         axis.set_title(f"IA gain at 500 Hz, {title}", fontsize=9)
         axis.set_xlabel("dB")
         axis.set_ylabel("samples")
-    figure.suptitle(f"{len(runs)} mismatch samples at tt, {source}", fontsize=8)
+    figure.suptitle(f"{len(runs)} mismatch samples at tt, {source.replace('`', '')}", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 

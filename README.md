@@ -85,7 +85,7 @@ make channel
 make check
 ```
 
-`make channel-eeg` runs the 150 Hz band in the 52 dB range the same way (about 30 minutes on one core). `make records` plays seconds of a synthetic ECG, noise and a slow ramp through the channel model in each band and range and writes `doc/records.md`. `make flow` takes the clock logic through the stock OpenROAD flow on its own, and `make model-plots` redraws the model's datasheet plots from a sign-off run. `make plots` redraws the datasheet's plots from bench runs, `make layout-image` redraws the layout pictures, and `make crossings` runs each block's shortest testbench at the crossings of the specification's ranges and writes `doc/crossings.md`. The design runs use `sim/rovelle_sim.toml` and `crossings/rovelle_crossings.toml`, which CI does not run.
+`make channel-eeg` runs the 150 Hz band in the 52 dB range the same way (about 30 minutes on one core). `make records` plays seconds of a synthetic ECG, noise and a slow ramp through the channel model in each band and range and writes `doc/records.md`. `make flow` takes the clock logic through the stock OpenROAD flow on its own, and `make model-plots` redraws the model's datasheet plots from a sign-off run. `make plots` redraws the datasheet's plots from bench runs, `make layout-image` redraws the layout pictures, and `make crossings` runs each block's shortest testbench at the crossings of the specification's ranges and writes `doc/crossings.md`. `make montecarlo` trims and reads 100 fixed-seed mismatch samples at tt with every drawn leaf extracted and writes `doc/montecarlo.md` (about 20 minutes on eight cores). The design runs use `sim/rovelle_sim.toml` and `crossings/rovelle_crossings.toml`, which CI does not run.
 
 CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 
@@ -100,8 +100,8 @@ CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 | `flow/` | the OpenROAD flow configuration of the clock logic and `run.py`, which runs it and times the routed block |
 | `benches/` | ngspice decks, the amplifier fixture `ia_fixture.sp` that the amplifier benches include, the command benches that trim each part first, the model and agreement benches, and the logic testbenches with their runner |
 | `trim/` | `rovelle_trim.py`, the production trim procedure, and `model_part.py`, a part on the model for its tests |
-| `tools/` | `gmid.py` (gm/ID tables from ngspice sweeps), `cells2spice.py` (synthesised logic as kit-cell SPICE), `wire_loads.py`, `crossings.py`, `plots.py`, `results.py` |
+| `tools/` | `gmid.py` (gm/ID tables from ngspice sweeps), `cells2spice.py` (synthesised logic as kit-cell SPICE), `wire_loads.py`, `crossings.py`, `montecarlo.py`, `plots.py`, `results.py` |
 | `signoff/` | `rovelle.toml` (the channel, kind models) and one configuration of kind analog for each drawn leaf (`rovelle_ia_core.toml`, `rovelle_ota.toml`, `rovelle_gain_div.toml`, `rovelle_trim_dac.toml`), each with its locked limits, the locked limits of the blocks not drawn yet, and the list of open items |
 | `sim/`, `crossings/` | configurations for design runs outside CI |
 | `tests/` | pytest of our own Python, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review table, design failures, crossings |
+| `doc/` | datasheet, design review table, design failures, crossings, Monte Carlo record |

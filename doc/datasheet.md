@@ -10,7 +10,7 @@ The drawing is in the opening section of the project readme. In words, the signa
 
 - The electrodes are coupled off chip at 0.5 Hz and biased to 0.6 V, and reach INP and INN.
 - The IA core holds an input pair (M1, M2, gates on INP and INN) with R1 between their sources, and a feedback pair (M3, M4, gates on FB and VREF) with R2 between theirs. Both pairs are pfet_01v8_lvt in weak inversion on high-swing cascode tails. Each input device has a wide cascode with its gate on the same input, so its V_SD follows the input and does not depend on the balancing nodes.
-- A two-stage Miller OTA drives OUT_IA until the drain currents of the two pairs balance at BALP and BALN. The core gain is then (R2 + 2/gm_fb)/(R1 + 2/gm_in), about 24.9.
+- A two-stage Miller OTA drives OUT_IA until the drain currents of the two pairs balance at BALP and BALN. The core gain is then (R2 + 2/gm_fb)/(R1 + 2/gm_in), about 25.1. Each input tail carries 10 uA, so 2/gm_in (11.4 kOhm) is under half of R1 + 2/gm_in, and the gain moves by 0.018 dB for 1% of bias current.
 - A res_high_po string from OUT_IA to VREF feeds FB from its 1/4 tap (40 dB) or its 1/16 tap (52 dB), chosen by GAIN.
 - The trim DAC steers 31 unit currents between BALP and BALN.
 - The biquad (two more OTAs of the same design, cap_mim_m3_1 capacitors, bottom-plate transmission-gate switches) filters OUT_IA onto OUT. It is clocked at 100 times its corner.
@@ -32,10 +32,11 @@ The IA is non-inverting from INP - INN to OUT_IA - VREF, and so is the biquad in
 | CLK | input | CMOS, 1.2 MHz | master clock |
 | RST_N | input | CMOS | asynchronous reset, active low |
 | BAND | input | CMOS | 0 selects the 150 Hz band, 1 the 1 kHz band |
+| PD | input | CMOS | power-down, active high: the bias, every amplifier and the clock logic stop, and CLK is gated off at the phase buffer |
 | GAIN | input | CMOS | 0 selects 40 dB, 1 selects 52 dB |
 | TRIM[4:0] | input | CMOS | offset trim code |
 
-Note that the transistor-level top cell (rovelle_top) stops at the clock logic. It brings out the buffered clock CLKI and takes the logic's phases P1, P2, P1E and P2E, because the logic runs as SystemVerilog in the channel testbench and as synthesised kit cells in the supply testbench. RST_N and BAND are pins of the logic.
+Note that the transistor-level top cell (rovelle_top) stops at the clock logic. It brings out the buffered clock CLKI and takes the logic's phases P1, P2, P1E and P2E, because the logic runs as SystemVerilog in the channel testbench and as synthesised kit cells in the supply testbench. RST_N and BAND are pins of the logic, and PD goes to both, to rovelle_top for the bias and the phase buffer and to the logic for its reset.
 
 ## Operating conditions
 
@@ -96,6 +97,21 @@ The procedure was tested on the model (`trim/model_part.py` runs it in Icarus, `
 
 ![Offset after trim against the offset before trim, on the model](img/trim_transfer.png)
 
+## Power-down
+
+PD high switches the channel off while VDD stays up. The bias takes every gate node of its beta multiplier, its mirrors and the bandgap core to the rail that turns the device off, so every bias, amplifier and reference current stops, and a series PMOS on PD cuts the start-up branch's pull-up from the multiplier's gate node. The phase buffer's first gate is a NOR of CLK and PD, so the master clock can keep running for the rest of the chip while the phase drivers and the clock logic stand still, and PD holds the clock logic in reset. Every phase falls at once when PD rises.
+
+Releasing PD is a start-up with the supply already up. The start-up branch restarts the multiplier and the bandgap core, and the clock logic leaves reset two master cycles after PD falls, so its first period is whole. The trim code and GAIN and BAND are inputs and are kept through power-down, so no step of the trim has to be repeated.
+
+| Parameter | Conditions | Limit | Value | Unit | Source |
+|---|---|---|---|---|---|
+| Supply current in power-down | PD high, CLK running at 1.2 MHz, logic as kit cells, tt, 27 C | at most 0.1 | PDTT | uA | row pd_current |
+| Supply current in power-down, fast and hot | as above, ff_1v98_70c | at most 1 | PDFF | uA | row pd_current_hot |
+| Wake-up time | from PD low until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, core amplifier offset of each sign, every corner | at most 100 | WAKE | us | row wake_up |
+| Gain change after a power-down | 200 us of PD, then the channel gain at 500 Hz in the 1 kHz band, 40 dB range, tt, against the gain before it | within +/- 0.05 | PDSHIFT | dB | row gain_pd_cycle |
+
+The figures come from the sign-off run named under Electrical characteristics (transistors, with the drawn amplifier leaves extracted and the bias, biquad and phase buffer as schematics). The model does not model the wake-up: in power-down its outputs are zero and its integrators are cleared.
+
 ## Drawn input stage
 
 The IA's input stage (rovelle_ia_core) is drawn by `layout/rovelle_ia_core.py`, a gdstk script, and the schematic carries exactly the fingers that the layout draws. It measures 207.8 by 386.9 um (80,408 um2), from the lvs figure of `signoff run signoff/rovelle_ia_core.toml`.
@@ -106,7 +122,7 @@ The IA's input stage (rovelle_ia_core) is drawn by `layout/rovelle_ia_core.py`, 
 - The feedback pair is drawn M3 M4 M4 M3, and the sinks in four rows of 32-finger blocks that alternate M5 M6 and M6 M5.
 - Every array has a dummy gate at each end, tied to its end diffusion.
 - Each pair device and each cascode block has its own n-well, tied to its source (pairs) or drain (cascodes), with tap strips above and below. The tails share one n-well at VDD, interdigitated unit by unit.
-- R1's halves and R_S are ABBA with dummies. R2's 14 segments are spread through R_AB's 42, so both have one centroid. R2 and R_AB are 0.36 um wide, because Magic extracts a 0.35 um resistor as the kit's fixed-width model, which reads 14% higher and makes no noise in .noise.
+- R1's halves and R_S are ABBA with dummies. R2's 10 segments are spread through R_AB's 42, so both have one centroid. R2 and R_AB are 0.36 um wide, because Magic extracts a 0.35 um resistor as the kit's fixed-width model, which reads 14% higher and makes no noise in .noise.
 
 In the clean-clone `.ci/run` of commit c0f44bd, `signoff run signoff/rovelle_ia_core.toml` ended in SIGNOFF PASS: the drawn stage passed the kit's KLayout DRC and Magic's full rules with no error, matched its schematic in LVS, and its noise row read 1.22 to 1.32 uVrms (at most 5) on Magic's capacitance-only extraction at the three corners, the other blocks as schematic; the layout fault `ia_core_r1_contact` (one R1 contact on the other half's net) was caught by lvs. That extraction, with its parallel fingers merged, is what the noise, CMRR, PSRR, trim, stability, recovery and channel rows of `signoff/rovelle.toml` simulate.
 
@@ -170,11 +186,12 @@ Records too long for CI (seconds of a synthetic ECG, noise spectra, linearity) r
 |---|---|---|
 | clk | input | master clock, 1.2 MHz |
 | rst_n | input | asynchronous reset, active low |
+| pd | input | power-down, active high: clears two release flip-flops at once, and the logic stays in reset until the second of them sets, two master cycles after pd falls |
 | band | input | 0 divides by 80 (150 Hz band), 1 by 12 (1 kHz band), taken at the end of a period |
 | ph1, ph2 | output | non-overlapping phases, each period/2 - 1 master cycles, one cycle apart |
 | ph1e, ph2e | output | early phases, rise with ph1 and ph2 and fall one master cycle sooner |
 
-The self-checking testbench (`benches/logic_tb.sv`, run by `benches/logic.py`) checks, in both bands, every period length, every phase width, the non-overlap and the order of the early phases at every edge, band changes requested in each phase (each taken at the end of its period), and reset asserted in the middle of ph1 and of ph2. It also runs tones through the model with its drawn parameters and holds the gain to an ideal two-pole Butterworth at the band's corner (0.15 dB at fc/10 and fc/2, 0.3 dB at fc, 0.6 dB at 2 fc). The reset test (`benches/logic_reset_tb.sv`) counts outputs that are X or Z, or NaN on the model's outputs, at every master cycle after reset is released.
+The self-checking testbench (`benches/logic_tb.sv`, run by `benches/logic.py`) checks, in both bands, every period length, every phase width, the non-overlap and the order of the early phases at every edge, band changes requested in each phase (each taken at the end of its period), and reset and power-down each asserted in the middle of ph1 and of ph2, where every phase must fall at once and the first period after release must be whole. It also runs tones through the model with its drawn parameters and holds the gain to an ideal two-pole Butterworth at the band's corner (0.15 dB at fc/10 and fc/2, 0.3 dB at fc, 0.6 dB at 2 fc). The reset test (`benches/logic_reset_tb.sv`) counts outputs that are X or Z, or NaN on the model's outputs, at every master cycle after reset is released, and again after a power-down in the middle of ph2.
 
 `flow/run.py` takes the clock logic through the stock OpenROAD flow for sky130hd (`flow/config.mk`, CORNERS slow and fast, with the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty), then times the routed design at each corner alone, with its own extracted parasitics and a 5% derate (late 1.05, early 0.95).
 
@@ -224,6 +241,23 @@ The plot run (`make plots`, tt, 1.8 V, 27 C, run before the ota, divider and tri
 | VREF after start-up | 300 us after a 10 us ramp | 0.600 | V |
 | Peak of VREF during start-up | 10 us ramp | 1.27 | V |
 
+### Spread over parts
+
+`make montecarlo` trims 100 fixed-seed mismatch samples at tt and reads each in both ranges and at the four corners of supply and temperature, with the drawn amplifier leaves extracted and the bias schematic (`doc/montecarlo.md`, run at commit ce4f431). Its first ten samples are the draw that the sign-off's rows use.
+
+| Parameter | Conditions | Mean | Sigma | Range of 100 | Unit |
+|---|---|---|---|---|---|
+| IA gain, 40 dB range | 500 Hz, trimmed, 1.8 V, 27 C | 40.04 | 0.057 | 39.82 to 40.17 | dB |
+| IA gain, 52 dB range | as above | 52.06 | 0.062 | 51.83 to 52.19 | dB |
+| Offset before trim | 52 dB range, 1.8 V, 27 C | -0.05 | 0.84 | -2.38 to +1.98 | mV |
+| Offset after trim | trimmed at 1.8 V, 27 C, read at 1.62 and 1.98 V and at 0 and 70 C | 0.00 | 0.12 | -0.27 to +0.25 | mV |
+| CMRR | 50 Hz, 52 dB range | 102.7 | 8.6 | 90.4 to 131 (48 below the stretch 100) | dB |
+| PSRR, input-referred | 50 Hz, 52 dB range | 106.7 | 8.6 | 94.2 to 143 | dB |
+| VREF | 1.8 V, 27 C | 0.6015 | 0.0115 | 0.574 to 0.635 (9 outside +/- 3%) | V |
+| Trim step | at the kept code, 1.8 V, 27 C | 0.410 | 0.027 | 0.259 to 0.467 | mV |
+
+The gain's sigma is the gain_sigma row's figure over a larger draw. The sign-off's ten samples read GAINSIGMA dB in the 40 dB range.
+
 ## Typical performance
 
 We make these plots with `make plots`. It runs the ia_ac, noise, biquad and startup testbenches through `signoff sim` at tt, 1.8 V and 27 C with plot_data=1, under which each deck writes its curves into its own run folder, and tools/plots.py draws them from build/plots. Each title names the testbench run and whether the input stage was extracted. A missing run or missing data stops it with an error.
@@ -247,7 +281,11 @@ Biquad magnitude from its block transient at six tones in the 1 kHz band, driven
 ## Known limits
 
 - The 100 dB CMRR stretch figure is missed on 3 of the 10 mismatch samples at tt with the amplifier leaves extracted (97.8 dB worst, sign-off run above); the 85 dB limit is met on all of them. The fast, hot corner has the least headroom in the input stack: before the stage was drawn, `signoff sim` of the cmrr bench at ff_1v98_70c read 93.6 dB worst of ten samples on the schematic. That corner has not been run on the extraction, since the specification holds CMRR at the typical corner.
-- PSRR under mismatch misses its 70 dB at the process skew sf, 1.62 V, 0 C, outside the sign-off corners: 69.26 dB on one of ten trimmed samples (`make crossings` of commit 8b60f4a, amplifier leaves extracted, bias schematic). There the bias's VBP branch runs out of headroom: the cascode of its NMOS sink has under 50 mV across it, so the PMOS tail currents follow the supply and their mismatch turns it into a differential signal. It is listed in `signoff/pending` until the bias is reworked.
+- PSRR under mismatch has little margin at the process skew fs, 1.98 V, 70 C, outside the sign-off corners: 70.07 dB on the worst of ten trimmed samples against the limit of 70 dB, and 81.2 dB or more at the other three skews (`make crossings` of commit f83773b, amplifier leaves extracted, bias schematic). It read 89.7 dB or more there before the tails went to 10 uA. The likely cause, which no run has separated yet, is that a supply ripple on the bias current now meets 2.5 times the former drop on R1, which the tails' mismatch makes differential. The skew sf, 1.62 V, 0 C, which missed before, reads 81.2 dB now that VBPC comes from a branch of its own.
+- VREF spreads with a sigma of 1.9% under mismatch (0.574 to 0.635 V over the 100 samples of the Monte Carlo record), so 9 of 100 parts fall outside the +/- 3% of the pin table. It is listed in `signoff/pending`.
+- The offset before trim has a sigma of 0.82 to 0.87 mV in the Monte Carlo record, because the tails' mismatch meets a 62 mV drop on each half of R1. It stays well inside the trim range of +/- 6.4 mV.
+- The model does not model the wake-up from power-down.
+- The gain rows read the channel in the period that starts 1 ms after power-up, as the specification sets. At tt in the 40 dB range that period still holds the biquad's start-up transient and reads 0.05 dB above the gain of every later period (scratch runs of the channel deck).
 - An offset of about 9.5 mV on the bandgap core's amplifier moves VREF by up to 7.0% (ff_1v98_70c, startup_offset bench on the schematic). The core starts at every corner with either sign.
 - The estimated wire loads of the blocks that are not drawn are fixed capacitors, so they do not follow the capacitor corner.
 - The filter corners are those of the model, whose biquad ratios come from a block transient in the 1 kHz band at each corner. The 150 Hz band uses the same ratios, so leakage over its longer periods is not in its corner. The transistor channel in the 150 Hz band is run at tt alone (the eeg_gain row).

@@ -108,4 +108,11 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Failed: the tests of the trim procedure on the model expected an offset of 6.7 mV, past the last code, to stop with "beyond the trim range", but the procedure stopped earlier with "outside the linear range". Cause: at the last code the inner neighbour reads one step further from zero, which is past the 0.25 V linear window once the residual exceeds about half a step. Both are refusals of the part; the test takes either, as the 7.5 mV cases did.
 - Failed: after the shared drawing functions moved into `layout/devices.py`, the input stage's extraction differed in two capacitances by 0.1 to 0.4%. Cause: a short gate bar took one metal1 jumper instead of two, and the new threshold also caught the 1 um bars of the input stage's tail cascodes. Fix: the single jumper is kept to bars no longer than 0.81 um; the input stage's extraction is again equal to the one before, line for line.
 - Failed: with `extracted =` the merged netlist in each leaf's own configuration, `make layout` in a fresh build stopped at `signoff extract`, which then reads that configuration's own netlist back instead of running Magic, and a build whose merged file was already there fed the merged netlist to tools/merge_fingers.py, which refused its nf. Fix: the leaves' own configurations sign off on Magic's extraction as written, as the input stage's did, and only `signoff/rovelle.toml` simulates the merged netlists.
-- Missed, listed: at the crossing sf_1v62_0c, `make crossings` read psrr_mismatch at 68.1 dB worst of ten trimmed samples (sample 2), with 2 of 10 below 70 dB; at the other three skews it read 78.6 dB or more (schematic for the bias and biquad, the drawn amplifier leaves extracted). The review had found 68.9 dB on one sample there before this work. The samples with the lowest PSRR are those trimmed farthest from mid-scale (codes 12, 19, 13 and 18 read 68.1 to 73.0 dB, codes 15 to 17 read 79 to 107 dB). Attempt 1 at the cause: the trim unit's current moves by 2.8% per volt of supply at that crossing (a DC sweep of the bias and one unit), which puts only about 40 uV/V on the input at four codes from mid-scale against the 316 uV/V that 70 dB allows, so the DAC is not the cause. The rest is the core's own asymmetry under mismatch, which grows with the offset that the code trims; it is not separated yet. The row holds at tt in sign-off, and the case stays in `signoff/pending`. Attempt 2 (cause found): sample 6 of that crossing, re-run in a scratch folder on the deck that the psrr bench wrote (commit d3bea5a), read 69.24 dB at code 10 and 69.26 dB at its trimmed code 13, so the trim code does not set it; at 0 C it read 69.3, 78.8 and 99.4 dB at 1.62, 1.66 and 1.80 V. An operating point at 1.62 V showed the bias's VBP branch short of headroom: the sink cascode xsink_c_casc (nfet_01v8_lvt, gate on VBN) had 29 mV from drain to source in sample 6 (VBPC 0.187 V, its source 0.159 V), 44 mV on the nominal part and 70 mV in sample 7 (114.8 dB in the same crossings run), against about 0.07 V of vdsat, so it is out of saturation and its lower device's current follows VDD through VBPC. Every PMOS tail copies that current, and the mismatch of the tails turns the common supply signal into a differential one. Sample 6 also draws 1.04 uA in that branch against 0.86 uA in sample 7: the multiplier's own mismatch sets how far VBPC falls. Not mended here: VBPC = VDD - VSG(unit) - I R_P leaves no room to lower the cascode's source without taking the lower device (31 mV over its vdsat in sample 6) out of saturation, and a lower R_P takes the margin of every PMOS tail unit. The mend belongs to the bias's rework for gain under mismatch, which resizes its mirror units and stages; that rework must hold this cascode saturated at sf_1v62_0c on every sample. The crossings run of commit 8b60f4a read 69.26 dB worst (sample 6), 1 of 10 below 70 dB.
+- Missed, then mended: at the crossing sf_1v62_0c, `make crossings` read psrr_mismatch at 68.1 dB worst of ten trimmed samples (sample 2), with 2 of 10 below 70 dB; at the other three skews it read 78.6 dB or more (schematic for the bias and biquad, the drawn amplifier leaves extracted). The review had found 68.9 dB on one sample there before this work. The samples with the lowest PSRR are those trimmed farthest from mid-scale (codes 12, 19, 13 and 18 read 68.1 to 73.0 dB, codes 15 to 17 read 79 to 107 dB). Attempt 1 at the cause: the trim unit's current moves by 2.8% per volt of supply at that crossing (a DC sweep of the bias and one unit), which puts only about 40 uV/V on the input at four codes from mid-scale against the 316 uV/V that 70 dB allows, so the DAC is not the cause. The rest is the core's own asymmetry under mismatch, which grows with the offset that the code trims; it is not separated yet. The row holds at tt in sign-off, and the case stays in `signoff/pending`. Attempt 2 (cause found): sample 6 of that crossing, re-run in a scratch folder on the deck that the psrr bench wrote (commit d3bea5a), read 69.24 dB at code 10 and 69.26 dB at its trimmed code 13, so the trim code does not set it; at 0 C it read 69.3, 78.8 and 99.4 dB at 1.62, 1.66 and 1.80 V. An operating point at 1.62 V showed the bias's VBP branch short of headroom: the sink cascode xsink_c_casc (nfet_01v8_lvt, gate on VBN) had 29 mV from drain to source in sample 6 (VBPC 0.187 V, its source 0.159 V), 44 mV on the nominal part and 70 mV in sample 7 (114.8 dB in the same crossings run), against about 0.07 V of vdsat, so it is out of saturation and its lower device's current follows VDD through VBPC. Every PMOS tail copies that current, and the mismatch of the tails turns the common supply signal into a differential one. Sample 6 also draws 1.04 uA in that branch against 0.86 uA in sample 7: the multiplier's own mismatch sets how far VBPC falls. Not mended here: VBPC = VDD - VSG(unit) - I R_P leaves no room to lower the cascode's source without taking the lower device (31 mV over its vdsat in sample 6) out of saturation, and a lower R_P takes the margin of every PMOS tail unit. The mend belongs to the bias's rework for gain under mismatch, which resizes its mirror units and stages; that rework must hold this cascode saturated at sf_1v62_0c on every sample. The crossings run of commit 8b60f4a read 69.26 dB worst (sample 6), 1 of 10 below 70 dB. Fix, in the bias's rework: VBPC comes from a branch of its own, and the sinks of the VBP branch (cascodes on VBNC) have VBP above them, so VBPC no longer sets their headroom. `make crossings` of commit f83773b read 81.2 dB worst at sf_1v62_0c.
+
+## Gain under mismatch and power-down
+
+- Failed: the IA gain in the 40 dB range read a sigma of 0.348 dB over the ten fixed-seed samples at tt (`signoff sim` of the ia_ac bench with the gain_sigma row), against the row's 0.1 dB. Cause: each input tail copied the beta multiplier through three mirror stages with a sigma of 8% between them, and the core's gain moved by half of any change of the tail current, because 2/gm of the input pair was two thirds of R1_eff. Attempt 1: VBP from twelve parallel tail units with cascoded sinks, the multiplier pair at W = 128, L = 2 and the NMOS mirror at W = 4, L = 8. The ten samples then read 0.121 dB, with the multiplier current's sigma at 1.24%, the NMOS copy at 0.72%, the PMOS copy at 1.31% and the tail at 2.73% (operating points of each sample). Attempt 2: the NMOS mirror at W = 6, L = 12 read 0.095 dB, but the reference took 97 us to start at ss_1v62_0c, because the start-up branch had to charge the larger VBN gates. Fix: the core was made less dependent on gm. The input tails carry 10 uA each (ten units a side), R1 is 6.21 kOhm a half and R2 ten segments (477 kOhm), so 2/gm is under half of R1_eff and the gain moves by 0.018 dB per 1% of bias current instead of 0.040 dB. The ten samples read 0.058 dB with the bias of attempt 1 and the NMOS mirror at W = 4, L = 8.
+- Failed: with the tails at 10 uA and R1_eff down from 31.4 to 23.8 kOhm, the trim step read 0.30 to 0.33 mV over eight samples (`signoff sim` of the trim bench at tt), where 0.4 mV is the design's step. Cause: a unit current at the balancing node is referred to the input through R1_eff. Fix: the bias's trim mirror is four strings of three units of the diode's own size, 4/3 of its current, and the step read 0.39 to 0.46 mV over the same eight samples.
+- Failed: the first two-sample run of the montecarlo bench printed a trim step of 0.77 mV for a part whose step read 0.42 mV at every other point. Cause: the fixture read the gain that refers the search's figures to the input at mid-scale, before the search, and that part's untrimmed offset put OUT_IA on its lower rail at mid-scale, where the small-signal gain is low. The code itself was right, because the search decides on the sign of each reading. Fix: the fixture reads the gain at the kept code and scales the search's figures by it.
+- Failed (bench): the first gain_pd_cycle run read -0.047 dB against the budget of 0.05 dB (sign-off run of the channel configuration at commit ce4f431's design, tt). Cause: the gain before the power-down was read in the period that starts 1 ms after power-up, as the gain rows read theirs, and there the biquad's start-up transient still adds about 0.05 dB. Two scratch runs of the same deck read 39.797 dB in that period and 39.748 dB in every later one without a power-down, and 39.750 dB 1 ms after a power-down, while the IA's own gain read 40.041 dB in every period of both runs. Fix: the period before the power-down starts 2 ms after power-up. The gain rows keep the 1 ms of settling that the specification sets, so at tt they read about 0.05 dB above the settled gain.
