@@ -154,7 +154,7 @@ The part of the plan that draws every leaf and adds power-down was reviewed agai
      - medium
      - Each leaf's own row is short (stability for the ota and the divider, offset after trim for the DAC) and runs on Magic's extraction as written; every extraction that the channel's rows simulate has its parallel fingers merged. The trim DAC unmerged in the channel's rows cost a quarter more CPU and took CI past its budget (``doc/failures.md``), so the channel keeps the merged DAC. A 1 ms slice of the 150 Hz channel run took 107 s of CPU with the three leaves as schematic and 115 s with them extracted (``signoff sim`` at tt).
      - CI's time, with each configuration's time.
-     - met: the clean-clone ``.ci/run`` of commit c0f44bd took 148.6 CPU-minutes and 2090 s on 8 cores; configuration times 1984 s (channel), 122 s (ia_core), 152 s (ota), 107 s (gain_div), 374 s (trim_dac)
+     - open on the power-down branch: its clean-clone ``.ci/run`` (commit e7b4aa3) passed every configuration but took 294.6 CPU-minutes and 3633 s on 8 cores, over the 200 CPU-minutes; configuration times 3471 s (channel), 260 s (ia_core), 287 s (ota), 318 s (gain_div), 801 s (trim_dac). A 0.3 ms slice of the 1 kHz channel took 53.5 s of CPU with that bias and 41.9 s with the former one, and the power-down cycle adds a 1231 s run. The main line's clean-clone ``.ci/run`` of commit c0f44bd took 148.6 CPU-minutes and 2090 s on 8 cores; configuration times 1984 s (channel), 122 s (ia_core), 152 s (ota), 107 s (gain_div), 374 s (trim_dac)
    * - 22
      - A 0.35 um res_high_po extracts as the fixed-width 0p35 device, 14% higher, silent in .noise and another class for LVS.
      - high
@@ -172,10 +172,10 @@ The part of the plan that draws every leaf and adds power-down was reviewed agai
      - high
      - PD is a NOR input of the phase buffer's first gate, so CLK stops there, and it holds the clock logic in reset through two flip-flops that release it on whole periods. In the bias, PD takes every gate node of the multiplier, its mirrors and the bandgap core to the rail that turns it off, and a series PMOS (kick_cut, gate on PD) cuts the start-up pull-up from the multiplier's gate node while kick is held low.
      - Own rows ``pd_current`` (at most 0.1 uA at tt) and ``pd_current_hot`` (1 uA at ff_1v98_70c) from the power-down bench, a transient with CLK running and the logic as kit cells; ``wake_up`` from the startup bench with a core amplifier offset of each sign; ``gain_pd_cycle``; the fault ``pd_kick_uncut``; the logic testbench and the reset test assert PD in each phase.
-     - met: PDCURRENT
+     - met: 0.0048 uA at tt and 0.42 uA at ff_1v98_70c with CLK running; wake-up 28.9 us worst (ss_1v62_0c) with an amplifier offset of each sign; gain after a 200 us power-down +0.0009 dB against the settled gain before it; the fault ``pd_kick_uncut`` caught by pd_current; logic testbench 0 failures and reset test 0 unknowns with PD in each phase (CI, commit e7b4aa3, bias, biquad and phase buffer schematic). The CI run took 294.6 CPU-minutes, over the budget of row 21, so this state is not landed.
    * - 25
      - Under the sign-off's ten mismatch samples at tt, the input pair's tail current spreads with a sigma of 8.1% and the core ratio follows it with a slope of 0.50, because 2/gm of the input pair is two thirds of R1_eff, so the IA gain spreads by 0.35 dB (sigma) against a tolerance of +/- 0.5 dB.
      - high
      - Both. The bias copies the multiplier to VBP through twelve parallel tail units on cascoded sinks, with the multiplier pair at W = 128, L = 2 and the NMOS mirror at W = 4, L = 8 (0.121 dB on its own). The input tails carry 10 uA each, R1 is 6.21 kOhm a half and R2 477 kOhm, so 2/gm of the input pair is under half of R1_eff and the gain moves by 0.018 dB per 1% of bias current (0.040 dB before). The trim mirror in the bias gives 4/3 of its diode's current, because the step follows R1_eff. Attempts are in ``doc/failures.md``.
      - Own row ``gain_sigma`` (sigma of the 40 dB gain over ten fixed-seed samples at tt, at most 0.1 dB); the Monte Carlo record (``make montecarlo``, 100 trimmed samples in both ranges).
-     - met: GAINSIGMA
+     - met: 0.065 dB over the sign-off's ten samples at tt with the input stage extracted (CI, commit e7b4aa3), 0.051 to 0.071 dB at every crossing and skew (``make crossings`` of commit f83773b), and 0.057 dB (40 dB range) and 0.062 dB (52 dB range) over 100 trimmed samples (``make montecarlo`` at commit ce4f431, ``doc/montecarlo.md``), with no sample outside the gain limits. What moved: supply current 37.3 to 59.4 uA, noise 1.32 to 1.20 uVrms worst, the tails' cascode at ss_1v62_0c 0.25 to 0.18 V against a vdsat of 0.12 V, offset before trim sigma 0.84 mV.

@@ -22,57 +22,62 @@ Rovelle is a two-range biopotential input channel on SKY130 for a wearable ECG a
 ## Results
 
 <!-- RESULTS BEGIN -->
-The table below is the spec check that `signoff run signoff/rovelle.toml` (the sign-off step of CI) wrote in a `.ci/run` of commit c0f44bd on a clean clone with an empty HOME (exit 0, 1984 s; SIGNOFF PASS). The View column, added by `tools/results.py` from each bench's cells in that run, says row by row which drawn leaves the bench simulated from their extractions (Magic's capacitance-only extraction, each set of parallel fingers merged by `tools/merge_fingers.py` into one instance of the finger with m and mult), or whether the row's bench simulates no circuit (the logic testbenches and the flow); blocks not drawn are simulated as schematics with estimated wire loads. The model rows run the model on parameters from block simulations at the same corner, in which the same leaves are extracted. signoff's own Status column says "on the schematic" for every row that simulates a circuit, because some block of each bench is simulated from its netlist.
+The table below is the spec check that `signoff run signoff/rovelle.toml` (the sign-off step of CI) wrote in a `.ci/run` of commit e7b4aa3 on a clean clone with an empty HOME (exit 0, 3471 s; SIGNOFF PASS). The View column, added by `tools/results.py` from each bench's cells in that run, says row by row which drawn leaves the bench simulated from their extractions (Magic's capacitance-only extraction, each set of parallel fingers merged by `tools/merge_fingers.py` into one instance of the finger with m and mult), or whether the row's bench simulates no circuit (the logic testbenches and the flow); blocks not drawn are simulated as schematics with estimated wire loads. The model rows run the model on parameters from block simulations at the same corner, in which the same leaves are extracted. signoff's own Status column says "on the schematic" for every row that simulates a circuit, because some block of each bench is simulated from its netlist.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| Input-referred noise 0.5-150 Hz, 52 dB range, amplifier with its bias, core extracted | at most 5 | 1.3208 | uVrms | ss_1v62_0c temp=70 | 1.2237 | 1.3208 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Input-referred noise 0.5-150 Hz, 52 dB range, stretch | at most 3 | 1.3208 | uVrms | ss_1v62_0c temp=70 | 1.2237 | 1.3208 | met on the schematic (stretch) | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Sampled and folded noise of the biquad, input-referred, 52 dB range, estimated from .noise | no limit | 0.97736 | uVrms | tt | 0.87129 | 1.0958 | measured on the schematic (stretch) | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| CMRR at 50 Hz at the amplifier output, 52 dB range, balanced source impedance, worst mismatch sample, core extracted | at least 85 | 97.835 | dB | tt sample 6 | 97.835 | 116.74 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| CMRR at 50 Hz, stretch | at least 100 | 97.835 | dB | tt sample 6 | 97.835 | 116.74 | missed on the schematic (stretch) | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Input-referred PSRR at 50 Hz, 52 dB range, transistors | at least 70 | 103.13 | dB | ss_1v62_0c temp=0 | 103.13 | 113.5 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Input-referred offset after trim, 52 dB range, over supply and temperature; each process corner trimmed once at 1.8 V and 27 C | at most 0.5 | 0.23096 | mV | ff_1v98_70c temp=70 vdd=1.98 sample 4 | 0.0019192 | 0.23096 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Input-referred offset before trim, 52 dB range, reported | no limit | 0.20993 | mV | tt temp=0 vdd=1.62 sample 1 | -1.2395 | 0.9007 | measured on the schematic (stretch) | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Phase margin of every feedback amplifier in its own loop: balancing loop in both ranges, each biquad integrator, reference buffer | at least 45 | 65.07 | deg | ss_1v62_0c | 65.07 | 98.402 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Reference start-up after fast and slow supply ramps: time from the end of the ramp until VREF stays within 10% of 0.6 V and the bias current within 10% of its final value | at most 100 | 10.084 | us | tt | 0 | 10.084 | met on the schematic | extracted: rovelle_ota; other blocks schematic |
-| Channel gain at 500 Hz, 1 kHz band, 40 dB range, whole circuit with its logic | at least 39.2, at most 40.2 | 39.913 | dB | ff_1v98_70c band_hz=1000 range_db=40 tone_hz=500 | 39.717 | 39.913 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Channel gain at 500 Hz, 1 kHz band, 52 dB range, whole circuit with its logic | at least 51.2, at most 52.2 | 51.93 | dB | ff_1v98_70c band_hz=1000 range_db=52 tone_hz=500 | 51.738 | 51.93 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Channel gain at 100 Hz, 150 Hz band, 52 dB range, whole circuit with its logic | at least 50.5, at most 51.8 | 51.259 | dB | tt band_hz=150 range_db=52 tone_hz=100 | 51.259 | 51.259 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Supply current with the logic running, both bands | at most 90 | 37.285 | uA | tt | 37.107 | 37.285 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Filter -3 dB corner, 150 Hz band, model from block simulations | at least 142.5, at most 157.5 | 149.65 | Hz | ss_1v62_0c | 149.65 | 149.85 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Input-referred noise 0.5-150 Hz, 52 dB range, amplifier with its bias, core extracted | at most 5 | 1.2024 | uVrms | ss_1v62_0c temp=70 | 1.095 | 1.2024 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Input-referred noise 0.5-150 Hz, 52 dB range, stretch | at most 3 | 1.2024 | uVrms | ss_1v62_0c temp=70 | 1.095 | 1.2024 | met on the schematic (stretch) | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Sampled and folded noise of the biquad, input-referred, 52 dB range, estimated from .noise | no limit | 0.73534 | uVrms | tt | 0.64948 | 0.84354 | measured on the schematic (stretch) | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| CMRR at 50 Hz at the amplifier output, 52 dB range, balanced source impedance, worst mismatch sample, core extracted | at least 85 | 96.602 | dB | tt sample 2 | 96.602 | 112.33 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| CMRR at 50 Hz, stretch | at least 100 | 96.602 | dB | tt sample 2 | 96.602 | 112.33 | missed on the schematic (stretch) | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Input-referred PSRR at 50 Hz, 52 dB range, transistors | at least 70 | 102.18 | dB | ss_1v62_0c temp=0 | 102.18 | 120.39 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Input-referred offset after trim, 52 dB range, over supply and temperature; each process corner trimmed once at 1.8 V and 27 C | at most 0.5 | 0.2459 | mV | ss_1v62_0c temp=0 vdd=1.98 sample 1 | 0.0086342 | 0.2459 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Input-referred offset before trim, 52 dB range, reported | no limit | -1.2767 | mV | tt temp=0 vdd=1.62 sample 1 | -1.7105 | 1.144 | measured on the schematic (stretch) | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Phase margin of every feedback amplifier in its own loop: balancing loop in both ranges, each biquad integrator, reference buffer | at least 45 | 65.216 | deg | ss_1v62_0c | 65.216 | 98.558 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Reference start-up after fast and slow supply ramps: time from the end of the ramp until VREF stays within 10% of 0.6 V and the bias current within 10% of its final value | at most 100 | 26.237 | us | ss_1v62_0c | 0 | 26.237 | met on the schematic | extracted: rovelle_ota; other blocks schematic |
+| Channel gain at 500 Hz, 1 kHz band, 40 dB range, whole circuit with its logic | at least 39.2, at most 40.2 | 39.924 | dB | ff_1v98_70c band_hz=1000 range_db=40 tone_hz=500 | 39.703 | 39.924 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Channel gain at 500 Hz, 1 kHz band, 52 dB range, whole circuit with its logic | at least 51.2, at most 52.2 | 51.943 | dB | ff_1v98_70c band_hz=1000 range_db=52 tone_hz=500 | 51.725 | 51.943 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Channel gain at 100 Hz, 150 Hz band, 52 dB range, whole circuit with its logic | at least 50.5, at most 51.8 | 51.257 | dB | tt band_hz=150 range_db=52 tone_hz=100 | 51.257 | 51.257 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Supply current with the logic running, both bands | at most 90 | 59.353 | uA | tt | 59.028 | 59.353 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Filter -3 dB corner, 150 Hz band, model from block simulations | at least 142.5, at most 157.5 | 149.66 | Hz | ss_1v62_0c | 149.66 | 149.86 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
 | Filter -3 dB corner, 1 kHz band, model from block simulations | at least 950, at most 1050 | 997.92 | Hz | ss_1v62_0c | 997.92 | 999.58 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Model gain at 500 Hz, 1 kHz band, against the whole circuit on transistors, both ranges | at most 0.2 | 0.041857 | dB | ff_1v98_70c | 0.019485 | 0.041857 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Model gain at 500 Hz, 1 kHz band, against the whole circuit on transistors, both ranges | at most 0.2 | 0.043815 | dB | ff_1v98_70c | 0.019835 | 0.043815 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
 | Failures of the self-checking logic testbench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | no circuit: logic or its flow |
 | Unknown outputs after reset, Icarus Verilog | at most 0 | 0 |  | tt | 0 | 0 | met | no circuit: logic or its flow |
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met | no circuit: logic or its flow |
-| Worst setup slack at the slow and fast corners with 5% derate | at least 0 | 664.56 | ns | tt | 664.56 | 664.56 | met | no circuit: logic or its flow |
-| Worst hold slack at the slow and fast corners with 5% derate | at least 0 | 0.1931 | ns | tt | 0.1931 | 0.1931 | met | no circuit: logic or its flow |
-| DC gain of the balancing loop, 52 dB range, from the stability bench's double injection at the ota output | at least 40 | 51.992 | dB | ff_1v98_70c | 51.992 | 56.183 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Reference start-up with a worst-case offset of each sign on the bandgap core's amplifier | at most 100 | 13.527 | us | ss_1v62_0c | 0 | 13.527 | met on the schematic | extracted: rovelle_ota; other blocks schematic |
-| CMRR at 50 Hz of a part with a planted +3 mV input offset, trimmed first | at least 85 | 108.78 | dB | tt | 108.78 | 108.78 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Offset after trim of a part with a planted +5 mV input offset, trimmed at 1.8 V and 27 C, read over supply and temperature | at most 0.5 | 0.21394 | mV | tt temp=0 vdd=1.62 | 0.14324 | 0.21394 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Input-referred PSRR at 50 Hz, 52 dB range, worst of ten fixed-seed mismatch samples, each trimmed first | at least 70 | 97.405 | dB | tt sample 3 | 97.405 | 126.16 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Biquad Q from its block transient, 1 kHz band, recorded at every corner | no limit | 0.70795 |  | tt | 0.7047 | 0.70903 | measured on the schematic (stretch) | extracted: rovelle_ota; other blocks schematic |
-| Biquad gain at 500 Hz from its block transient, 1 kHz band, recorded at every corner | no limit | -0.26334 | dB | tt | -0.27595 | -0.25841 | measured on the schematic (stretch) | extracted: rovelle_ota; other blocks schematic |
-| Amplifier recovery after a 1 ms differential step that rails OUT_IA either way, 40 dB range | no limit | 8.5622 | us | tt | 8.5622 | 12.527 | measured on the schematic (stretch) | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Amplifier gain at 500 Hz from the electrodes to OUT_IA, 52 dB range, small-signal | no limit | 52.038 | dB | tt | 51.96 | 52.145 | measured on the schematic (stretch) | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Worst setup slack at the slow and fast corners with 5% derate | at least 0 | 664.55 | ns | tt | 664.55 | 664.55 | met | no circuit: logic or its flow |
+| Worst hold slack at the slow and fast corners with 5% derate | at least 0 | 0.1319 | ns | tt | 0.1319 | 0.1319 | met | no circuit: logic or its flow |
+| DC gain of the balancing loop, 52 dB range, from the stability bench's double injection at the ota output | at least 40 | 52.95 | dB | ff_1v98_70c | 52.95 | 56.764 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Reference start-up with a worst-case offset of each sign on the bandgap core's amplifier | at most 100 | 34.468 | us | ss_1v62_0c | 0 | 34.468 | met on the schematic | extracted: rovelle_ota; other blocks schematic |
+| Spread of the amplifier's 500 Hz gain, 40 dB range, over ten fixed-seed mismatch samples at mid-scale trim | at most 0.1 | 0.064695 | dB | tt, sigma of 10 samples | 0.064695 | 0.064695 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Supply current with PD high and the master clock running, logic included, from a transient after settling | at most 0.1 | 0.0048182 | uA | tt | 0.0048182 | 0.0048182 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Supply current with PD high and the master clock running, logic included, fast and hot | at most 1 | 0.42073 | uA | ff_1v98_70c | 0.42073 | 0.42073 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| From PD low until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, with a bandgap amplifier offset of each sign | at most 100 | 28.911 | us | ss_1v62_0c | 9.4553 | 28.911 | met on the schematic | extracted: rovelle_ota; other blocks schematic |
+| Channel gain at 500 Hz, 1 kHz band, 40 dB range, after a 200 us power-down less the gain before it | at least -0.05, at most 0.05 | 0.00093349 | dB | tt band_hz=1000 pd_cycle=1 range_db=40 tone_hz=500 | 0.00093349 | 0.00093349 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| CMRR at 50 Hz of a part with a planted +3 mV input offset, trimmed first | at least 85 | 104.81 | dB | tt | 104.81 | 104.81 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Offset after trim of a part with a planted +5 mV input offset, trimmed at 1.8 V and 27 C, read over supply and temperature | at most 0.5 | 0.1446 | mV | tt temp=0 vdd=1.98 | 0.11689 | 0.1446 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Input-referred PSRR at 50 Hz, 52 dB range, worst of ten fixed-seed mismatch samples, each trimmed first | at least 70 | 97.16 | dB | tt sample 10 | 97.16 | 110.04 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Biquad Q from its block transient, 1 kHz band, recorded at every corner | no limit | 0.70793 |  | tt | 0.7047 | 0.70878 | measured on the schematic (stretch) | extracted: rovelle_ota; other blocks schematic |
+| Biquad gain at 500 Hz from its block transient, 1 kHz band, recorded at every corner | no limit | -0.26347 | dB | tt | -0.27592 | -0.25943 | measured on the schematic (stretch) | extracted: rovelle_ota; other blocks schematic |
+| Amplifier recovery after a 1 ms differential step that rails OUT_IA either way, 40 dB range | no limit | 10.304 | us | tt | 8.5105 | 13.743 | measured on the schematic (stretch) | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Amplifier gain at 500 Hz from the electrodes to OUT_IA, 52 dB range, small-signal | no limit | 52.038 | dB | tt | 51.947 | 52.158 | measured on the schematic (stretch) | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
 <!-- RESULTS END -->
 
 In the same run every drawn leaf's own configuration ended in SIGNOFF PASS, each with drc, lvs and pex passed and its row met at tt, ss_1v62_0c and ff_1v98_70c on Magic's extraction of the leaf as written (unmerged), the other blocks as schematic:
 
 | Configuration | Row | Worst | Limit | Area (um2) | Time (s) |
 |---|---|---|---|---|---|
-| `signoff/rovelle_ia_core.toml` | noise | 1.321 uVrms (ss_1v62_0c, 70 C) | at most 5 | 80,408 | 122 |
-| `signoff/rovelle_ota.toml` | stability | 65.07 deg (ss_1v62_0c) | at least 45 | 12,686 | 152 |
-| `signoff/rovelle_gain_div.toml` | stability | 65.07 deg (ss_1v62_0c) | at least 45 | 5,869 | 107 |
-| `signoff/rovelle_trim_dac.toml` | offset_trimmed, 8 mismatch samples | 0.227 mV (tt, 0 C, 1.98 V) | at most 0.5 | 28,913 | 374 |
+| `signoff/rovelle_ia_core.toml` | noise | 1.202 uVrms (ss_1v62_0c, 70 C) | at most 5 | 80,408 | 260 |
+| `signoff/rovelle_ota.toml` | stability | 65.22 deg (ss_1v62_0c) | at least 45 | 12,686 | 287 |
+| `signoff/rovelle_gain_div.toml` | stability | 65.22 deg (ss_1v62_0c) | at least 45 | 5,869 | 318 |
+| `signoff/rovelle_trim_dac.toml` | offset_trimmed, 8 mismatch samples | 0.205 mV (tt, 0 C, 1.98 V) | at most 0.5 | 28,913 | 801 |
 
-The input stage's configuration caught its fault `ia_core_r1_contact` (one R1 contact on the other half's net) by lvs. The channel configuration caught its three faults: `startup_branch_cut` (spec:startup), `couple_unit_wide` (a coupling capacitor of the biquad at twice its width, spec:filter_corner_1k) and `ph2_early` (ph2 rising one master cycle early, spec:logic_bench). The channel runs printed VREF's error at the biquad's sampling instants: 0.023 to 0.033 mV over the three corners in both ranges of the 1 kHz band, and 0.022 mV in the 150 Hz band at tt. The model bench read the trim step at mid-scale as 0.410 mV (ss_1v62_0c), 0.412 mV (tt) and 0.411 mV (ff_1v98_70c). `signoff/pending` lists the blocks not drawn yet (bias, biquad_sc, phase_buf and the top) and one crossing outside CI (PSRR under mismatch at process sf, 1.62 V, 0 C; `doc/crossings.md`).
+The input stage's configuration caught its fault `ia_core_r1_contact` (one R1 contact on the other half's net) by lvs. The channel configuration caught its four faults: `startup_branch_cut` (spec:startup), `couple_unit_wide` (a coupling capacitor of the biquad at twice its width, spec:filter_corner_1k), `pd_kick_uncut` (the start-up pull-up left hanging from the multiplier's gate node, spec:pd_current) and `ph2_early` (ph2 rising one master cycle early, spec:logic_bench). The channel runs printed VREF's error at the biquad's sampling instants: 0.025 to 0.033 mV over the three corners in both ranges of the 1 kHz band, and 0.022 mV in the 150 Hz band at tt. The model bench read the trim step at mid-scale as 0.407 mV (ss_1v62_0c), 0.405 mV (tt) and 0.399 mV (ff_1v98_70c). `signoff/pending` lists the blocks not drawn yet (bias, biquad_sc, phase_buf and the top) and VREF's spread under mismatch, which the Monte Carlo record found (`doc/montecarlo.md`).
 
-Against the previous sign-off (a clean-clone `.ci/run` of commit 40848c1, with the input stage alone extracted and the ota, divider and trim DAC as schematics), these figures moved: noise 1.343 to 1.321 uVrms worst; CMRR 94.7 to 97.8 dB worst (3 of 10 samples below the 100 dB stretch figure, against 2); PSRR 98.4 to 103.1 dB worst and, under mismatch, 103.0 to 97.4 dB; offset before trim from -0.48..+0.60 to -1.24..+0.90 mV and after trim 0.157 to 0.231 mV worst, now that the mismatch of the ota, divider and DAC devices enters each sample (which of them moves it most was not separated); the planted +5 mV part 0.058 to 0.214 mV after trim; start-up 13.4 to 10.1 us worst and with a core amplifier offset 12.7 to 13.5 us; channel gains 39.76..39.85 to 39.72..39.91 dB and 51.77..51.82 to 51.74..51.93 dB; filter corners 149.97..150.23 to 149.65..149.85 Hz and 1000.0..1001.7 to 997.9..999.6 Hz; the model's 500 Hz gain now lies within 0.027 dB (tt), 0.019 dB (ss_1v62_0c) and 0.042 dB (ff_1v98_70c) of the whole circuit on transistors, against 0.017, 0.075 and 0.095 dB. The phase margin stayed 65.07 deg, and the new row `loop_gain` read 52.0 dB (ff_1v98_70c) to 56.2 dB (ss_1v62_0c). The supply current read 37.29 uA in the 150 Hz band and 37.11 uA in the 1 kHz band.
+This work adds the PD pin and makes the gain hold on every part. Against the previous sign-off (the clean-clone `.ci/run` of commit c0f44bd) these figures moved: the supply current from 37.3 to 59.35 (150 Hz band) and 59.03 (1 kHz band) uA, of which 10 uA is the input tails (now 10 uA each) and about 12 uA the bias's VBP branch (twelve tail units instead of one); noise 1.321 to 1.202 uVrms worst; CMRR 97.8 to 96.6 dB worst (5 of 10 samples below the 100 dB stretch figure, against 3); PSRR 103.1 to 102.2 dB worst and, under mismatch, 97.4 to 97.2 dB; offset before trim from -1.24..+0.90 to -1.71..+1.14 mV (the tails' mismatch now meets a 62 mV drop on each half of R1) and after trim 0.231 to 0.246 mV worst; start-up 10.1 to 26.2 us worst and with a core amplifier offset 13.5 to 34.5 us (ss_1v62_0c, where the larger VBP and VBN loads are charged by the same start-up branch); the trim step at mid-scale from 0.410..0.412 to 0.399..0.407 mV; channel gains 39.72..39.91 to 39.70..39.92 dB and 51.74..51.93 to 51.73..51.94 dB. The new rows read: gain_sigma 0.065 dB (at most 0.1), pd_current 0.0048 uA at tt (at most 0.1) and 0.42 uA at ff_1v98_70c (at most 1), wake_up 28.9 us worst (ss_1v62_0c, at most 100) and gain_pd_cycle +0.0009 dB (within 0.05). At the ten samples' headroom corner, ss_1v62_0c, the input tails' cascode keeps 0.18 V from drain to source against a vdsat of 0.12 V (0.25 V before), from an operating point of the ia_ac bench on the schematic.
 
-The CI run took 2090 s (34.8 minutes) on an 8-core machine and 148.6 CPU-minutes (8,785 s user and 131 s system), against the 200 CPU-minutes that a 2-core machine allows in its 120 minutes. The channel's configuration took 1984 s, most of it the 150 Hz channel run on a core of its own, while the four leaf configurations ran one after another beside it (755 s in all). The clean-clone run of commit 8b60f4a printed the same figures in every configuration (2820 s and 172.4 CPU-minutes, with `make crossings` running beside it), and the one of commit d3bea5a, before the finger merge kept each finger's corner (`doc/failures.md`), took 2638 s and 186.8 CPU-minutes.
+The CI run took 3633 s (60.5 minutes) on an 8-core machine and 294.6 CPU-minutes (17,461 s user and 217 s system). That is over the 200 CPU-minutes that a 2-core machine allows in its 120 minutes, so this state does not land on the main line. The channel's configuration took 3471 s and the four leaf configurations 1666 s one after another beside it. The channel's transistor runs account for most of it: the eight channel runs took 120 CPU-minutes (each 1 kHz run 522 to 578 s, the power-down cycle 1231 s, the 150 Hz run 2664 s) and the agreement bench's six channel runs another 52. A 0.3 ms slice of the 1 kHz channel at tt took 53.5 s of CPU with this bias and 41.9 s with the bias of commit 35a8eaa put in its place (scratch runs of the deck that CI wrote), so the bias's twelve VBP stacks and their sinks make each channel run about a quarter longer.
 
 ## Getting started
 

@@ -59,9 +59,9 @@ Sign-off runs the typical corner (tt, 1.8 V, 27 C) and two extremes: ss_1v62_0c 
 | GAIN | Range | FB tap | IA gain at 500 Hz, tt | Channel gain at 500 Hz, tt |
 |---|---|---|---|---|
 | 0 | 40 dB | 1/4 | 40.01 dB | 39.80 dB |
-| 1 | 52 dB | 1/16 | 52.03 dB | 51.81 dB |
+| 1 | 52 dB | 1/16 | 52.04 dB | 51.82 dB |
 
-The IA gains come from the plot run (tools/plots.py) and the channel gains from the sign-off run below, both on the schematic.
+The IA gains come from the ia_ac bench at tt in the sign-off run below and the channel gains from the same run, with the drawn amplifier leaves extracted.
 
 The channel figure includes the biquad's droop of 0.26 dB at 500 Hz in the 1 kHz band.
 
@@ -105,10 +105,10 @@ Releasing PD is a start-up with the supply already up. The start-up branch resta
 
 | Parameter | Conditions | Limit | Value | Unit | Source |
 |---|---|---|---|---|---|
-| Supply current in power-down | PD high, CLK running at 1.2 MHz, logic as kit cells, tt, 27 C | at most 0.1 | PDTT | uA | row pd_current |
-| Supply current in power-down, fast and hot | as above, ff_1v98_70c | at most 1 | PDFF | uA | row pd_current_hot |
-| Wake-up time | from PD low until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, core amplifier offset of each sign, every corner | at most 100 | WAKE | us | row wake_up |
-| Gain change after a power-down | 200 us of PD, then the channel gain at 500 Hz in the 1 kHz band, 40 dB range, tt, against the gain before it | within +/- 0.05 | PDSHIFT | dB | row gain_pd_cycle |
+| Supply current in power-down | PD high, CLK running at 1.2 MHz, logic as kit cells, tt, 27 C | at most 0.1 | 0.0048 | uA | row pd_current |
+| Supply current in power-down, fast and hot | as above, ff_1v98_70c | at most 1 | 0.42 | uA | row pd_current_hot |
+| Wake-up time | from PD low until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, core amplifier offset of each sign, every corner | at most 100 | 28.9 worst (ss_1v62_0c), 9.5 best (ff_1v98_70c) | us | row wake_up |
+| Gain change after a power-down | 200 us of PD, then the channel gain at 500 Hz in the 1 kHz band, 40 dB range, tt, against the gain before it | within +/- 0.05 | +0.0009 (39.748 dB before and after) | dB | row gain_pd_cycle |
 
 The figures come from the sign-off run named under Electrical characteristics (transistors, with the drawn amplifier leaves extracted and the bias, biquad and phase buffer as schematics). The model does not model the wake-up: in power-down its outputs are zero and its integrators are cleared.
 
@@ -124,7 +124,7 @@ The IA's input stage (rovelle_ia_core) is drawn by `layout/rovelle_ia_core.py`, 
 - Each pair device and each cascode block has its own n-well, tied to its source (pairs) or drain (cascodes), with tap strips above and below. The tails share one n-well at VDD, interdigitated unit by unit.
 - R1's halves and R_S are ABBA with dummies. R2's 10 segments are spread through R_AB's 42, so both have one centroid. R2 and R_AB are 0.36 um wide, because Magic extracts a 0.35 um resistor as the kit's fixed-width model, which reads 14% higher and makes no noise in .noise.
 
-In the clean-clone `.ci/run` of commit c0f44bd, `signoff run signoff/rovelle_ia_core.toml` ended in SIGNOFF PASS: the drawn stage passed the kit's KLayout DRC and Magic's full rules with no error, matched its schematic in LVS, and its noise row read 1.22 to 1.32 uVrms (at most 5) on Magic's capacitance-only extraction at the three corners, the other blocks as schematic; the layout fault `ia_core_r1_contact` (one R1 contact on the other half's net) was caught by lvs. That extraction, with its parallel fingers merged, is what the noise, CMRR, PSRR, trim, stability, recovery and channel rows of `signoff/rovelle.toml` simulate.
+In the clean-clone `.ci/run` of commit e7b4aa3, `signoff run signoff/rovelle_ia_core.toml` ended in SIGNOFF PASS: the drawn stage passed the kit's KLayout DRC and Magic's full rules with no error, matched its schematic in LVS, and its noise row read 1.10 to 1.20 uVrms (at most 5) on Magic's capacitance-only extraction at the three corners, the other blocks as schematic; the layout fault `ia_core_r1_contact` (one R1 contact on the other half's net) was caught by lvs. That extraction, with its parallel fingers merged, is what the noise, CMRR, PSRR, trim, stability, recovery and channel rows of `signoff/rovelle.toml` simulate.
 
 ## Drawn amplifier leaves
 
@@ -157,20 +157,20 @@ The parameter file is plain text, one name and value a line. The model bench (`b
 
 | Parameter | Block simulation | tt value |
 |---|---|---|
-| G_core, T | .ac gain at 500 Hz from the electrodes to OUT_IA in both ranges, solved for the core ratio and the loop gain | 25.05, 413 (52.3 dB; 51.6 dB at ss_1v62_0c and 50.4 dB at ff_1v98_70c) |
-| V_step, V_os | operating point at codes 15 and 16, 52 dB range | 0.412 mV (0.410 at ss_1v62_0c, 0.411 at ff_1v98_70c), 0.001 mV |
-| a2, a3, swing | DC sweep of an input offset from -0.4 to +0.8 mV, and +/- 5 mV for the rails | 5.2e-6 /V, 1.2e-4 /V^2, -0.59 to +1.18 V |
-| e_w, f_c | .noise of the amplifier with its bias, 0.5 Hz to 10 kHz, fitted in relative error | 30.4 nV/rtHz, 274 Hz |
-| a_in, a_fb, a_c, a_d | transient of the biquad with its phase drivers, 700 Hz tone, both integrators sampled once a period and fitted to the difference equations (largest misfit 0.5% of a step) | 0.04481, 0.04439, 0.09283, 0.09289 |
+| G_core, T | .ac gain at 500 Hz from the electrodes to OUT_IA in both ranges, solved for the core ratio and the loop gain | 25.04, 494 (53.9 dB; 53.5 dB at ss_1v62_0c and 51.9 dB at ff_1v98_70c) |
+| V_step, V_os | operating point at codes 15 and 16, 52 dB range | 0.405 mV (0.407 at ss_1v62_0c, 0.399 at ff_1v98_70c), 0.001 mV |
+| a2, a3, swing | DC sweep of an input offset from -0.4 to +0.8 mV, and +/- 5 mV for the rails | 3.7e-5 /V, 5.8e-4 /V^2, -0.59 to +1.18 V |
+| e_w, f_c | .noise of the amplifier with its bias, 0.5 Hz to 10 kHz, fitted in relative error | 27.9 nV/rtHz, 267 Hz |
+| a_in, a_fb, a_c, a_d | transient of the biquad with its phase drivers, 700 Hz tone, both integrators sampled once a period and fitted to the difference equations (largest misfit 0.5% of a step) | 0.04481, 0.04439, 0.09284, 0.09289 |
 
 The tt values are from the model bench at tt in the sign-off run named under Electrical characteristics, with the input stage, the ota, the divider and the trim DAC extracted and the rest schematic. The drawn capacitor ratios would give 0.04441 for the first pair and 0.09293 for the second. The filter corners are found by tones through the model with its noise off, by bisection in frequency against the gain at a twentieth of the corner.
 
 | Parameter | Limit | Value | Unit | Source |
 |---|---|---|---|---|
-| Filter -3 dB corner, 150 Hz band | 142.5 to 157.5 | 149.65 to 149.85 | Hz | row filter_corner_150, model from block simulations at every corner |
+| Filter -3 dB corner, 150 Hz band | 142.5 to 157.5 | 149.66 to 149.86 | Hz | row filter_corner_150, model from block simulations at every corner |
 | Filter -3 dB corner, 1 kHz band | 950 to 1050 | 997.9 to 999.6 | Hz | row filter_corner_1k, model from block simulations at every corner |
-| Model gain against transistors | at most 0.2 | 0.027 (tt), 0.019 (ss_1v62_0c), 0.042 (ff_1v98_70c) | dB | row model_agreement, 500 Hz, 1 kHz band, both ranges, every corner |
-| Trim step | reported | 0.410 (ss_1v62_0c) to 0.412 (tt) | mV | trim_step_mv of the model bench, every corner |
+| Model gain against transistors | at most 0.2 | 0.027 (tt), 0.020 (ss_1v62_0c), 0.044 (ff_1v98_70c) | dB | row model_agreement, 500 Hz, 1 kHz band, both ranges, every corner |
+| Trim step | reported | 0.399 (ff_1v98_70c) to 0.407 (ss_1v62_0c) | mV | trim_step_mv of the model bench, every corner |
 
 The agreement bench (`benches/agreement.py`) repeats the block simulations at its corner, runs the model at 500 Hz in the 1 kHz band with the channel bench's timing (1 ms of settling, one period, 2 mV and 0.5 mV inputs), then runs the channel deck on transistors with the same models, and prints the larger difference of the two ranges. All values are from the sign-off run named under Electrical characteristics. The model reads 0.02 to 0.03 dB above the transistors at tt and ss_1v62_0c and 0.04 dB below them at ff_1v98_70c.
 
@@ -200,35 +200,39 @@ The self-checking testbench (`benches/logic_tb.sv`, run by `benches/logic.py`) c
 | Testbench failures | 0 | 0 | | row logic_bench |
 | Unknown outputs after reset | 0 | 0 | | row logic_reset |
 | Routing and antenna violations | 0 | 0 | | row flow_violations |
-| Worst setup slack, slow and fast | at least 0 | 664.56 (slow 664.56, fast 665.89) | ns | row flow_setup_slack |
-| Worst hold slack, slow and fast | at least 0 | 0.193 (slow 0.486, fast 0.193) | ns | row flow_hold_slack |
+| Worst setup slack, slow and fast | at least 0 | 664.55 (slow 664.55, fast 665.89) | ns | row flow_setup_slack |
+| Worst hold slack, slow and fast | at least 0 | 0.132 (slow 0.393, fast 0.132) | ns | row flow_hold_slack |
 
-Synthesis gives 65 cells (676 um2), and the routed block uses 827 um2 of a 60 by 60 um die at 35% utilisation, in the flow run of the sign-off run named under Electrical characteristics. The worst hold path, in the same run, is the removal check of rst_n at the fast corner, behind hold buffers that the flow inserted. BAND must be driven (0 or 1) when reset is released: in simulation an unknown BAND at that edge leaves the period's end unknown, and the phases stay unknown until the next reset.
+Synthesis gives 67 cells (691 um2), and the routed block uses 903 um2 of a 60 by 60 um die at 38% utilisation, in the flow run of the sign-off run named under Electrical characteristics. The worst hold path, in the same run, is the removal check at the fast corner from the second power-down release flip-flop through the reset gate to ph1's flip-flop. BAND must be driven (0 or 1) when reset is released: in simulation an unknown BAND at that edge leaves the period's end unknown, and the phases stay unknown until the next reset.
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI (a `.ci/run` of commit c0f44bd on a clean clone with an empty HOME, which ended in SIGNOFF PASS for every configuration), as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view: "extracted leaves" means that the input stage, the ota (all four instances), the gain divider and the trim DAC were simulated from Magic's capacitance-only extractions of their layouts (each set of parallel fingers merged by `tools/merge_fingers.py` into one instance of the finger with m and mult, every capacitor kept) and every other block from its schematic with estimated wire loads; "schematic" means every block from its schematic with estimated wire loads. Junction areas are on every MOSFET.
+The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI (a `.ci/run` of commit e7b4aa3 on a clean clone with an empty HOME, which ended in SIGNOFF PASS for every configuration, on the power-down branch, which is not landed because that run took 294.6 CPU-minutes against a budget of 200), as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view: "extracted leaves" means that the input stage, the ota (all four instances), the gain divider and the trim DAC were simulated from Magic's capacitance-only extractions of their layouts (each set of parallel fingers merged by `tools/merge_fingers.py` into one instance of the finger with m and mult, every capacitor kept) and every other block from its schematic with estimated wire loads; "schematic" means every block from its schematic with estimated wire loads. Junction areas are on every MOSFET.
 
 | Parameter | Conditions | Limit | Value | Unit | Source |
 |---|---|---|---|---|---|
-| Input-referred noise | 0.5 to 150 Hz, 52 dB range, every corner at 0, 27 and 70 C | at most 5.0 (stretch 3.0) | 1.22 to 1.32 | uVrms | row noise, .noise of the IA with its bias, extracted leaves |
-| Filter noise, sampled and folded | input-referred, 52 dB range | reported | 0.87 to 1.10 (estimate) | uVrms | row filter_noise, estimate from .noise, extracted leaves |
-| CMRR | 50 Hz at OUT_IA, 52 dB range, balanced electrodes, worst of 10 trimmed mismatch samples, tt | at least 85 (stretch 100) | 97.8 worst (sample 6), 3 of 10 samples below the stretch figure | dB | row cmrr, .ac, extracted leaves |
-| PSRR, input-referred | 50 Hz on VDD, read on OUT_IA - VREF, 52 dB range, every corner at 0, 27 and 70 C | at least 70 | 103.1 to 113.5 | dB | row psrr, .ac, extracted leaves |
-| PSRR under mismatch | as above, worst of 10 trimmed mismatch samples, tt | at least 70 | 97.4 worst (sample 3) | dB | row psrr_mismatch, .ac, extracted leaves |
-| Offset after trim | 52 dB range, trimmed at 1.8 V and 27 C, read at 1.62 and 1.98 V and at 0 and 70 C, 8 mismatch samples, every corner | at most 0.5 | 0.002 to 0.231 | mV | row offset_trimmed, operating point, extracted leaves |
-| Offset before trim | as above | reported | -1.24 to +0.90 | mV | row offset_untrimmed, operating point, extracted leaves |
-| Channel gain, 40 dB range | 500 Hz, 1 kHz band, every corner | 39.2 to 40.2 | 39.72 to 39.91 | dB | row gain_40, whole-channel transient with its logic, extracted leaves |
-| Channel gain, 52 dB range | 500 Hz, 1 kHz band, every corner | 51.2 to 52.2 | 51.74 to 51.93 | dB | row gain_52, whole-channel transient with its logic, extracted leaves |
+| Input-referred noise | 0.5 to 150 Hz, 52 dB range, every corner at 0, 27 and 70 C | at most 5.0 (stretch 3.0) | 1.10 to 1.20 | uVrms | row noise, .noise of the IA with its bias, extracted leaves |
+| Filter noise, sampled and folded | input-referred, 52 dB range | reported | 0.65 to 0.84 (estimate) | uVrms | row filter_noise, estimate from .noise, extracted leaves |
+| CMRR | 50 Hz at OUT_IA, 52 dB range, balanced electrodes, worst of 10 trimmed mismatch samples, tt | at least 85 (stretch 100) | 96.6 worst (sample 2), 5 of 10 samples below the stretch figure; sigma 8.6 over 100 samples | dB | row cmrr, .ac, extracted leaves |
+| PSRR, input-referred | 50 Hz on VDD, read on OUT_IA - VREF, 52 dB range, every corner at 0, 27 and 70 C | at least 70 | 102.2 to 120.4 | dB | row psrr, .ac, extracted leaves |
+| PSRR under mismatch | as above, worst of 10 trimmed mismatch samples, tt | at least 70 | 97.2 worst (sample 10); sigma 8.6 over 100 samples | dB | row psrr_mismatch, .ac, extracted leaves |
+| Offset after trim | 52 dB range, trimmed at 1.8 V and 27 C, read at 1.62 and 1.98 V and at 0 and 70 C, 8 mismatch samples, every corner | at most 0.5 | 0.009 to 0.246; sigma 0.12 over 100 samples | mV | row offset_trimmed, operating point, extracted leaves |
+| Offset before trim | as above | reported | -1.71 to +1.14; sigma 0.84 over 100 samples | mV | row offset_untrimmed, operating point, extracted leaves |
+| Channel gain, 40 dB range | 500 Hz, 1 kHz band, every corner | 39.2 to 40.2 | 39.70 to 39.92; IA gain sigma 0.057 over 100 samples | dB | row gain_40, whole-channel transient with its logic, extracted leaves |
+| Channel gain, 52 dB range | 500 Hz, 1 kHz band, every corner | 51.2 to 52.2 | 51.73 to 51.94; IA gain sigma 0.062 over 100 samples | dB | row gain_52, whole-channel transient with its logic, extracted leaves |
 | Channel gain, EEG use | 100 Hz, 150 Hz band, 52 dB range, tt | 50.5 to 51.8 | 51.26 | dB | row eeg_gain, whole-channel transient with its logic, extracted leaves |
 | VREF error at the sampling instants | end of each early phase, both ranges of the 1 kHz band at every corner, and the 150 Hz band at tt | reported | 0.022 to 0.033 | mV | vref_err_mv printed by the channel bench in the same runs, extracted leaves |
-| Supply current | logic running, both bands, tt | at most 90 | 37.29 (150 Hz band), 37.11 (1 kHz band) | uA | row supply_current, transient with the logic as kit cells, extracted leaves |
-| Start-up time | from the end of a 10 us or 1 ms supply ramp until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, every corner | at most 100 | 10.1 worst (tt) | us | row startup, transient, extracted ota (reference buffer), the rest schematic |
-| Start-up with a core amplifier offset | as above, with a worst-case offset of each sign on the bandgap core's amplifier | at most 100 | 13.5 worst (ss_1v62_0c) | us | row startup_core_offset, transient, extracted ota (reference buffer), the rest schematic |
-| Phase margin | balancing loop in both ranges, each biquad integrator, reference buffer, every corner | at least 45 | 65.1 worst (ss_1v62_0c) | deg | row stability, .ac with the loop broken, extracted leaves |
-| Balancing loop DC gain | 52 dB range, every corner | at least 40 | 52.0 worst (ff_1v98_70c) to 56.2 | dB | row loop_gain, from the stability bench, extracted leaves |
+| Supply current | logic running, both bands, tt | at most 90 | 59.35 (150 Hz band), 59.03 (1 kHz band) | uA | row supply_current, transient with the logic as kit cells, extracted leaves |
+| Start-up time | from the end of a 10 us or 1 ms supply ramp until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, every corner | at most 100 | 26.2 worst (ss_1v62_0c) | us | row startup, transient, extracted ota (reference buffer), the rest schematic |
+| Start-up with a core amplifier offset | as above, with a worst-case offset of each sign on the bandgap core's amplifier | at most 100 | 34.5 worst (ss_1v62_0c) | us | row startup_core_offset, transient, extracted ota (reference buffer), the rest schematic |
+| Phase margin | balancing loop in both ranges, each biquad integrator, reference buffer, every corner | at least 45 | 65.2 worst (ss_1v62_0c) | deg | row stability, .ac with the loop broken, extracted leaves |
+| Balancing loop DC gain | 52 dB range, every corner | at least 40 | 53.0 worst (ff_1v98_70c) to 56.8 | dB | row loop_gain, from the stability bench, extracted leaves |
+| Gain spread under mismatch | 500 Hz, 40 dB range, sigma of 10 samples, tt | at most 0.1 | 0.065 (0.057 over 100 samples) | dB | row gain_sigma, .ac, extracted leaves |
+| Supply current in power-down | PD high, CLK running, tt and ff_1v98_70c | at most 0.1 and 1 | 0.0048 and 0.42 | uA | rows pd_current and pd_current_hot, transient with the logic as kit cells |
+| Wake-up time | PD low until VREF and the bias current are within 10%, core amplifier offset of each sign, every corner | at most 100 | 28.9 worst (ss_1v62_0c) | us | row wake_up, transient, schematic bias |
+| Gain after a power-down | 500 Hz, 1 kHz band, 40 dB range, against the gain before it, tt | within +/- 0.05 | +0.0009 | dB | row gain_pd_cycle, whole-channel transient with its logic, extracted leaves |
 
-The plot run (`make plots`, tt, 1.8 V, 27 C, run before the ota, divider and trim DAC were drawn, with the input stage extracted and the rest schematic) adds the following figures.
+The plot run (`make plots`, tt, 1.8 V, 27 C, run before the ota, divider and trim DAC were drawn, with the input stage extracted and the rest schematic) adds the following figures. It also predates the 10 uA input tails, with which the ia_ac bench of the sign-off run above reads the 52 dB range's upper -3 dB frequency as 18.9 kHz at tt.
 
 | Parameter | Conditions | Value | Unit |
 |---|---|---|---|
@@ -256,7 +260,7 @@ The plot run (`make plots`, tt, 1.8 V, 27 C, run before the ota, divider and tri
 | VREF | 1.8 V, 27 C | 0.6015 | 0.0115 | 0.574 to 0.635 (9 outside +/- 3%) | V |
 | Trim step | at the kept code, 1.8 V, 27 C | 0.410 | 0.027 | 0.259 to 0.467 | mV |
 
-The gain's sigma is the gain_sigma row's figure over a larger draw. The sign-off's ten samples read GAINSIGMA dB in the 40 dB range.
+The gain's sigma is the gain_sigma row's figure over a larger draw. The sign-off's ten samples read 0.065 dB in the 40 dB range (row gain_sigma, the clean-clone `.ci/run` of commit e7b4aa3).
 
 ## Typical performance
 
@@ -280,7 +284,7 @@ Biquad magnitude from its block transient at six tones in the 1 kHz band, driven
 
 ## Known limits
 
-- The 100 dB CMRR stretch figure is missed on 3 of the 10 mismatch samples at tt with the amplifier leaves extracted (97.8 dB worst, sign-off run above); the 85 dB limit is met on all of them. The fast, hot corner has the least headroom in the input stack: before the stage was drawn, `signoff sim` of the cmrr bench at ff_1v98_70c read 93.6 dB worst of ten samples on the schematic. That corner has not been run on the extraction, since the specification holds CMRR at the typical corner.
+- The 100 dB CMRR stretch figure is missed on 5 of the 10 mismatch samples at tt with the amplifier leaves extracted (96.6 dB worst, sign-off run above) and on 48 of the 100 samples of the Monte Carlo record (90.4 dB worst); the 85 dB limit is met on all of them. The fast, hot corner has the least headroom in the input stack: before the stage was drawn, `signoff sim` of the cmrr bench at ff_1v98_70c read 93.6 dB worst of ten samples on the schematic. That corner has not been run on the extraction, since the specification holds CMRR at the typical corner.
 - PSRR under mismatch has little margin at the process skew fs, 1.98 V, 70 C, outside the sign-off corners: 70.07 dB on the worst of ten trimmed samples against the limit of 70 dB, and 81.2 dB or more at the other three skews (`make crossings` of commit f83773b, amplifier leaves extracted, bias schematic). It read 89.7 dB or more there before the tails went to 10 uA. The likely cause, which no run has separated yet, is that a supply ripple on the bias current now meets 2.5 times the former drop on R1, which the tails' mismatch makes differential. The skew sf, 1.62 V, 0 C, which missed before, reads 81.2 dB now that VBPC comes from a branch of its own.
 - VREF spreads with a sigma of 1.9% under mismatch (0.574 to 0.635 V over the 100 samples of the Monte Carlo record), so 9 of 100 parts fall outside the +/- 3% of the pin table. It is listed in `signoff/pending`.
 - The offset before trim has a sigma of 0.82 to 0.87 mV in the Monte Carlo record, because the tails' mismatch meets a 62 mV drop on each half of R1. It stays well inside the trim range of +/- 6.4 mV.
