@@ -34,10 +34,29 @@ xload_divider VREF 0 0 sky130_fd_pr__res_high_po w=0.36 l=515
 set num_threads=1
 save v(VDD) v(VREF) v(xbias.pair_source)
 
-foreach ramp 10e-6 1e-3
-  alterparam ramp = $ramp
+* Cases 1 and 2 start from supply ramps of 10 us and 1 ms. Cases 3 and 4 ramp the supply in 10 us with PD
+* high and release PD 100 us later, with an amplifier offset of each sign.
+foreach case 1 2 3 4
+  let ramp_s = 10e-6
+  set ramp_name = "10e-6"
+  let wake_on = 0
+  let sign_v = 0
+  if $case = 2
+    let ramp_s = 1e-3
+    set ramp_name = "1e-3"
+  end
+  let start = ramp_s
+  let stop = ramp_s + 300e-6
+  if $case > 2
+    let wake_on = 1
+    let sign_v = 7 - 2 * $case
+    let start = 100e-6
+    let stop = 400e-6
+  end
+  alterparam ramp = $&ramp_s
+  alterparam wake = $&wake_on
+  alterparam sign = $&sign_v
   reset
-  let stop = $ramp + 300e-6
   tran 0.2u $&stop 0 1u uic
 
   * VREF band
@@ -60,55 +79,28 @@ foreach ramp 10e-6 1e-3
   if t_drop > t_vref
     let t_settle = t_drop
   end
-  let t_settle_us = (t_settle - $ramp) * 1e6
+  let t_settle_us = (t_settle - start) * 1e6
   if t_settle_us < 0
     let t_settle_us = 0
   end
   let vref_err_pct = 100 * (vref_final - 0.6) / 0.6
-  echo "t_settle_us = $&t_settle_us"
-  echo "vref_err_pct = $&vref_err_pct"
 
-  * plot_data=1 writes the waveforms into the run's folder for tools/plots.py
-  if plot_data > 0.5
+  if wake_on > 0.5
+    echo "t_wake_us = $&t_settle_us"
+    echo "wake_vref_err_pct = $&vref_err_pct"
+  else
+    echo "t_settle_us = $&t_settle_us"
+    echo "vref_err_pct = $&vref_err_pct"
+  end
+
+  * plot_data=1 writes the ramp cases' waveforms into the run's folder for tools/plots.py
+  if plot_data > 0.5 and wake_on < 0.5
     let vdd_v = v(VDD)
     let vref_v = v(VREF)
     set wr_singlescale
     set wr_vecnames
-    wrdata startup_{$ramp}.dat vdd_v vref_v drop
+    wrdata startup_{$ramp_name}.dat vdd_v vref_v drop
   end
-end
-
-* WAKE-UP
-* The supply ramps in 10 us with PD high, and PD falls 100 us later.
-alterparam ramp = 10e-6
-alterparam wake = 1
-foreach sign 1 -1
-  alterparam sign = $sign
-  reset
-  tran 0.2u 400u 0 1u uic
-
-  let last = length(time) - 1
-  let vref_final = v(VREF)[last]
-  let vref_out = abs(v(VREF) - 0.6) gt 0.06
-  let t_vref = vecmax(vref_out * time)
-  let drop = v(VDD) - v(xbias.pair_source)
-  let drop_final = drop[last]
-  let t_drop = time[last]
-  if drop_final > 0.03
-    let drop_out = abs(drop - drop_final) gt (0.1 * drop_final)
-    let t_drop = vecmax(drop_out * time)
-  end
-  let t_wake = t_vref
-  if t_drop > t_vref
-    let t_wake = t_drop
-  end
-  let t_wake_us = (t_wake - 100e-6) * 1e6
-  if t_wake_us < 0
-    let t_wake_us = 0
-  end
-  let wake_vref_err_pct = 100 * (vref_final - 0.6) / 0.6
-  echo "t_wake_us = $&t_wake_us"
-  echo "wake_vref_err_pct = $&wake_vref_err_pct"
 end
 .endc
 
