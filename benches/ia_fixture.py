@@ -137,6 +137,17 @@ class Part:
         result["gain"] = gain
         return result
 
+    def offset_at(self, code):
+        """At the conditions set: the gain, and the offset left at code, the step to the code across zero and
+        the offset before trim, all input-referred, in volts."""
+        gain = self.gain()
+        kept = self.output(code)
+        other_code, _ = trim.across_zero(code, kept, RISING)
+        other = self.output(other_code)
+        step = abs(other - kept) / gain
+        offset = kept / gain
+        return gain, offset, step, trim.untrimmed(offset, code, step, RISING)
+
     def trim_and_hold(self):
         """Trim, move to the run's own supply and temperature, and refuse a part left outside the linear range."""
         found = self.trim()

@@ -6,23 +6,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ia_fixture as fixture  # noqa: E402
-from ia_fixture import trim  # noqa: E402
 
 GAIN_HZ = 500.0
 SUPPLY_TEMPERATURE = [(1.8, 27.0), (1.62, 0.0), (1.98, 0.0), (1.62, 70.0), (1.98, 70.0)]
 BIAS_DEVICE = "@m.xbias.xpair_a.msky130_fd_pr__pfet_01v8_lvt[id]"
-
-
-def offsets(part, code, vdd, temp):
-    """Offset left at the trimmed code, the step and the offset before trim, input-referred, in volts."""
-    part.set(temp=temp, vdd=vdd, range52=1)
-    gain = part.gain()
-    kept = part.output(code)
-    other_code, _ = trim.across_zero(code, kept, fixture.RISING)
-    other = part.output(other_code)
-    step = abs(other - kept) / gain
-    offset = kept / gain
-    return offset, step, trim.untrimmed(offset, code, step, fixture.RISING)
 
 
 def main():
@@ -47,7 +34,8 @@ def main():
 
         figures = {}
         for vdd, temp in SUPPLY_TEMPERATURE:
-            offset, step, untrimmed = offsets(part, code, vdd, temp)
+            part.set(temp=temp, vdd=vdd, range52=1)
+            _, offset, step, untrimmed = part.offset_at(code)
             where = f"{vdd:.2f}".replace(".", "v") + f"_{temp:g}c"
             figures[f"offset_mv_{where}"] = offset * 1e3
             figures[f"untrimmed_mv_{where}"] = untrimmed * 1e3

@@ -6,7 +6,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ia_fixture as fixture  # noqa: E402
-from ia_fixture import trim  # noqa: E402
 
 
 def main():
@@ -18,13 +17,7 @@ def main():
 
         vdd, temp = fixture.point()
         part.set(temp=temp, vdd=vdd)
-        gain = part.gain()
-        kept = part.output(found["code"])
-        other_code, _ = trim.across_zero(found["code"], kept, fixture.RISING)
-        other = part.output(other_code)
-        step = abs(other - kept) / gain
-        offset = kept / gain
-        untrimmed = trim.untrimmed(offset, found["code"], step, fixture.RISING)
+        gain, offset, step, untrimmed = part.offset_at(found["code"])
     finally:
         part.close()
 
