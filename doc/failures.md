@@ -116,3 +116,5 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Failed: with the tails at 10 uA and R1_eff down from 31.4 to 23.8 kOhm, the trim step read 0.30 to 0.33 mV over eight samples (`signoff sim` of the trim bench at tt), where 0.4 mV is the design's step. Cause: a unit current at the balancing node is referred to the input through R1_eff. Fix: the bias's trim mirror is four strings of three units of the diode's own size, 4/3 of its current, and the step read 0.39 to 0.46 mV over the same eight samples.
 - Failed: the first two-sample run of the montecarlo bench printed a trim step of 0.77 mV for a part whose step read 0.42 mV at every other point. Cause: the fixture read the gain that refers the search's figures to the input at mid-scale, before the search, and that part's untrimmed offset put OUT_IA on its lower rail at mid-scale, where the small-signal gain is low. The code itself was right, because the search decides on the sign of each reading. Fix: the fixture reads the gain at the kept code and scales the search's figures by it.
 - Failed (bench): the first gain_pd_cycle run read -0.047 dB against the budget of 0.05 dB (sign-off run of the channel configuration at commit ce4f431's design, tt). Cause: the gain before the power-down was read in the period that starts 1 ms after power-up, as the gain rows read theirs, and there the biquad's start-up transient still adds about 0.05 dB. Two scratch runs of the same deck read 39.797 dB in that period and 39.748 dB in every later one without a power-down, and 39.750 dB 1 ms after a power-down, while the IA's own gain read 40.041 dB in every period of both runs. Fix: the period before the power-down starts 2 ms after power-up. The gain rows keep the 1 ms of settling that the specification sets, so at tt they read about 0.05 dB above the settled gain.
+- Failed (bench): in the sign-off run of the channel configuration at commit ce4f431's design, the stability and loop_gain rows gave no value, because ngspice found too few nodes on the broken-loop copies of the bias in `benches/stability.sp` after the bias gained its PD pin. Fix: those two instances take PD at ground like every other bias instance. The stability bench then read 65.2 deg at ss_1v62_0c (`signoff sim`, extracted leaves).
+- Failed (budget): the clean-clone `.ci/run` of commit e7b4aa3 passed every configuration but took 294.6 CPU-minutes, against the 200 allowed. Cause: most of the time goes to the channel's transistor runs. A 0.3 ms slice of the 1 kHz channel took 53.5 s of CPU with the reworked bias (twelve VBP stacks with their sinks, 194 devices) and 41.9 s with the bias of commit 35a8eaa, and the power-down cycle adds a run of 1231 s. Not mended yet. A scratch try kept one stack with mult=12 on its four devices, and it stopped the transient at its first point; this was not diagnosed. So this work stays off the main line.
