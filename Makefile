@@ -54,7 +54,7 @@ flow:
 benches: build/benches/rovelle_bias_broken_core_gate.sp
 
 build/benches/rovelle_bias_broken_core_gate.sp: design/rovelle_bias.sp tools/break_loop.py
-	$(PYTHON) tools/break_loop.py $< rovelle_bias core_gate --drivers xamp_a,xload1,xload2,xload3,xload4 --out $@
+	$(PYTHON) tools/break_loop.py $< rovelle_bias core_gate --drivers xamp_a,xload --out $@
 
 # CHECKS
 # pytest exits 5 when it collects nothing, which must not pass

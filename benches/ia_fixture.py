@@ -77,27 +77,56 @@ def write_deck(folder, planted_v=0.0):
     return deck
 
 
+def source_values(params):
+    """What each source of benches/ia_fixture.sp holds for the fixture's parameters, as its deck writes them."""
+    vdd = params["vdd"]
+    values = {("vsupply", "dc"): vdd, ("vsupply", "acmag"): params["sup_ac"],
+              ("vgain", "dc"): params["range52"] * vdd, ("vcmsig", "acmag"): params["cm_ac"],
+              ("vdmp", "acmag"): params["dm_ac"] / 2, ("vdmn", "acmag"): params["dm_ac"] / 2}
+    for bit in range(5):
+        values[(f"vtrim{bit}", "dc")] = params[f"b{bit}"] * vdd
+    return values
+
+
+def alterations(params, applied):
+    """The alter commands that bring the sources to params, given what applied holds (updated in place).
+
+    A parameter reaches the circuit through these sources, so the session alters them and keeps the circuit
+    loaded. A reset after alterparam re-read the kit's models, about 0.6 s each time, most of a trim run."""
+    commands = []
+    for (source, field), value in source_values(params).items():
+        if applied.get((source, field)) != value:
+            commands.append(f"alter {source} {field}={value:.12g}")
+            applied[(source, field)] = value
+    return commands
+
+
 class Part:
     """One mismatch sample, as one ngspice session."""
 
     def __init__(self, folder, planted_v=0.0):
         self.folder = Path(folder)
         self.session = trim.Session(write_deck(self.folder, planted_v), log=self.folder / "ngspice.log")
-        self.params = {"vdd": TRIM_VDD, "b4": 1, "b3": 0, "b2": 0, "b1": 0, "b0": 0, "sup_ac": 0, "cm_ac": 0, "dm_ac": 0}
+        self.params = {"vdd": TRIM_VDD, "range52": 1, "b4": 1, "b3": 0, "b2": 0, "b1": 0, "b0": 0,
+                       "sup_ac": 0, "cm_ac": 0, "dm_ac": 0}
         self.temp = TRIM_TEMP
+        self.applied = {}
 
     def close(self):
         self.session.close()
 
     def set(self, temp=None, code=None, **params):
+        """Set the fixture's parameters, the trim code and the temperature for the next analysis."""
         if code is not None:
             params |= {name.replace("trim", "b"): value for name, value in trim.bits(code).items()}
+        unknown = sorted(set(params) - set(self.params))
+        if unknown:
+            raise PartError(f"the fixture has no parameter {', '.join(unknown)}")
         self.params |= params
         if temp is not None:
             self.temp = temp
-        for name, value in self.params.items():
-            self.session.command(f"alterparam {name}={value}")
-        self.session.command("reset")
+        for command in alterations(self.params, self.applied):
+            self.session.command(command)
         self.session.command(f"option temp={self.temp}")
 
     def output(self, code):

@@ -1,16 +1,12 @@
 .subckt rovelle_bias VDD VSS PD VBP VBPC VBN VBNC VBT VREF_RAW
+* Equal units in parallel are one kit instance with m and mult at their count. The kit divides a device's
+* mismatch draw by sqrt(l w mult), so the group keeps the spread of that many separate units, and every
+* whole-channel transient evaluates one device where it evaluated up to 24.
 
 * BETA MULTIPLIER PAIR
 * The K devices sit in a well tied to their common source, so body effect does not enter I x R_B.
 xpair_a pair_drain_a pair_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ gm/ID 17.5 at 0.033 uA/um, tt 27C
-xpair_b1 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ K = 8, gm/ID 20.4 at 0.0041 uA/um, tt 27C
-xpair_b2 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-xpair_b3 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-xpair_b4 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-xpair_b5 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-xpair_b6 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-xpair_b7 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-xpair_b8 pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xpair_b pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 m=8 mult=8 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ K = 8, gm/ID 20.4 at 0.0041 uA/um, tt 27C
 xrb VDD pair_source VSS sky130_fd_pr__res_high_po w=0.36 l=100.71 $ R_B, 98 kOhm for 1.0 uA at tt 27C
 
 * PAIR CASCODES
@@ -29,55 +25,12 @@ xmirror_a sink_a VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.1
 
 * VBP
 * Twelve units in parallel, each the copy of a tail unit, so that the reference's own mismatch is a twelfth
-* of one unit's. Their sinks repeat the diode_b branch, so each lower device sits at diode_b's V_DS.
-xunit_1 unit_mid_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.0 uA at tt 27C, vdsat 0.16 V at 0.49 uA/um
-xunit_casc_1 VBP VBPC unit_mid_1 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 12.9 at 0.53 uA/um, tt 27C
-xunit_2 unit_mid_2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_casc_2 VBP VBPC unit_mid_2 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_3 unit_mid_3 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_casc_3 VBP VBPC unit_mid_3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_4 unit_mid_4 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_casc_4 VBP VBPC unit_mid_4 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_5 unit_mid_5 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_casc_5 VBP VBPC unit_mid_5 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_6 unit_mid_6 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_casc_6 VBP VBPC unit_mid_6 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_7 unit_mid_7 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_casc_7 VBP VBPC unit_mid_7 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_8 unit_mid_8 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_casc_8 VBP VBPC unit_mid_8 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_9 unit_mid_9 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_casc_9 VBP VBPC unit_mid_9 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_10 unit_mid_10 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_casc_10 VBP VBPC unit_mid_10 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_11 unit_mid_11 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_casc_11 VBP VBPC unit_mid_11 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_12 unit_mid_12 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit_casc_12 VBP VBPC unit_mid_12 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_c_casc_1 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_1 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_casc_2 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_2 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_casc_3 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_3 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_casc_4 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_4 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_casc_5 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_5 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_casc_6 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_6 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_casc_7 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_7 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_casc_8 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_8 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_casc_9 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_9 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_casc_10 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_10 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_casc_11 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_11 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_casc_12 VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_c_12 sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* of one unit's. The twelve stacks share their middle node, which moves no current on equal units. Their
+* sinks repeat the diode_b branch, so each lower device sits at diode_b's V_DS.
+xunit unit_mid VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1.0 uA at tt 27C, vdsat 0.16 V at 0.49 uA/um
+xunit_casc VBP VBPC unit_mid VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 12.9 at 0.53 uA/um, tt 27C
+xsink_c_casc VBP VBNC sink_c VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_c sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VBPC
 * A branch of its own, so that the VBP branch's sink has VBP above it rather than VBPC. The diode is a
@@ -96,56 +49,16 @@ xkick_off kick VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29
 xkick pair_cascode kick VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the pair gates low
 
 * BANDGAP CURRENT SOURCES
-xsource_a1 core_a core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 units of 125 nA, gm/ID 13.0 at 0.059 uA/um, tt 27C
-xsource_a2 core_a core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_a3 core_a core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_a4 core_a core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_a5 core_a core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_a6 core_a core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_a7 core_a core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_a8 core_a core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_b1 core_b core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_b2 core_b core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_b3 core_b core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_b4 core_b core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_b5 core_b core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_b6 core_b core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_b7 core_b core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_b8 core_b core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_out1 VREF_RAW core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of a branch into R_OUT
-xsource_out2 VREF_RAW core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_out3 VREF_RAW core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_out4 VREF_RAW core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_a core_a core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 units of 125 nA, gm/ID 13.0 at 0.059 uA/um, tt 27C
+xsource_b core_b core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_out VREF_RAW core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of a branch into R_OUT
 xsource_trim trim_gate core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BANDGAP CORE
 * Q1 sits at the centre of a 5 x 5 common-centroid array with the 24 units of Q2 around it. The ratio of 24
 * gives a delta VBE of 82 mV, so an amplifier offset moves the PTAT current by 1.2% per mV instead of 1.9%.
 xq1 VSS VSS core_a sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_1 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_2 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_3 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_4 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_5 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_6 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_7 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_8 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_9 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_10 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_11 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_12 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_13 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_14 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_15 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_16 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_17 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_18 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_19 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_20 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_21 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_22 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_23 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2_24 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40 m=24 mult=24
 xr1 core_b emitter_b VSS sky130_fd_pr__res_high_po w=0.36 l=183.85 $ R2/R1 sets the zero temperature coefficient
 xr2a core_a VSS VSS sky130_fd_pr__res_high_po w=0.36 l=1285.76
 xr2b core_b VSS VSS sky130_fd_pr__res_high_po w=0.36 l=1285.76
@@ -157,14 +70,8 @@ xvref_cap VREF_RAW VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xamp_tail amp_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VBN unit
 xamp_b amp_mirror core_b amp_tail VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 23.6 at 0.031 uA/um, tt 27C
 xamp_a core_gate core_a amp_tail VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xload_diode1 amp_mirror amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core units at the core's density, so the amplifier has no systematic offset
-xload_diode2 amp_mirror amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_diode3 amp_mirror amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_diode4 amp_mirror amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload1 core_gate amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload2 core_gate amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload3 core_gate amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload4 core_gate amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_diode amp_mirror amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core units at the core's density, so the amplifier has no systematic offset
+xload core_gate amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The 1:24 core has about 1.4 times the loop gain of a 1:8 core, so the capacitor is 5 pF to hold the
 * crossover near 0.5 MHz, where the 21 source gates already add about 2 pF.
 xcomp VDD core_gate sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ dominant pole, 5 pF
@@ -174,36 +81,10 @@ xcomp VDD core_gate sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ dominant pole, 5 pF
 xtrim_diode_casc trim_gate trim_gate trim_diode_mid VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 25.1 at 0.035 uA/um, tt 27C
 xtrim_diode trim_diode_mid trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 16.6 at 0.133 uA/um, tt 27C
 xtrim_mirror_casc VBT trim_gate trim_mirror_mid VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrim_mirror1a trim_mirror_mid trim_gate trim_string1a VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four strings of three, 4/3 of the diode: the step is I_unit x R1_eff, and R1_eff is 0.77 of what it was
-xtrim_mirror1b trim_string1a trim_gate trim_string1b VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrim_mirror1c trim_string1b trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrim_mirror2a trim_mirror_mid trim_gate trim_string2a VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrim_mirror2b trim_string2a trim_gate trim_string2b VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrim_mirror2c trim_string2b trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrim_mirror3a trim_mirror_mid trim_gate trim_string3a VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrim_mirror3b trim_string3a trim_gate trim_string3b VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrim_mirror3c trim_string3b trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrim_mirror4a trim_mirror_mid trim_gate trim_string4a VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrim_mirror4b trim_string4a trim_gate trim_string4b VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrim_mirror4c trim_string4b trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvbt1a VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95 $ 9 units of two fingers, the trim unit's at L=16, share 125 nA, 14 nA each, gm/ID 15.5 at 0.014 uA/um, tt 27C
-xvbt1b VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
-xvbt2a VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
-xvbt2b VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
-xvbt3a VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
-xvbt3b VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
-xvbt4a VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
-xvbt4b VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
-xvbt5a VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
-xvbt5b VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
-xvbt6a VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
-xvbt6b VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
-xvbt7a VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
-xvbt7b VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
-xvbt8a VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
-xvbt8b VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
-xvbt9a VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
-xvbt9b VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 ad=0.1125 as=0.1125 pd=0.95 ps=0.95
+xtrim_mirror_a trim_mirror_mid trim_gate trim_string_a VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four strings of three with shared middle nodes, 4/3 of the diode: the step is I_unit x R1_eff, and R1_eff is 0.77 of what it was
+xtrim_mirror_b trim_string_a trim_gate trim_string_b VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrim_mirror_c trim_string_b trim_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbt VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=16 nf=1 m=18 mult=18 ad=0.1125 as=0.1125 pd=0.95 ps=0.95 $ 9 units of two fingers, the trim unit's at L=16, share 125 nA, 14 nA each, gm/ID 15.5 at 0.014 uA/um, tt 27C
 
 * BANDGAP START-UP
 * The release node compares a 15 nA copy of the multiplier with a quarter of the trim branch, so the kick
@@ -250,20 +131,9 @@ cw_vbnc VBNC VSS 21f
 cw_vbn VBN VSS 21f
 cw_sink_b sink_b VSS 4f
 cw_sink_a sink_a VSS 4f
-cw_unit_mid_1 unit_mid_1 VSS 4f
+cw_unit_mid unit_mid VSS 26f
 cw_vbp VBP VSS 47f
 cw_vbpc VBPC VSS 17f
-cw_unit_mid_2 unit_mid_2 VSS 4f
-cw_unit_mid_3 unit_mid_3 VSS 4f
-cw_unit_mid_4 unit_mid_4 VSS 4f
-cw_unit_mid_5 unit_mid_5 VSS 4f
-cw_unit_mid_6 unit_mid_6 VSS 4f
-cw_unit_mid_7 unit_mid_7 VSS 4f
-cw_unit_mid_8 unit_mid_8 VSS 4f
-cw_unit_mid_9 unit_mid_9 VSS 4f
-cw_unit_mid_10 unit_mid_10 VSS 4f
-cw_unit_mid_11 unit_mid_11 VSS 4f
-cw_unit_mid_12 unit_mid_12 VSS 4f
 cw_sink_c sink_c VSS 26f
 cw_vbpc_top vbpc_top VSS 5f
 cw_kick_src kick_src VSS 4f
@@ -280,14 +150,8 @@ cw_amp_mirror amp_mirror VSS 15f
 cw_trim_diode_mid trim_diode_mid VSS 4f
 cw_vbt VBT VSS 40f
 cw_trim_mirror_mid trim_mirror_mid VSS 7f
-cw_trim_string1a trim_string1a VSS 4f
-cw_trim_string1b trim_string1b VSS 4f
-cw_trim_string2a trim_string2a VSS 4f
-cw_trim_string2b trim_string2b VSS 4f
-cw_trim_string3a trim_string3a VSS 4f
-cw_trim_string3b trim_string3b VSS 4f
-cw_trim_string4a trim_string4a VSS 4f
-cw_trim_string4b trim_string4b VSS 4f
+cw_trim_string_a trim_string_a VSS 10f
+cw_trim_string_b trim_string_b VSS 10f
 cw_release_up1 release_up1 VSS 4f
 cw_release_up2 release_up2 VSS 4f
 cw_release_up3 release_up3 VSS 4f

@@ -88,3 +88,55 @@ def test_trim_bench_runs_as_a_script_beside_the_procedure(tmp_path):
                             env=environment, cwd=tmp_path, timeout=60)
     assert result.returncode == 1
     assert "is not set; run this bench through signoff" in result.stderr
+
+
+PARAMS = {"vdd": 1.8, "range52": 1, "b4": 1, "b3": 0, "b2": 0, "b1": 1, "b0": 0, "sup_ac": 0, "cm_ac": 0,
+          "dm_ac": 0.5}
+
+
+def test_source_values_follow_the_deck():
+    values = ia_fixture.source_values(PARAMS | {"vdd": 1.62, "range52": 0})
+    assert values[("vsupply", "dc")] == pytest.approx(1.62)
+    assert values[("vgain", "dc")] == 0.0
+    assert values[("vtrim4", "dc")] == pytest.approx(1.62) and values[("vtrim1", "dc")] == pytest.approx(1.62)
+    assert values[("vtrim3", "dc")] == 0.0
+    assert values[("vdmp", "acmag")] == pytest.approx(0.25) and values[("vdmn", "acmag")] == pytest.approx(0.25)
+    deck = ia_fixture.FIXTURE.read_text() + ia_fixture.ELECTRODE_SIGNAL
+    names = {line.split()[0].lower() for line in deck.splitlines() if line[:1].lower() == "v"}
+    assert {source for source, _ in values} <= names
+
+
+def test_alterations_send_only_what_changed():
+    applied = {}
+    first = ia_fixture.alterations(PARAMS, applied)
+    assert "alter vsupply dc=1.8" in first and "alter vgain dc=1.8" in first and "alter vtrim3 dc=0" in first
+    assert len(first) == len(ia_fixture.source_values(PARAMS))
+    assert ia_fixture.alterations(PARAMS, applied) == []
+    lower = ia_fixture.alterations(PARAMS | {"vdd": 1.62}, applied)
+    assert sorted(lower) == ["alter vgain dc=1.62", "alter vsupply dc=1.62", "alter vtrim1 dc=1.62",
+                             "alter vtrim4 dc=1.62"]
+    assert ia_fixture.alterations(PARAMS | {"vdd": 1.62, "cm_ac": 1}, applied) == ["alter vcmsig acmag=1"]
+
+
+def test_alterations_need_every_parameter():
+    with pytest.raises(KeyError):
+        ia_fixture.alterations({k: v for k, v in PARAMS.items() if k != "range52"}, {})
+
+
+class FakeSession:
+    def __init__(self):
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+
+def test_part_refuses_an_unknown_parameter():
+    part = object.__new__(ia_fixture.Part)
+    part.session, part.params, part.temp, part.applied = FakeSession(), dict(PARAMS), 27.0, {}
+    with pytest.raises(ia_fixture.PartError):
+        part.set(pin_ac=1)
+    assert part.session.commands == [] and part.params == PARAMS
+    part.set(temp=70, code=0)
+    assert part.session.commands[-1] == "option temp=70" and part.params["b4"] == 0
+    assert "alter vtrim4 dc=0" in part.session.commands
