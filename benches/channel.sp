@@ -73,8 +73,8 @@ rtone tone 0 1meg
 * shim report a time reversal. 10 ns clock edges and a 1 us step take 16 to 22% fewer time points than 2 ns and
 * 100 ns, and move the gains by less than 0.001 dB.
 * XSPICE lowers trtol from 7 to 1 in any deck with code models, here only the bridges and the logic. xtrtol=7
-* restores it. At tt the 1 kHz runs then take a fifth less time, and their gains and VREF error move by less
-* than 0.001 dB and 0.001 mV.
+* restores it. At tt the 1 kHz runs then take a fifth less time and the 150 Hz run an eighth less, and the gains
+* and VREF's error move by less than 0.001 dB and 0.001 mV.
 .option klu chgtol=1e-12 xtrtol=7
 .tran 1u {stop}
 

@@ -117,4 +117,4 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Failed: the first two-sample run of the montecarlo bench printed a trim step of 0.77 mV for a part whose step read 0.42 mV at every other point. Cause: the fixture read the gain that refers the search's figures to the input at mid-scale, before the search, and that part's untrimmed offset put OUT_IA on its lower rail at mid-scale, where the small-signal gain is low. The code itself was right, because the search decides on the sign of each reading. Fix: the fixture reads the gain at the kept code and scales the search's figures by it.
 - Failed (bench): the first gain_pd_cycle run read -0.047 dB against the budget of 0.05 dB (sign-off run of the channel configuration at commit ce4f431's design, tt). Cause: the gain before the power-down was read in the period that starts 1 ms after power-up, as the gain rows read theirs, and there the biquad's start-up transient still adds about 0.05 dB. Two scratch runs of the same deck read 39.797 dB in that period and 39.748 dB in every later one without a power-down, and 39.750 dB 1 ms after a power-down, while the IA's own gain read 40.041 dB in every period of both runs. Fix: the period before the power-down starts 2 ms after power-up. The gain rows keep the 1 ms of settling that the specification sets, so at tt they read about 0.05 dB above the settled gain.
 - Failed (bench): in the sign-off run of the channel configuration at commit ce4f431's design, the stability and loop_gain rows gave no value, because ngspice found too few nodes on the broken-loop copies of the bias in `benches/stability.sp` after the bias gained its PD pin. Fix: those two instances take PD at ground like every other bias instance. The stability bench then read 65.2 deg at ss_1v62_0c (`signoff sim`, extracted leaves).
-- Failed (budget): the clean-clone `.ci/run` of commit e7b4aa3 passed every configuration but took 294.6 CPU-minutes, against the 200 allowed. Cause: most of the time goes to the channel's transistor runs. A 0.3 ms slice of the 1 kHz channel took 53.5 s of CPU with the reworked bias (twelve VBP stacks with their sinks, 194 devices) and 41.9 s with the bias of commit 35a8eaa, and the power-down cycle adds a run of 1231 s. Not mended yet. A scratch try kept one stack with mult=12 on its four devices, and it stopped the transient at its first point; this was not diagnosed. So this work stays off the main line.
+- Failed (budget): the clean-clone `.ci/run` of commit e7b4aa3 passed every configuration but took 294.6 CPU-minutes, against the 200 allowed. Cause: most of the time goes to the channel's transistor runs. A 0.3 ms slice of the 1 kHz channel took 53.5 s of CPU with the reworked bias (twelve VBP stacks with their sinks, 194 devices) and 41.9 s with the bias of commit 35a8eaa, and the power-down cycle adds a run of 1231 s. Not mended yet. A scratch try kept one stack with mult=12 on its four devices, and it stopped the transient at its first point; this was not diagnosed. So this work stays off the main line. Mend, in three parts. (1) Each set of equal parallel units in the bias became one kit instance with m and mult set to its count, the units of a stack sharing their middle node, which leaves 59 MOS devices against 159. The kit divides each instance's mismatch by the square root of l w mult, so a set keeps the spread of its separate units. At tt the 40 dB channel run took 434 s of analysis against 551 s, with the gain moved from 39.797264 to 39.797261 dB, and gain_sigma read 0.062 dB over the ten samples (`signoff sim` of the ia_ac bench, input stage extracted). The mismatch draws differ from the separate units', so the sampled figures of the rovelle rows moved; the CI run gives them. (2) The fixture alters its sources for each setting, where it used to alter a parameter and reset, which re-read the kit's models (about 0.6 s each time). A trim run at tt read the same codes and offsets to the printed digit in 4.3 s against 7.7 s. (3) XSPICE lowers trtol from 7 to 1 in any deck with code models, and the channel deck now sets xtrtol=7. Runs at tt in both ranges of the 1 kHz band took 330 s of analysis against 418 s, and read 39.797 and 51.820 dB against 39.797 and 51.821 dB, with VREF's error unchanged at 0.023 mV. The 150 Hz run at tt took 1911 s against 2168 s and read 51.257 dB in both. Tried and not used, each on the same two runs: `.option bypass=1` (302 s, but the gains moved by +0.10 and +0.17 dB and VREF's error to 0.30 mV), chgtol=1e-11 (351 s, no faster), and a master clock drawn as a smooth tanh of a sine without breakpoints (52 s, but the time steps passed over clock edges and the gain read 23.8 dB). On the biquad's block bench, KLU with chgtol=1e-12 took 95 s against 122 s at tt but moved the droop from -0.263 to -0.306 dB and Q from 0.708 to 0.699, so that bench keeps the defaults.
