@@ -4,34 +4,19 @@ import math
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
-import rovelle_model as model  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import channel_runs  # noqa: E402
+from channel_runs import model  # noqa: E402
 
-CHANNEL = ROOT / "benches" / "channel.sp"
 TONE_HZ = 500.0
 SETTLE_S = 1e-3  # as the channel deck in the 1 kHz band
 AMPLITUDE_V = {40: 2e-3, 52: 0.5e-3}  # electrode difference, as the channel deck
 
 
-def channel_deck(folder, range_db, header, netlist, vdd):
-    """The channel deck at one range, with the run's models and cells and absolute paths."""
-    lines = CHANNEL.read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        if line.startswith(".param vdd="):
-            line = f".param vdd={vdd} range_db={range_db} band_hz=1000 tone_hz={TONE_HZ:g}"
-        line = line.replace(".include ../", f".include {ROOT}/").replace("$ROOT", str(ROOT))
-        body.append(line)
-    if not any(line.startswith(".param vdd=") for line in body):
-        raise model.ModelError(f"{CHANNEL} has no .param vdd= line to set")
-    deck = Path(folder) / f"channel_{range_db}.sp"
-    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n")
-    return deck
-
-
 def transistor_gain(folder, range_db, header, netlist, vdd):
-    log = model.run_ngspice(channel_deck(folder, range_db, header, netlist, vdd))
+    """The channel deck's gain, from the run that the channel bench shares at the same setting."""
+    text = channel_runs.channel_deck(header, netlist, vdd, range_db, 1000, TONE_HZ)
+    log = channel_runs.shared_log(folder, header, netlist, text)
     gain, = model.need(model.printed(log), "gain_db")
     return gain
 

@@ -187,13 +187,6 @@ def test_worst_difference_refuses_bad_pairs(pairs):
         agreement.worst_difference(pairs)
 
 
-def test_channel_deck_sets_range_and_paths(tmp_path):
-    deck = agreement.channel_deck(tmp_path, 52, "/h.spice", "/n.spice", 1.62).read_text()
-    assert ".param vdd=1.62 range_db=52 band_hz=1000 tone_hz=500" in deck
-    assert ".include ../" not in deck and "$ROOT" not in deck
-    assert deck.splitlines()[1:3] == [".include /h.spice", ".include /n.spice"]
-
-
 def test_printed_values():
     assert model.printed("gain_db = 39.7\nnoise\nx = 1e-3\n") == {"gain_db": 39.7, "x": 1e-3}
 
