@@ -66,7 +66,7 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - medium
      - 8 ms of settling, 2 ns clock edges, a timed 1 ms slice, CPU time in every log.
      - Each bench's log keeps ngspice's ``rusage`` figures.
-     - over the aim by 5 minutes: the clean-clone ``.ci/run`` of commit c0f44bd, with the input stage, ota, divider and trim DAC extracted and a configuration of its own for each drawn leaf, took 2090 s (34.8 minutes) on 8 cores and 148.6 CPU-minutes, under the 200 that a 2-core machine allows in CI's 120 minutes; ``signoff/rovelle.toml`` took 1984 s and the four leaf configurations 755 s one after another beside it. Earlier, the clean-clone ``.ci/run`` of commit 40848c1, which added the model, agreement, logic and flow benches, took 2667 s (44.5 minutes) on 8 cores. ``signoff/rovelle.toml`` took 2531 s; its 150 Hz channel run started 4.5 minutes after the configuration and took 2128 s on one core, beside the agreement bench's six 1 kHz channel runs (each 1 kHz channel run 375 to 423 s). Before those benches, the clean-clone ``.ci/run`` of commit 2b3aada took 2134 s (35.6 minutes). Its configurations ran side by side: ``signoff/rovelle.toml`` took 2042 s, of which the 150 Hz channel run took 1818 s on one core (each 1 kHz channel run 327 to 372 s), and ``signoff/rovelle_ia_core.toml`` took 62 s; the build and pytest took the rest. Tried: 10 ns clock edges and a 1 us step (20% less analysis time on a 1 ms slice; gains moved by under 0.001 dB), in the design; the channel benches on the extraction with its parallel fingers merged (113 devices against Magic's 954, which made a 1 kHz run more than four times as long), in the design; ``.option bypass=1`` (31% less analysis time, but the 1 kHz gains at tt moved by -0.03 and -0.05 dB), not used; tmax, trtol and gear, which changed the time points by at most 5%. CI at the landing of commit 2b3aada reported 2569 s.
+     - over the aim by 5 minutes on the machine of the main line's runs. The clean-clone ``.ci/run`` of commit b801d69 ran its 150 Hz channel run in 5006 s on one core of a slower machine, beside the other runs (row 21 compares the machines). Before it, the clean-clone ``.ci/run`` of commit c0f44bd, with the input stage, ota, divider and trim DAC extracted and a configuration of its own for each drawn leaf, took 2090 s (34.8 minutes) on 8 cores and 148.6 CPU-minutes, under the 200 that a 2-core machine allows in CI's 120 minutes; ``signoff/rovelle.toml`` took 1984 s and the four leaf configurations 755 s one after another beside it. Earlier, the clean-clone ``.ci/run`` of commit 40848c1, which added the model, agreement, logic and flow benches, took 2667 s (44.5 minutes) on 8 cores. ``signoff/rovelle.toml`` took 2531 s; its 150 Hz channel run started 4.5 minutes after the configuration and took 2128 s on one core, beside the agreement bench's six 1 kHz channel runs (each 1 kHz channel run 375 to 423 s). Before those benches, the clean-clone ``.ci/run`` of commit 2b3aada took 2134 s (35.6 minutes). Its configurations ran side by side: ``signoff/rovelle.toml`` took 2042 s, of which the 150 Hz channel run took 1818 s on one core (each 1 kHz channel run 327 to 372 s), and ``signoff/rovelle_ia_core.toml`` took 62 s; the build and pytest took the rest. Tried: 10 ns clock edges and a 1 us step (20% less analysis time on a 1 ms slice; gains moved by under 0.001 dB), in the design; the channel benches on the extraction with its parallel fingers merged (113 devices against Magic's 954, which made a 1 kHz run more than four times as long), in the design; ``.option bypass=1`` (31% less analysis time, but the 1 kHz gains at tt moved by -0.03 and -0.05 dB), not used; tmax, trtol and gear, which changed the time points by at most 5%. CI at the landing of commit 2b3aada reported 2569 s.
    * - 10
      - With its own core for VREF, the startup row no longer sees a beta multiplier stuck at zero.
      - medium
@@ -148,13 +148,13 @@ The part of the plan that draws every leaf and adds power-down was reviewed agai
      - medium
      - Trim units of two fingers of W = 0.5, L = 16.6, each finger its own instance, copying VBT diodes of the same fingers at L = 16. Units of W = 1, L = 16.8 (the same area) read 2.0% current mismatch against 4.4% for the former W = 0.5, L = 8.8, from 62 copies of each in one ``signoff sim`` run at tt. At mid-scale all 31 units change sides, so the step's error has a sigma of about 11% and stays within half a step at three sigma.
      - Row ``offset_trimmed`` of ``signoff/rovelle_trim_dac.toml`` and of ``signoff/rovelle.toml``; the Monte Carlo record of the next work gives the spread.
-     - met: offset after trim 0.227 mV worst over eight samples at every corner in ``signoff/rovelle_trim_dac.toml`` (Magic's extraction as written) and 0.231 mV in ``signoff/rovelle.toml``; the model bench read the step at mid-scale as 0.410, 0.412 and 0.411 mV at ss_1v62_0c, tt and ff_1v98_70c (CI, commit c0f44bd). The spread of the step over many parts waits for the Monte Carlo record.
+     - met: offset after trim 0.227 mV worst over eight samples at every corner in ``signoff/rovelle_trim_dac.toml`` (Magic's extraction as written) and 0.231 mV in ``signoff/rovelle.toml``; the model bench read the step at mid-scale as 0.410, 0.412 and 0.411 mV at ss_1v62_0c, tt and ff_1v98_70c (CI, commit c0f44bd). Over the 100 trimmed samples of the Monte Carlo record the step at the kept code reads 0.313 to 0.499 mV (mean 0.412, sigma 0.026 mV) and the offset after trim stays within -0.25 to +0.25 mV at the four points of supply and temperature (``make montecarlo`` at commit b801d69, the amplifier leaves extracted, the bias schematic). In the clean-clone CI of commit b801d69 the row read 0.278 mV worst in ``signoff/rovelle_trim_dac.toml`` (tt, 70 C, 1.98 V, sample 8) and 0.227 mV in ``signoff/rovelle.toml``, and the model bench read the step at mid-scale as 0.407, 0.405 and 0.399 mV at ss_1v62_0c, tt and ff_1v98_70c.
    * - 21
      - Long rows on every drawn leaf would double CI, and an unmerged extraction would run past a bench's limit.
      - medium
      - Each leaf's own row is short (stability for the ota and the divider, offset after trim for the DAC) and runs on Magic's extraction as written; every extraction that the channel's rows simulate has its parallel fingers merged. The trim DAC unmerged in the channel's rows cost a quarter more CPU and took CI past its budget (``doc/failures.md``), so the channel keeps the merged DAC. A 1 ms slice of the 150 Hz channel run took 107 s of CPU with the three leaves as schematic and 115 s with them extracted (``signoff sim`` at tt).
      - CI's time, with each configuration's time.
-     - open on the power-down branch: its clean-clone ``.ci/run`` (commit e7b4aa3) passed every configuration but took 294.6 CPU-minutes and 3633 s on 8 cores, over the 200 CPU-minutes; configuration times 3471 s (channel), 260 s (ia_core), 287 s (ota), 318 s (gain_div), 801 s (trim_dac). A 0.3 ms slice of the 1 kHz channel took 53.5 s of CPU with that bias and 41.9 s with the former one, and the power-down cycle adds a 1231 s run. The main line's clean-clone ``.ci/run`` of commit c0f44bd took 148.6 CPU-minutes and 2090 s on 8 cores; configuration times 1984 s (channel), 122 s (ia_core), 152 s (ota), 107 s (gain_div), 374 s (trim_dac)
+     - over the budget as measured on a slower machine: the clean-clone ``.ci/run`` of commit b801d69 passed every configuration in 5834 s on 8 cores and 371.5 CPU-minutes; configuration times 5611 s (channel), 378 s (ia_core), 316 s (ota), 223 s (gain_div), 951 s (trim_dac). The channel and agreement benches share each channel run, so the channel configuration simulates eight channel runs (six 1 kHz, the power-down cycle, 150 Hz) where it simulated fourteen. On that machine a 0.3 ms slice of the 1 kHz channel took 68.2 s of analysis with this bias and 91.3 s with the main line's (41.9 s on the machine of the main line's run). The main line's own clean-clone ``.ci/run`` of commit 35a8eaa, started on the same machine when this one ended, took 1575 to 1695 s for each of its 1 kHz channel runs, against 1243 to 1333 s here, and simulates twelve of them (six for the gain rows and six again for the agreement bench) beside its 150 Hz run. Earlier: the clean-clone ``.ci/run`` of commit e7b4aa3 took 294.6 CPU-minutes and 3633 s on 8 cores; the main line's clean-clone ``.ci/run`` of commit c0f44bd took 148.6 CPU-minutes and 2090 s on 8 cores; configuration times 1984 s (channel), 122 s (ia_core), 152 s (ota), 107 s (gain_div), 374 s (trim_dac)
    * - 22
      - A 0.35 um res_high_po extracts as the fixed-width 0p35 device, 14% higher, silent in .noise and another class for LVS.
      - high
@@ -172,10 +172,10 @@ The part of the plan that draws every leaf and adds power-down was reviewed agai
      - high
      - PD is a NOR input of the phase buffer's first gate, so CLK stops there, and it holds the clock logic in reset through two flip-flops that release it on whole periods. In the bias, PD takes every gate node of the multiplier, its mirrors and the bandgap core to the rail that turns it off, and a series PMOS (kick_cut, gate on PD) cuts the start-up pull-up from the multiplier's gate node while kick is held low.
      - Own rows ``pd_current`` (at most 0.1 uA at tt) and ``pd_current_hot`` (1 uA at ff_1v98_70c) from the power-down bench, a transient with CLK running and the logic as kit cells; ``wake_up`` from the startup bench with a core amplifier offset of each sign; ``gain_pd_cycle``; the fault ``pd_kick_uncut``; the logic testbench and the reset test assert PD in each phase.
-     - met: 0.0048 uA at tt and 0.42 uA at ff_1v98_70c with CLK running; wake-up 28.9 us worst (ss_1v62_0c) with an amplifier offset of each sign; gain after a 200 us power-down +0.0009 dB against the settled gain before it; the fault ``pd_kick_uncut`` caught by pd_current; logic testbench 0 failures and reset test 0 unknowns with PD in each phase (CI, commit e7b4aa3, bias, biquad and phase buffer schematic). The CI run took 294.6 CPU-minutes, over the budget of row 21, so this state is not landed.
+     - met: 0.0048 uA at tt and 0.42 uA at ff_1v98_70c with CLK running; wake-up 29.8 us worst (ss_1v62_0c) with an amplifier offset of each sign; gain after a 200 us power-down +0.0010 dB against the settled gain before it; the fault ``pd_kick_uncut`` caught by pd_current; logic testbench 0 failures and reset test 0 unknowns with PD in each phase (CI, commit b801d69, amplifier leaves extracted, bias, biquad and phase buffer schematic). Row 21 gives that run's time.
    * - 25
      - Under the sign-off's ten mismatch samples at tt, the input pair's tail current spreads with a sigma of 8.1% and the core ratio follows it with a slope of 0.50, because 2/gm of the input pair is two thirds of R1_eff, so the IA gain spreads by 0.35 dB (sigma) against a tolerance of +/- 0.5 dB.
      - high
      - Both. The bias copies the multiplier to VBP through twelve parallel tail units on cascoded sinks, with the multiplier pair at W = 128, L = 2 and the NMOS mirror at W = 4, L = 8 (0.121 dB on its own). The input tails carry 10 uA each, R1 is 6.21 kOhm a half and R2 477 kOhm, so 2/gm of the input pair is under half of R1_eff and the gain moves by 0.018 dB per 1% of bias current (0.040 dB before). The trim mirror in the bias gives 4/3 of its diode's current, because the step follows R1_eff. Attempts are in ``doc/failures.md``.
      - Own row ``gain_sigma`` (sigma of the 40 dB gain over ten fixed-seed samples at tt, at most 0.1 dB); the Monte Carlo record (``make montecarlo``, 100 trimmed samples in both ranges).
-     - met: 0.065 dB over the sign-off's ten samples at tt with the input stage extracted (CI, commit e7b4aa3), 0.051 to 0.071 dB at every crossing and skew (``make crossings`` of commit f83773b), and 0.057 dB (40 dB range) and 0.062 dB (52 dB range) over 100 trimmed samples (``make montecarlo`` at commit ce4f431, ``doc/montecarlo.md``), with no sample outside the gain limits. What moved: supply current 37.3 to 59.4 uA, noise 1.32 to 1.20 uVrms worst, the tails' cascode at ss_1v62_0c 0.25 to 0.18 V against a vdsat of 0.12 V, offset before trim sigma 0.84 mV.
+     - met: 0.062 dB over the sign-off's ten samples at tt with the amplifier leaves extracted (CI, commit b801d69), 0.051 to 0.071 dB at every crossing and skew (``make crossings`` of commit f83773b, before the bias's parallel units were merged into one instance each; the crossings were not run again after the merge), and 0.053 dB (40 dB range) and 0.061 dB (52 dB range) over 100 trimmed samples (``make montecarlo`` at commit b801d69, ``doc/montecarlo.md``), with no sample outside the gain limits. What moved: supply current 37.3 to 59.4 uA, noise 1.32 to 1.20 uVrms worst, the tails' cascode at ss_1v62_0c 0.25 to 0.18 V against a vdsat of 0.12 V, offset before trim sigma 0.74 mV over the 100 samples.
