@@ -154,7 +154,7 @@ The part of the plan that draws every leaf and adds power-down was reviewed agai
      - medium
      - Each leaf's own row is short (stability for the ota and the divider, offset after trim for the DAC) and runs on Magic's extraction as written; every extraction that the channel's rows simulate has its parallel fingers merged. The trim DAC unmerged in the channel's rows cost a quarter more CPU and took CI past its budget (``doc/failures.md``), so the channel keeps the merged DAC. A 1 ms slice of the 150 Hz channel run took 107 s of CPU with the three leaves as schematic and 115 s with them extracted (``signoff sim`` at tt).
      - CI's time, with each configuration's time.
-     - over the budget as measured on a slower machine: the clean-clone ``.ci/run`` of commit b801d69 passed every configuration in 5834 s on 8 cores and 371.5 CPU-minutes; configuration times 5611 s (channel), 378 s (ia_core), 316 s (ota), 223 s (gain_div), 951 s (trim_dac). The channel and agreement benches share each channel run, so the channel configuration simulates eight channel runs (six 1 kHz, the power-down cycle, 150 Hz) where it simulated fourteen. On that machine a 0.3 ms slice of the 1 kHz channel took 68.2 s of analysis with this bias and 91.3 s with the main line's (41.9 s on the machine of the main line's run). The main line's own clean-clone ``.ci/run`` of commit 35a8eaa, started on the same machine when this one ended, took 1575 to 1695 s for each of its 1 kHz channel runs, against 1243 to 1333 s here, and simulates twelve of them (six for the gain rows and six again for the agreement bench) beside its 150 Hz run. Earlier: the clean-clone ``.ci/run`` of commit e7b4aa3 took 294.6 CPU-minutes and 3633 s on 8 cores; the main line's clean-clone ``.ci/run`` of commit c0f44bd took 148.6 CPU-minutes and 2090 s on 8 cores; configuration times 1984 s (channel), 122 s (ia_core), 152 s (ota), 107 s (gain_div), 374 s (trim_dac)
+     - over the budget as measured on a slower machine: the clean-clone ``.ci/run`` of commit b801d69 passed every configuration in 5834 s on 8 cores and 371.5 CPU-minutes; configuration times 5611 s (channel), 378 s (ia_core), 316 s (ota), 223 s (gain_div), 951 s (trim_dac). The channel and agreement benches share each channel run, so the channel configuration simulates eight channel runs (six 1 kHz, the power-down cycle, 150 Hz) where it simulated fourteen. On that machine a 0.3 ms slice of the 1 kHz channel took 68.2 s of analysis with this bias and 91.3 s with the main line's (41.9 s on the machine of the main line's run). The main line's own clean-clone ``.ci/run`` of commit 35a8eaa, started on the same machine when this one ended, took 6391 s and 536.2 CPU-minutes (31,885 s user and 284 s system) and failed: its 150 Hz channel run had not finished after its bench's 90 minutes, so eeg_gain gave no value, and the four leaf configurations passed. It took 1575 to 1695 s for each of its 1 kHz channel runs, against 1243 to 1333 s here, and it simulates twelve of them (six for the gain rows and six again for the agreement bench). On the same machine this commit's CI thus took 31% less CPU than the main line's, which is itself a lower bound, since that run stopped its 150 Hz run at 5400 s. Scaled by the main line's 536.2 against its 148.6 CPU-minutes on the other machine, this run would take about 103 CPU-minutes there; that figure is an estimate, not a measurement. Earlier: the clean-clone ``.ci/run`` of commit e7b4aa3 took 294.6 CPU-minutes and 3633 s on 8 cores; the main line's clean-clone ``.ci/run`` of commit c0f44bd took 148.6 CPU-minutes and 2090 s on 8 cores; configuration times 1984 s (channel), 122 s (ia_core), 152 s (ota), 107 s (gain_div), 374 s (trim_dac)
    * - 22
      - A 0.35 um res_high_po extracts as the fixed-width 0p35 device, 14% higher, silent in .noise and another class for LVS.
      - high

@@ -77,7 +77,7 @@ The input stage's configuration caught its fault `ia_core_r1_contact` (one R1 co
 
 This work adds the PD pin and makes the gain hold on every part. Against the previous sign-off (the clean-clone `.ci/run` of commit c0f44bd) these figures moved: the supply current from 37.3 to 59.35 (150 Hz band) and 59.03 (1 kHz band) uA, of which 10 uA is the input tails (now 10 uA each) and about 12 uA the bias's VBP branch (twelve tail units instead of one, drawn in the netlist as one kit instance with m and mult); noise 1.321 to 1.202 uVrms worst; CMRR 97.8 to 91.3 dB worst (5 of 10 samples below the 100 dB stretch figure, against 3); PSRR 103.1 to 102.2 dB worst and, under mismatch, 97.4 to 100.2 dB; offset before trim from -1.24..+0.90 to -0.39..+0.98 mV and after trim 0.231 to 0.227 mV worst; start-up 10.1 to 27.3 us worst and with a core amplifier offset 13.5 to 25.3 us (ss_1v62_0c, where the larger VBP and VBN loads are charged by the same start-up branch); the trim step at mid-scale from 0.410..0.412 to 0.399..0.407 mV; channel gains 39.72..39.91 to 39.70..39.92 dB and 51.74..51.93 to 51.73..51.94 dB. The sampled figures (CMRR, PSRR under mismatch, the offsets) moved with the mismatch draw as well as with the circuit, because the bias's parallel units, now one instance each, draw their mismatch once per instance. The new rows read: gain_sigma 0.062 dB (at most 0.1), pd_current 0.0048 uA at tt (at most 0.1) and 0.42 uA at ff_1v98_70c (at most 1), wake_up 29.8 us worst (ss_1v62_0c, at most 100) and gain_pd_cycle +0.0010 dB (within 0.05). At the ten samples' headroom corner, ss_1v62_0c, the input tails' cascode keeps 0.18 V from drain to source against a vdsat of 0.12 V (0.25 V before), from an operating point of the ia_ac bench on the schematic at the design of commit e7b4aa3, before the bias's units were merged.
 
-The CI run took 5834 s (97.2 minutes) on an 8-core machine and 371.5 CPU-minutes (22,038 s user and 252 s system). The channel's configuration took 5611 s, most of it the 150 Hz channel run on a core of its own (5006 s), and the four leaf configurations 1868 s one after another beside it (378 s ia_core, 316 s ota, 223 s gain_div, 951 s trim_dac). The channel and agreement benches now share each channel run of a sign-off run, so the configuration simulated eight channel runs where it used to simulate fourteen: the six 1 kHz runs (1243 to 1333 s each), the power-down cycle (2125 s) and the 150 Hz run, 247 CPU-minutes in all. As measured, that is over the budget of 200 CPU-minutes. The machine is slower than the one on which the main line's clean-clone run of commit c0f44bd took 148.6 CPU-minutes: a 0.3 ms slice of the 1 kHz channel deck at tt with the main line's bias put in it took 91.3 s of analysis here with two other runs beside it, against 41.9 s there, and the same slice took 68.2 s with this commit's bias (scratch runs of the deck that this CI wrote, outside the repository). Beside eight other runs, as in CI, the same deck runs slower again: the slice with the bias of commit e7b4aa3 took 194.7 s with eight runs beside it and 111.8 s with two. The main line's own clean-clone `.ci/run` of commit 35a8eaa, started on the same machine when this one ended, took 1575 to 1695 s for each of its 1 kHz channel runs, against 1243 to 1333 s here, and simulates twelve of them (six for the gain rows and six again for the agreement bench) beside its 150 Hz run.
+The CI run took 5834 s (97.2 minutes) on an 8-core machine and 371.5 CPU-minutes (22,038 s user and 252 s system). The channel's configuration took 5611 s, most of it the 150 Hz channel run on a core of its own (5006 s), and the four leaf configurations 1868 s one after another beside it (378 s ia_core, 316 s ota, 223 s gain_div, 951 s trim_dac). The channel and agreement benches now share each channel run of a sign-off run, so the configuration simulated eight channel runs where it used to simulate fourteen: the six 1 kHz runs (1243 to 1333 s each), the power-down cycle (2125 s) and the 150 Hz run, 247 CPU-minutes in all. As measured, that is over the budget of 200 CPU-minutes. The machine is slower than the one on which the main line's clean-clone run of commit c0f44bd took 148.6 CPU-minutes: a 0.3 ms slice of the 1 kHz channel deck at tt with the main line's bias put in it took 91.3 s of analysis here with two other runs beside it, against 41.9 s there, and the same slice took 68.2 s with this commit's bias (scratch runs of the deck that this CI wrote, outside the repository). Beside eight other runs, as in CI, the same deck runs slower again: the slice with the bias of commit e7b4aa3 took 194.7 s with eight runs beside it and 111.8 s with two. The main line's own clean-clone `.ci/run` of commit 35a8eaa, started on the same machine when this one ended, took 6391 s and 536.2 CPU-minutes (31,885 s user and 284 s system) and failed: its 150 Hz channel run had not finished after its bench's 90 minutes, so eeg_gain gave no value, and the four leaf configurations passed. It took 1575 to 1695 s for each of its 1 kHz channel runs, against 1243 to 1333 s here, and it simulates twelve of them (six for the gain rows and six again for the agreement bench). On the same machine this commit's CI thus took 31% less CPU than the main line's, which is itself a lower bound, since that run stopped its 150 Hz run at 5400 s. Scaled by the main line's 536.2 against its 148.6 CPU-minutes on the other machine, this run would take about 103 CPU-minutes there; that figure is an estimate, not a measurement.
 
 ## Getting started
 
