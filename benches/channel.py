@@ -10,16 +10,15 @@ from channel_runs import model  # noqa: E402
 
 
 def setting(name, default=None):
-    """A condition of the run, as signoff sets it from the row's `at`."""
-    text = os.environ.get(f"SIGNOFF_{name.upper()}")
-    if not text:
-        if default is None:
-            raise model.ModelError(f"SIGNOFF_{name.upper()} is not set; the row must give {name}")
+    """A condition of the run, as signoff sets it from the row's `at` or the corner."""
+    key = f"SIGNOFF_{name.upper()}"
+    if default is not None and not os.environ.get(key):
         return default
+    text = model.environment(key)
     try:
         return float(text)
     except ValueError as error:
-        raise model.ModelError(f"SIGNOFF_{name.upper()} is {text!r}, not a number") from error
+        raise model.ModelError(f"{key} is {text!r}, not a number") from error
 
 
 def figures(log, pd_cycle):
@@ -32,9 +31,8 @@ def main():
     folder = model.environment("SIGNOFF_DIR")
     header = model.environment("SIGNOFF_HEADER")
     netlist = model.environment("SIGNOFF_NETLIST")
-    vdd = float(model.environment("SIGNOFF_VDD"))
     pd_cycle = setting("pd_cycle", 0.0)
-    text = channel_runs.channel_deck(header, netlist, vdd, setting("range_db"), setting("band_hz"),
+    text = channel_runs.channel_deck(header, netlist, setting("vdd"), setting("range_db"), setting("band_hz"),
                                      setting("tone_hz"), pd_cycle)
     log = channel_runs.shared_log(folder, header, netlist, text)
     for name, value in figures(log, pd_cycle > 0.5):
