@@ -53,8 +53,11 @@ flow:
 # BENCH VIEWS
 benches: build/benches/rovelle_bias_broken_core_gate.sp
 
-build/benches/rovelle_bias_broken_core_gate.sp: design/rovelle_bias.sp tools/break_loop.py
-	$(PYTHON) tools/break_loop.py $< rovelle_bias core_gate --drivers xamp_a,xload --out $@
+# The bandgap loop is cut from the bias's merged extraction, so the stability bench sees the drawn bias. Its devices
+# have no names of their own there: the drivers of core_gate are the amplifier's output pair, gated by core_a
+# and amp_mirror.
+build/benches/rovelle_bias_broken_core_gate.sp: build/extracted/rovelle_bias.merged.spice tools/break_loop.py
+	$(PYTHON) tools/break_loop.py $< rovelle_bias core_gate --gates core_a,amp_mirror --out $@
 
 # CHECKS
 # pytest exits 5 when it collects nothing, which must not pass
@@ -99,7 +102,7 @@ channel-eeg: deps rtl layout
 
 # LAYOUT
 # Every drawn leaf: its GDS from its gdstk script, and Magic's extraction with the parallel fingers merged.
-DRAWN := ia_core ota gain_div trim_dac
+DRAWN := ia_core ota gain_div trim_dac bias biquad_sc phase_buf
 .PHONY: layout layout-image
 layout: $(foreach leaf,$(DRAWN),build/gds/rovelle_$(leaf).gds build/extracted/rovelle_$(leaf).merged.spice)
 

@@ -1,23 +1,31 @@
 .subckt rovelle_bias VDD VSS PD VBP VBPC VBN VBNC VBT VREF_RAW
+* Drawn by layout/rovelle_bias.py, with the fingers and resistor segments written here. Each resistor is a chain
+* of equal straight segments whose l is set so that the chain keeps the value of the one resistor it replaces
+* at tt: every segment adds a head of 702 Ohm, worth 0.73 um of body, and 0.247 um of end length.
 * Equal units in parallel are one kit instance with m and mult at their count. The kit divides a device's
 * mismatch draw by sqrt(l w mult), so the group keeps the spread of that many separate units, and every
 * whole-channel transient evaluates one device where it evaluated up to 24.
 
 * BETA MULTIPLIER PAIR
 * The K devices sit in a well tied to their common source, so body effect does not enter I x R_B.
-xpair_a pair_drain_a pair_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ gm/ID 17.5 at 0.033 uA/um, tt 27C
-xpair_b pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=1 m=8 mult=8 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ K = 8, gm/ID 20.4 at 0.0041 uA/um, tt 27C
-xrb VDD pair_source VSS sky130_fd_pr__res_high_po w=0.36 l=100.71 $ R_B, 98 kOhm for 1.0 uA at tt 27C
+xpair_a pair_drain_a pair_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 fingers of 8, W=128, gm/ID 17.5 at 0.033 uA/um, tt 27C
+xpair_b pair_drain_b pair_gate pair_source pair_source sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1 m=128 mult=128 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ K = 8 blocks of the unit, gm/ID 20.4 at 0.0041 uA/um, tt 27C
+xrb_1 VDD rb_1 VSS sky130_fd_pr__res_high_po w=0.36 l=49.87 $ R_B, 98 kOhm for 1.0 uA at tt 27C, two straight segments
+xrb_2 rb_1 pair_source VSS sky130_fd_pr__res_high_po w=0.36 l=49.87
 
 * PAIR CASCODES
 * R_CA leaves about 0.12 V across the K devices and 0.21 V across the unit device.
-xcasc_a pair_gate pair_cascode pair_drain_a VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 16.4 at 0.065 uA/um, tt 27C
-xcasc_b VBNC pair_cascode pair_drain_b VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrca pair_gate pair_cascode VSS sky130_fd_pr__res_high_po w=0.36 l=330.49
+xcasc_a pair_gate pair_cascode pair_drain_a VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two fingers of 8, gm/ID 16.4 at 0.065 uA/um, tt 27C
+xcasc_b VBNC pair_cascode pair_drain_b VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrca_1 pair_gate rca_1 VSS sky130_fd_pr__res_high_po w=0.36 l=81.89
+xrca_2 rca_1 rca_2 VSS sky130_fd_pr__res_high_po w=0.36 l=81.89
+xrca_3 rca_2 rca_3 VSS sky130_fd_pr__res_high_po w=0.36 l=81.89
+xrca_4 rca_3 pair_cascode VSS sky130_fd_pr__res_high_po w=0.36 l=81.89
 
 * NMOS MIRROR AND VBN, VBNC
 * R_C puts the lower device 50 mV above its vdsat, as in every VBN unit.
-xrcb VBNC VBN VSS sky130_fd_pr__res_high_po w=0.36 l=201.4
+xrcb_1 VBNC rcb_1 VSS sky130_fd_pr__res_high_po w=0.36 l=100.21
+xrcb_2 rcb_1 VBN VSS sky130_fd_pr__res_high_po w=0.36 l=100.21
 xsink_b VBN VBNC sink_b VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 16.3 at 1.06 uA/um, tt 27C
 xdiode_b sink_b VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 1.0 uA at tt 27C, vdsat 0.12 V at 0.96 uA/um
 xsink_a pair_cascode VBNC sink_a VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -36,7 +44,8 @@ xsink_c sink_c VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 m=12 mult=12 ad=
 * A branch of its own, so that the VBP branch's sink has VBP above it rather than VBPC. The diode is a
 * unit, so VBPC sits I x R_P below VBP as before and the unit device stays 50 mV above its vdsat.
 xvbpc_diode vbpc_top vbpc_top VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrp vbpc_top VBPC VSS sky130_fd_pr__res_high_po w=0.36 l=196.24
+xrp_1 vbpc_top rp_1 VSS sky130_fd_pr__res_high_po w=0.36 l=97.63
+xrp_2 rp_1 VBPC VSS sky130_fd_pr__res_high_po w=0.36 l=97.63
 xvbpc_sink VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ no cascode, fits under VBPC (0.2 V) at sf, 1.62 V, 0 C
 
 * BETA MULTIPLIER START-UP
@@ -59,17 +68,51 @@ xsource_trim trim_gate core_gate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad
 * gives a delta VBE of 82 mV, so an amplifier offset moves the PTAT current by 1.2% per mV instead of 1.9%.
 xq1 VSS VSS core_a sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2 VSS VSS emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40 m=24 mult=24
-xr1 core_b emitter_b VSS sky130_fd_pr__res_high_po w=0.36 l=183.85 $ R2/R1 sets the zero temperature coefficient
-xr2a core_a VSS VSS sky130_fd_pr__res_high_po w=0.36 l=1285.76
-xr2b core_b VSS VSS sky130_fd_pr__res_high_po w=0.36 l=1285.76
-xrout VREF_RAW VSS VSS sky130_fd_pr__res_high_po w=0.36 l=1244.45 $ R_OUT, 0.60 V at 0.5 uA
+xr1_1 core_b r1_1 VSS sky130_fd_pr__res_high_po w=0.36 l=91.44 $ R2/R1 sets the zero temperature coefficient
+xr1_2 r1_1 emitter_b VSS sky130_fd_pr__res_high_po w=0.36 l=91.44
+xr2a_1 core_a r2a_1 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25 $ twelve segments interleaved with R2b's
+xr2a_2 r2a_1 r2a_2 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2a_3 r2a_2 r2a_3 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2a_4 r2a_3 r2a_4 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2a_5 r2a_4 r2a_5 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2a_6 r2a_5 r2a_6 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2a_7 r2a_6 r2a_7 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2a_8 r2a_7 r2a_8 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2a_9 r2a_8 r2a_9 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2a_10 r2a_9 r2a_10 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2a_11 r2a_10 r2a_11 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2a_12 r2a_11 VSS VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2b_1 core_b r2b_1 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2b_2 r2b_1 r2b_2 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2b_3 r2b_2 r2b_3 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2b_4 r2b_3 r2b_4 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2b_5 r2b_4 r2b_5 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2b_6 r2b_5 r2b_6 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2b_7 r2b_6 r2b_7 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2b_8 r2b_7 r2b_8 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2b_9 r2b_8 r2b_9 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2b_10 r2b_9 r2b_10 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2b_11 r2b_10 r2b_11 VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xr2b_12 r2b_11 VSS VSS sky130_fd_pr__res_high_po w=0.36 l=106.25
+xrout_1 VREF_RAW rout_1 VSS sky130_fd_pr__res_high_po w=0.36 l=102.81 $ R_OUT, 0.60 V at 0.5 uA
+xrout_2 rout_1 rout_2 VSS sky130_fd_pr__res_high_po w=0.36 l=102.81
+xrout_3 rout_2 rout_3 VSS sky130_fd_pr__res_high_po w=0.36 l=102.81
+xrout_4 rout_3 rout_4 VSS sky130_fd_pr__res_high_po w=0.36 l=102.81
+xrout_5 rout_4 rout_5 VSS sky130_fd_pr__res_high_po w=0.36 l=102.81
+xrout_6 rout_5 rout_6 VSS sky130_fd_pr__res_high_po w=0.36 l=102.81
+xrout_7 rout_6 rout_7 VSS sky130_fd_pr__res_high_po w=0.36 l=102.81
+xrout_8 rout_7 rout_8 VSS sky130_fd_pr__res_high_po w=0.36 l=102.81
+xrout_9 rout_8 rout_9 VSS sky130_fd_pr__res_high_po w=0.36 l=102.81
+xrout_10 rout_9 rout_10 VSS sky130_fd_pr__res_high_po w=0.36 l=102.81
+xrout_11 rout_10 rout_11 VSS sky130_fd_pr__res_high_po w=0.36 l=102.81
+xrout_12 rout_11 VSS VSS sky130_fd_pr__res_high_po w=0.36 l=102.81
 xvref_cap VREF_RAW VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * BANDGAP AMPLIFIER
 * An NMOS pair, because at ff, 70 C the output sits near 1 V, above where a PMOS pair's sources would be.
 xamp_tail amp_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VBN unit
-xamp_b amp_mirror core_b amp_tail VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 23.6 at 0.031 uA/um, tt 27C
-xamp_a core_gate core_a amp_tail VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xamp_b amp_mirror core_b amp_tail VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four fingers of 4, drawn ABBA with xamp_a, gm/ID 23.6 at 0.031 uA/um, tt 27C
+xamp_a core_gate core_a amp_tail VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_diode amp_mirror amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core units at the core's density, so the amplifier has no systematic offset
 xload core_gate amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The 1:24 core has about 1.4 times the loop gain of a 1:8 core, so the capacitor is 5 pF to hold the
@@ -120,49 +163,4 @@ xoff_trim_gate trim_gate PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0
 xoff_kick kick PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff_release release PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* WIRE LOADS
-* Written by tools/wire_loads.py from the instances of this subcircuit; do not edit
-cw_pair_drain_a pair_drain_a VSS 4f
-cw_pair_gate pair_gate VSS 15f
-cw_pair_drain_b pair_drain_b VSS 11f
-cw_pair_source pair_source VSS 19f
-cw_pair_cascode pair_cascode VSS 7f
-cw_vbnc VBNC VSS 21f
-cw_vbn VBN VSS 21f
-cw_sink_b sink_b VSS 4f
-cw_sink_a sink_a VSS 4f
-cw_unit_mid unit_mid VSS 26f
-cw_vbp VBP VSS 47f
-cw_vbpc VBPC VSS 17f
-cw_sink_c sink_c VSS 26f
-cw_vbpc_top vbpc_top VSS 5f
-cw_kick_src kick_src VSS 4f
-cw_pd PD VSS 10f
-cw_kick kick VSS 6f
-cw_core_a core_a VSS 13f
-cw_core_gate core_gate VSS 31f
-cw_core_b core_b VSS 13f
-cw_vref_raw VREF_RAW VSS 8f
-cw_trim_gate trim_gate VSS 24f
-cw_emitter_b emitter_b VSS 27f
-cw_amp_tail amp_tail VSS 5f
-cw_amp_mirror amp_mirror VSS 15f
-cw_trim_diode_mid trim_diode_mid VSS 4f
-cw_vbt VBT VSS 40f
-cw_trim_mirror_mid trim_mirror_mid VSS 7f
-cw_trim_string_a trim_string_a VSS 10f
-cw_trim_string_b trim_string_b VSS 10f
-cw_release_up1 release_up1 VSS 4f
-cw_release_up2 release_up2 VSS 4f
-cw_release_up3 release_up3 VSS 4f
-cw_release_up4 release_up4 VSS 4f
-cw_release_up5 release_up5 VSS 4f
-cw_release_up6 release_up6 VSS 4f
-cw_release_up7 release_up7 VSS 4f
-cw_release release VSS 6f
-cw_release_down1 release_down1 VSS 4f
-cw_release_down2 release_down2 VSS 4f
-cw_release_down3 release_down3 VSS 4f
-cw_pd_b pd_b VSS 9f
-* END OF WIRE LOADS
 .ends rovelle_bias

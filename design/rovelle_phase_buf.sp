@@ -54,32 +54,4 @@ xph2e_p3 PH2E ph2e_n VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=
 xph2e_n4 PH2EB ph2e_p VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xph2e_p4 PH2EB ph2e_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* WIRE LOADS
-* Written by tools/wire_loads.py from the instances of this subcircuit; do not edit
-cw_clk_n clk_n VSS 7f
-cw_clk CLK VSS 4f
-cw_pd PD VSS 4f
-cw_clk_mid clk_mid VSS 4f
-cw_clki CLKI VSS 4f
-cw_ph1_n ph1_n VSS 8f
-cw_p1 P1 VSS 4f
-cw_ph1_p ph1_p VSS 6f
-cw_ph1 PH1 VSS 4f
-cw_ph1b PH1B VSS 4f
-cw_ph2_n ph2_n VSS 8f
-cw_p2 P2 VSS 4f
-cw_ph2_p ph2_p VSS 6f
-cw_ph2 PH2 VSS 4f
-cw_ph2b PH2B VSS 4f
-cw_ph1e_n ph1e_n VSS 8f
-cw_p1e P1E VSS 4f
-cw_ph1e_p ph1e_p VSS 6f
-cw_ph1e PH1E VSS 4f
-cw_ph1eb PH1EB VSS 4f
-cw_ph2e_n ph2e_n VSS 8f
-cw_p2e P2E VSS 4f
-cw_ph2e_p ph2e_p VSS 6f
-cw_ph2e PH2E VSS 4f
-cw_ph2eb PH2EB VSS 4f
-* END OF WIRE LOADS
 .ends rovelle_phase_buf

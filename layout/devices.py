@@ -407,11 +407,12 @@ class Mim:
 
 
 def draw_mims(cell, mims, x0, y, trunks, spans):
-    """MIMs side by side from (x0, y) up, each joined to its trunks by two metal2 bands under it."""
-    top_band, bottom_band = y, y + BAND_PITCH
-    plate_y = bottom_band + BAND + MIM_PORT + 0.6
+    """MIMs side by side from (x0, y) up, each joined to its trunks by two metal2 bands of its own under them."""
+    plate_y = y + (2 * len(mims) - 1) * BAND_PITCH + BAND + MIM_PORT + 0.6
     x = x0
-    for mim in mims:
+    for index, mim in enumerate(mims):
+        top_band = y + 2 * index * BAND_PITCH
+        bottom_band = top_band + BAND_PITCH
         px0, px1 = x, x + mim.w + 2 * MIM_ENCLOSURE
         py1 = plate_y + mim.length + 2 * MIM_ENCLOSURE
         cx0, cy0 = px0 + MIM_ENCLOSURE, plate_y + MIM_ENCLOSURE
@@ -440,8 +441,188 @@ def draw_mims(cell, mims, x0, y, trunks, spans):
     return plate_y
 
 
+class MimArray:
+    """Rows of MIM units at one pitch. caps maps a key to (w, top net, bottom net), and its key None to the
+    dummy unit (w, "VSS", "VSS"); plan lists the rows bottom up, each slot a key of caps."""
+
+    def __init__(self, plan, caps, pitch, line_order=()):
+        self.plan, self.caps, self.pitch = plan, caps, pitch
+        self.line_order = list(line_order)
+
+    def row_nets(self, row):
+        found = []
+        for key in row:
+            for net in self.caps[key][1:]:
+                if net not in found:
+                    found.append(net)
+        return found
+
+    def nets(self):
+        return [net for row in self.plan for net in self.row_nets(row)]
+
+    def row_lines(self, row):
+        """The row's metal2 lines from the plates down. With a line order, the row's nets follow it, and each VSS
+        of the order stays as a shield only where it parts two lines of the row."""
+        nets = self.row_nets(row)
+        if not self.line_order:
+            return nets
+        missing = [net for net in nets if net not in self.line_order]
+        if missing:
+            raise SystemExit(f"the line order leaves out {', '.join(missing)}")
+        kept = [net for net in self.line_order if net in nets or net == "VSS"]
+        lines = []
+        for index, net in enumerate(kept):
+            if net == "VSS":
+                before = [other for other in kept[:index] if other != "VSS"]
+                after = [other for other in kept[index + 1:] if other != "VSS"]
+                if not (before and after) or (lines and lines[-1] == "VSS"):
+                    continue
+            lines.append(net)
+        if "VSS" in nets and "VSS" not in lines:
+            lines.append("VSS")
+        return lines
+
+    def draw(self, cell, x0, y, trunks, spans):
+        """Each row's units over a channel of metal2 lines, one line a net of that row. Each unit's bottom
+        plate comes down in metal3 and its top plate in metal4 to a metal3 piece, both onto their own line."""
+        for row in self.plan:
+            order = self.row_lines(row)
+            heights = [y + 0.6 + k * BAND_PITCH for k in range(len(order))][::-1]
+            lines = {}
+            for net, line in zip(order, heights):
+                lines.setdefault(net, line)      # a unit's plate goes to the first line of its net
+            plate_y = y + 0.6 + (len(order) - 1) * BAND_PITCH + BAND + MIM_LINE_GAP
+            ends = {net: 0 for net in order}
+            for index, key in enumerate(row):
+                w, top_net, bottom_net = self.caps[key]
+                px0 = x0 + index * self.pitch
+                px1 = px0 + w + 2 * MIM_ENCLOSURE
+                cx0, cy0 = px0 + MIM_ENCLOSURE, plate_y + MIM_ENCLOSURE
+                rect(cell, MET3, px0, plate_y, px1, plate_y + w + 2 * MIM_ENCLOSURE)
+                rect(cell, CAPM, cx0, cy0, cx0 + w, cy0 + w)
+                cuts(cell, VIA3, cx0 + MIM_VIA_MARGIN, cy0 + MIM_VIA_MARGIN, cx0 + w - MIM_VIA_MARGIN,
+                     cy0 + w - MIM_VIA_MARGIN, 0.2, 0.4)
+                rect(cell, MET4, cx0 + 0.1, cy0 + 0.1, cx0 + w - 0.1, cy0 + w - 0.1)
+
+                # bottom plate down to its line
+                tab, line = px0 + 1.0, lines[bottom_net]
+                rect(cell, MET3, tab, line, tab + 1.0, plate_y)
+                via2(cell, tab + 0.26, line, tab + 0.74, line + BAND)
+
+                # top plate over the edge in metal4, down to a metal3 piece on its line
+                post, line = px1 - 3.0, lines[top_net]
+                rect(cell, MET4, post, line, post + 1.0, cy0 + 1.0)
+                rect(cell, MET3, post, line, post + 1.0, line + MIM_PORT)
+                cuts(cell, VIA3, post + 0.15, line + MIM_PORT - 0.7, post + 0.85, line + MIM_PORT - 0.15, 0.2, 0.4)
+                via2(cell, post + 0.26, line, post + 0.74, line + BAND)
+                ends[bottom_net] = max(ends.get(bottom_net, 0), tab + 1.0)
+                ends[top_net] = max(ends.get(top_net, 0), post + 1.0)
+            last = max(ends.values())
+            for net, line in zip(order, heights):
+                # a shield runs the length of the row's longest line
+                band(cell, net, line, ends[net] if lines[net] == line and ends[net] else last, trunks)
+                spans.setdefault(net, []).append(line + BAND / 2)
+            y = plate_y + self.caps[None][0] + 2 * MIM_ENCLOSURE + 1.0
+        return y
+
+
+MIM_LINE_GAP = 3.5    # from the plate down to its first metal2 line, so that a metal3 piece on it keeps capm.2b
+
+
+# PNP ARRAY
+PNP_KIT_GDS = "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
+PNP_PITCH = 7.5       # the 6.7 um cell with 0.8 um between cells
+PNP_EMITTER = (1.825, 4.875)   # the emitter's metal1 square in the cell
+PNP_RINGS = (0.13, 1.285)      # from the collector ring's outer edge to the base ring's inner edge, in li
+
+
+class PnpArray:
+    """The kit's fixed pnp cell, read from the kit's GDS library at build time, in a square array. plan lists
+    the rows bottom up, each slot the emitter's net; collector and base go to VSS. The emitters of main_net
+    join row by row in metal2 lines; any other emitter drops in metal3 to a line of its own under the array,
+    and a run of main_net cut off by it climbs in metal3 to the next row's line."""
+
+    def __init__(self, cell_name, plan, main_net):
+        self.cell_name, self.plan, self.main_net = cell_name, plan, main_net
+
+    def nets(self):
+        return ["VSS"] + [net for row in self.plan for net in row]
+
+    def kit_cell(self, library):
+        import os
+        import warnings
+        with warnings.catch_warnings():
+            # the kit's library holds NODE records, which gdstk skips
+            warnings.simplefilter("ignore", RuntimeWarning)
+            kit = gdstk.read_gds(os.path.join(os.environ["PDK_ROOT"], PNP_KIT_GDS))
+        found = [cell for cell in kit.cells if cell.name == self.cell_name]
+        if not found:
+            raise SystemExit(f"the kit's GDS has no cell {self.cell_name}")
+        for cell in [found[0]] + found[0].dependencies(True):
+            library.add(cell)
+        return found[0]
+
+    def draw(self, cell, x0, y, trunks, spans, library):
+        kit = self.kit_cell(library)
+        others = [net for row in self.plan for net in row if net != self.main_net]
+        under = {net: y + 0.6 + k * BAND_PITCH for k, net in enumerate(dict.fromkeys(others))}
+        for net, line in under.items():
+            spans.setdefault(net, []).append(line + BAND / 2)
+        base = y + 0.6 + len(under) * BAND_PITCH + 1.0
+        e0, e1 = PNP_EMITTER
+        middle = (e0 + e1) / 2
+        for r, row in enumerate(self.plan):
+            ry = base + r * PNP_PITCH
+            # collector and base rings to VSS along the bottom of the row
+            r0, r1 = PNP_RINGS
+            x_end = x0 + (len(row) - 1) * PNP_PITCH + 6.7
+            rect(cell, MET1, x0 + 0.13, ry + r0, x_end - 0.13, ry + r1)
+            for c in range(len(row)):
+                cx = x0 + c * PNP_PITCH
+                cuts(cell, MCON, cx + 0.3, ry + 0.2, cx + 6.4, ry + 0.53, CUT, MCON_PITCH * 2)
+                cuts(cell, MCON, cx + 1.2, ry + 1.03, cx + 5.5, ry + 1.2, CUT, MCON_PITCH * 2)
+            band(cell, "VSS", ry + r0 + 0.2, x_end - 0.13, trunks)
+            cuts(cell, VIA1, x0 + 0.3, ry + r0 + 0.3, x_end - 0.3, ry + r0 + 0.58, 0.15, 2.0)
+            spans.setdefault("VSS", []).append(ry + r0 + 0.2 + BAND / 2)
+
+            runs, current = [], []
+            for c, net in enumerate(row):
+                cell.add(gdstk.Reference(kit, (x0 + c * PNP_PITCH, ry)))
+                ex0, ey0 = x0 + c * PNP_PITCH + e0, ry + e0
+                via1(cell, ex0 + 0.2, ey0 + 0.2, ex0 + e1 - e0 - 0.2, ey0 + e1 - e0 - 0.2)
+                if net == self.main_net:
+                    current.append(c)
+                    continue
+                if current:
+                    runs.append(current)
+                current = []
+                # this emitter down in metal3 to its line under the array
+                mx = x0 + c * PNP_PITCH + middle
+                via2(cell, mx - 0.5, ry + middle - 0.5, mx + 0.5, ry + middle + 0.5)
+                rect(cell, MET3, mx - 0.3, under[net], mx + 0.3, ry + middle)
+                via2(cell, mx - 0.24, under[net], mx + 0.24, under[net] + BAND)
+                band(cell, net, under[net], mx + 0.3, trunks)
+            if current:
+                runs.append(current)
+            line = ry + middle - BAND / 2
+            for k, run in enumerate(runs):
+                end = x0 + run[-1] * PNP_PITCH + e1 - 0.2
+                start = x0 + run[0] * PNP_PITCH + e0 + 0.2
+                if k == 0 and run[0] == 0:
+                    band(cell, self.main_net, line, end, trunks)
+                    spans.setdefault(self.main_net, []).append(line + BAND / 2)
+                    continue
+                rect(cell, MET2, start, line, end, line + BAND)
+                # climb to the next row's line, which must be whole
+                mx = start + 0.5
+                via2(cell, mx - 0.24, line, mx + 0.24, line + BAND)
+                rect(cell, MET3, mx - 0.3, line, mx + 0.3, line + PNP_PITCH + BAND)
+                via2(cell, mx - 0.24, line + PNP_PITCH, mx + 0.24, line + PNP_PITCH + BAND)
+        return base + len(self.plan) * PNP_PITCH + 1.0
+
+
 # BLOCKS
-def build_block(name, rows, ports, path, mims=()):
+def build_block(name, rows, ports, path, mims=(), arrays=(), trunk_order=()):
     """Place the rows over each other beside one metal3 trunk per net, MIMs on top, ports labelled on the trunks."""
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = lib.new_cell(name)
@@ -455,6 +636,15 @@ def build_block(name, rows, ports, path, mims=()):
         for net in (mim.top_net, mim.bottom_net):
             if net not in nets:
                 nets.append(net)
+    for array in arrays:
+        for net in array.nets():
+            if net not in nets:
+                nets.append(net)
+    # trunk_order, where given, sets the order of the trunks from the left, so that quiet nets sit apart
+    missing = [net for net in nets if net not in trunk_order] if trunk_order else []
+    if missing:
+        raise SystemExit(f"trunk_order leaves out {', '.join(missing)}")
+    nets = [net for net in trunk_order if net in nets] if trunk_order else nets
     trunks = {net: k * TRUNK_PITCH for k, net in enumerate(nets)}
     x0 = len(nets) * TRUNK_PITCH + 2.0
     height = place_rows(rows, x0)
@@ -462,6 +652,11 @@ def build_block(name, rows, ports, path, mims=()):
     spans = {}
     for row in rows:
         draw_row(cell, row, trunks, spans)
+    for array in arrays:
+        if isinstance(array, PnpArray):
+            height = array.draw(cell, x0, height, trunks, spans, lib)
+        else:
+            height = array.draw(cell, x0, height, trunks, spans)
     if mims:
         draw_mims(cell, mims, x0, height, trunks, spans)
 

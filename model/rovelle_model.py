@@ -22,6 +22,10 @@ NAMES = ["gain_core", "loop_gain_52", "divider_40", "divider_52", "offset_v", "t
          "a_couple", "a_damp", "master_hz"]
 
 
+LEAVES = ["rovelle_bias", "rovelle_ota", "rovelle_ia_core", "rovelle_gain_div", "rovelle_trim_dac",
+          "rovelle_phase_buf", "rovelle_biquad_sc"]
+
+
 class ModelError(RuntimeError):
     pass
 
@@ -34,6 +38,17 @@ def environment(name):
 
 
 # NGSPICE
+def leaf_includes(netlist):
+    """The schematic of each leaf that the netlist from signoff does not define, so that a configuration that
+    lists one drawn leaf still simulates the whole amplifier and biquad."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise ModelError(f"can't read the netlist from signoff: {error}") from error
+    return [ROOT / "design" / f"{leaf}.sp" for leaf in LEAVES
+            if not re.search(rf"(?im)^\s*\.subckt\s+{leaf}\s", text)]
+
+
 def run_deck(folder, name, title, includes, body, params):
     """Write a deck of the includes and one body file, run it in batch mode, and give its printed values."""
     lines = [title] + [f".include {path}" for path in includes]
@@ -134,7 +149,8 @@ def transfer_shape(planted, output):
 
 
 def characterise_amplifier(folder, header, netlist, vdd):
-    includes = [header, netlist, ROOT / "design" / "rovelle_ia.sp", ROOT / "benches" / "ia_fixture.sp"]
+    includes = [header, netlist, *leaf_includes(netlist), ROOT / "design" / "rovelle_ia.sp",
+                ROOT / "benches" / "ia_fixture.sp"]
     values = run_deck(folder, "amplifier", "Rovelle amplifier for the channel model", includes,
                       ROOT / "benches" / "model_amplifier.sp", {"vdd": vdd})
     gain52, gain40, out15, out16, low, high = need(values, "gain52_vv", "gain40_vv", "out15_v", "out16_v",
@@ -186,7 +202,7 @@ def biquad_fit(inputs, first, second):
 
 
 def characterise_biquad(folder, header, netlist, vdd):
-    includes = [header, netlist, ROOT / "design" / "rovelle_biquad.sp"]
+    includes = [header, netlist, *leaf_includes(netlist), ROOT / "design" / "rovelle_biquad.sp"]
     run_deck(folder, "biquad", "Rovelle biquad for the channel model", includes,
              ROOT / "benches" / "model_biquad.sp", {"vdd": vdd})
     time, node_in, node_int1, node_out, node_vref = read_columns(Path(folder) / "biquad_samples.dat", 5)

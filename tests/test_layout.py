@@ -6,9 +6,12 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
 import devices  # noqa: E402
+import rovelle_bias as bias  # noqa: E402
+import rovelle_biquad_sc as biquad_sc  # noqa: E402
 import rovelle_gain_div as gain_div  # noqa: E402
 import rovelle_ia_core as ia_core  # noqa: E402
 import rovelle_ota as ota  # noqa: E402
+import rovelle_phase_buf as phase_buf  # noqa: E402
 import rovelle_trim_dac as trim_dac  # noqa: E402
 
 core = devices
@@ -88,7 +91,7 @@ def test_mim_draws_its_capm_and_both_bands(tmp_path):
     assert {label.text for label in cell.labels} == {"A", "B"}
 
 
-@pytest.mark.parametrize("leaf", [ia_core, ota, gain_div, trim_dac])
+@pytest.mark.parametrize("leaf", [ia_core, ota, gain_div, trim_dac, bias, biquad_sc, phase_buf])
 def test_every_leaf_labels_its_ports_and_draws_no_narrow_resistor(leaf, tmp_path):
     cell = leaf.build(str(tmp_path / "leaf.gds"))
     assert {label.text for label in cell.labels} == set(leaf.PORTS)
@@ -129,3 +132,54 @@ def test_trim_units_hold_their_bit_weights_about_one_centre():
         assert centre_of([column for _, column in slots[bit]]) == pytest.approx(3.5)
     (row, column), = slots[0]
     assert slots[None] == [(3 - row, 7 - column)]
+
+
+def test_two_mims_get_bands_of_their_own(tmp_path):
+    cell = devices.build_block("mims", [], ["A", "B", "C", "D"], str(tmp_path / "mims.gds"),
+                               mims=[devices.Mim(10, 10, "A", "B"), devices.Mim(10, 10, "C", "D")])
+    bands = [polygon.bounding_box() for polygon in cell.get_polygons(layer=devices.MET2[0], datatype=devices.MET2[1])
+             if polygon.bounding_box()[1][0] - polygon.bounding_box()[0][0] > 5]
+    rows = sorted({round(box[0][1], 3) for box in bands})
+    assert len(rows) == 4
+
+
+def slots(plan, key):
+    return [(r, c) for r, row in enumerate(plan) for c, found in enumerate(row) if found == key]
+
+
+def test_biquad_units_hold_their_counts_and_integrators_share_the_array_centre():
+    plan = biquad_sc.unit_plan()
+    counts = {key: len(slots(plan, key)) for key in ("h1", "h2", "h1f", "h2f", "in", "fb", "cp", "dp")}
+    assert counts == {"h1": 22, "h2": 10, "h1f": 1, "h2f": 1, "in": 1, "fb": 1, "cp": 1, "dp": 1}
+    centre = ((len(plan) - 1) / 2, (len(plan[0]) - 1) / 2)
+    for key in ("h1", "h2"):
+        found = slots(plan, key)
+        assert (centre_of([r for r, _ in found]), centre_of([c for _, c in found])) == pytest.approx(centre)
+    # the ring is all dummies
+    assert all(key is None for key in plan[0] + plan[-1] + [row[0] for row in plan] + [row[-1] for row in plan])
+
+
+def test_bias_q1_sits_in_the_centre_of_the_pnp_array():
+    plan = bias.PNP_PLAN
+    assert len(plan) == 5 and all(len(row) == 5 for row in plan)
+    assert slots(plan, "core_a") == [(2, 2)]
+    assert len(slots(plan, "emitter_b")) == 24
+
+
+def test_mim_rows_keep_a_shield_only_between_two_lines():
+    caps = {"a": (5, "S1", "O1"), "b": (5, "S2", "O2"), None: (5, "VSS", "VSS")}
+    order = ["S1", "O1", "VSS", "O2", "S2", "VSS", "X"]
+    array = devices.MimArray([["a", "b"], ["a", "a"], ["a", None]], caps, 8, order)
+    assert array.row_lines(["a", "b"]) == ["S1", "O1", "VSS", "O2", "S2"]
+    assert array.row_lines(["a", "a"]) == ["S1", "O1"]
+    # a dummy needs a VSS line even where no shield stays
+    assert array.row_lines(["a", None]) == ["S1", "O1", "VSS"]
+    with pytest.raises(SystemExit):
+        devices.MimArray([["a"]], caps, 8, ["S1"]).row_lines(["a"])
+
+
+def test_biquad_summing_trunks_sit_beside_their_own_outputs_only():
+    order = biquad_sc.TRUNK_ORDER
+    for summing, allowed in (("SUM1", {"top1", "INT1", "VREF", "VSS"}), ("SUM2", {"top2", "OUT", "VREF", "VSS"})):
+        index = order.index(summing)
+        assert set(order[max(0, index - 1):index] + order[index + 1:index + 2]) <= allowed

@@ -81,3 +81,32 @@ def test_a_finger_with_a_multiplier_or_finger_count_is_refused():
         text = f"Xa D G S B sky130_fd_pr__nfet_01v8 w=10 l=1 ad=1 as=2 pd=3 ps=4 {extra}\n.ends\n"
         with pytest.raises(merge_fingers.MergeError):
             merge_fingers.merge(text)
+
+
+def test_a_transistor_on_one_net_is_left_out_and_one_with_its_bulk_apart_is_kept():
+    text = ("Xa VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=1 as=1 pd=3 ps=3\n"
+            "Xb A A A VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=1 as=1 pd=3 ps=3\n")
+    merged = devices(merge_fingers.merge(text))
+    assert [words[1:5] for words in merged.values()] == [["A", "A", "A", "VDD"]]
+
+
+def test_parallel_pnp_units_become_one_instance_and_others_stay_apart():
+    units = "".join(f"X{k} VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40\n" for k in range(24))
+    text = ("Xm D G S B sky130_fd_pr__nfet_01v8 w=1 l=1 ad=1 as=1 pd=3 ps=3\n" + units
+            + "Xq1 VSS VSS E1 sky130_fd_pr__pnp_05v5_W3p40L3p40\n")
+    lines = [line.split() for line in merge_fingers.merge(text).splitlines() if "pnp" in line]
+    assert sorted(line[1:] for line in lines) == [
+        ["VSS", "VSS", "E", "sky130_fd_pr__pnp_05v5_W3p40L3p40", "m=24", "mult=24"],
+        ["VSS", "VSS", "E1", "sky130_fd_pr__pnp_05v5_W3p40L3p40"]]
+
+
+def test_dummy_resistors_and_mims_on_one_net_are_left_out_and_others_kept():
+    text = ("Xm D G S B sky130_fd_pr__nfet_01v8 w=1 l=1 ad=1 as=1 pd=3 ps=3\n"
+            "Xr1 VSS VSS VSS sky130_fd_pr__res_high_po w=0.36 l=50\n"
+            "Xr2 A A VSS sky130_fd_pr__res_high_po w=0.36 l=50\n"
+            "Xr3 A B VSS sky130_fd_pr__res_high_po w=0.36 l=50\n"
+            "Xc1 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92\n"
+            "Xc2 A VSS sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92\n")
+    names = [line.split()[0] for line in merge_fingers.merge(text).splitlines()]
+    assert "Xr1" not in names and "Xc1" not in names
+    assert {"Xr2", "Xr3", "Xc2"} <= set(names)

@@ -207,3 +207,14 @@ def test_transistor_points_from_a_run(tmp_path):
     (folder / "command.log").write_text("transistors40_db = 39.8\n")
     with pytest.raises(KeyError):
         model_plots.transistor_points(tmp_path)
+
+
+def test_leaf_includes_name_the_schematics_that_the_netlist_lacks(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt rovelle_phase_buf VDD VSS\n.ends\n.SUBCKT rovelle_ota VDD VSS\n.ends\n")
+    names = [path.name for path in model.leaf_includes(netlist)]
+    assert "rovelle_phase_buf.sp" not in names and "rovelle_ota.sp" not in names
+    assert {"rovelle_bias.sp", "rovelle_biquad_sc.sp", "rovelle_ia_core.sp"} <= set(names)
+    assert all(path.exists() for path in model.leaf_includes(netlist))
+    with pytest.raises(model.ModelError):
+        model.leaf_includes(tmp_path / "absent.spice")

@@ -40,6 +40,39 @@ def test_break_refuses_a_wrong_driver_or_a_port():
         break_loop.subcircuit(AMPLIFIER, "absent")
 
 
+EXTRACTED = """
+.subckt amp VDD VSS IN OUT
+X0 gate IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+Xmerged1 VDD gate gate VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=2 mult=2
+X2 OUT gate VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1
+C3 gate VSS 2.1f
+.ends
+"""
+
+
+def test_drivers_of_an_extraction_are_found_by_their_gates():
+    header, body = break_loop.subcircuit(EXTRACTED, "amp")
+    assert break_loop.drivers_by_gate(body, "gate", {"IN"}) == {"X0"}
+    # the diode's gate is on the net itself, and a gate that drives nothing there fails
+    assert break_loop.drivers_by_gate(body, "gate", {"IN", "gate"}) == {"X0", "Xmerged1"}
+    with pytest.raises(break_loop.BreakError):
+        break_loop.drivers_by_gate(body, "gate", {"IN", "OUT"})
+    text = break_loop.split(header, body, "gate", {"X0"}, "amp_broken_gate")
+    assert "X0 gate_drive IN VSS VSS" in text
+    assert "C3 gate_load VSS 2.1f" in text
+    assert "X2 OUT gate_load VDD VDD" in text
+
+
+def test_break_command_takes_gates_and_fails_on_a_missing_file(tmp_path):
+    source = tmp_path / "amp.spice"
+    source.write_text(EXTRACTED)
+    out = tmp_path / "broken.sp"
+    assert break_loop.main([str(source), "amp", "gate", "--gates", "IN", "--out", str(out)]) == 0
+    assert "X0 gate_drive IN" in out.read_text()
+    assert break_loop.main([str(tmp_path / "absent.spice"), "amp", "gate", "--gates", "IN", "--out", str(out)]) == 1
+    assert break_loop.main([str(source), "amp", "gate", "--gates", "nowhere", "--out", str(out)]) == 1
+
+
 KIT = """
 .subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
 .ends

@@ -52,18 +52,43 @@ def split(header, body, net, drivers, name):
     return "\n".join(out) + "\n"
 
 
+def drivers_by_gate(body, net, gates):
+    """The transistors with a drain or source on net whose gate is one of gates: an extraction renumbers its
+    devices, so its drivers are found by what they connect to. Every gate must give at least one."""
+    found, seen = set(), set()
+    for line in body:
+        words = re.sub(r"\s+\$.*", "", line).split()
+        if len(words) < 6 or not re.search(r"(?i)__[np]fet_", words[5]):
+            continue
+        drain, gate, source = words[1], words[2], words[3]
+        if gate in gates and net in (drain, source):
+            found.add(words[0])
+            seen.add(gate)
+    missing = set(gates) - seen
+    if missing:
+        raise BreakError(f"no transistor gated by {', '.join(sorted(missing))} has a drain or source on {net}")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file")
     parser.add_argument("subckt")
     parser.add_argument("net")
-    parser.add_argument("--drivers", required=True, help="comma-separated device names that drive the net")
+    choice = parser.add_mutually_exclusive_group(required=True)
+    choice.add_argument("--drivers", help="comma-separated device names that drive the net")
+    choice.add_argument("--gates", help="comma-separated gate nets of the transistors that drive the net, for an "
+                                        "extraction whose devices have no names of their own")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     name = f"{args.subckt}_broken_{args.net}"
     try:
         header, body = subcircuit(Path(args.file).read_text(), args.subckt)
-        text = split(header, body, args.net, set(args.drivers.split(",")), name)
+        if args.gates:
+            drivers = drivers_by_gate(body, args.net, set(args.gates.split(",")))
+        else:
+            drivers = set(args.drivers.split(","))
+        text = split(header, body, args.net, drivers, name)
     except (OSError, BreakError) as error:
         print(f"break_loop: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,11 @@
 #!/usr/bin/env python3
 """Merge the parallel fingers of an extracted netlist into one kit device a set, keeping every capacitor.
 
+Parallel units of a kit bipolar cell (same model and nets) become one instance with m and mult at their count,
+as the schematic writes them; the kit's pnp subcircuit divides its mismatch by sqrt(mult). A transistor with all
+four pins on one net, a resistor with both ends and its body on one net, and a MIM with both plates on one net
+carry no current and hold no charge, so they are left out (the dummies that end arrays).
+
 A set of parallel fingers becomes one instance of the finger with m and mult set to the count, and the
 junction areas and perimeters of the set shared out evenly a finger. The kit's MOS subcircuits take the
 process corner shift of the threshold from the instance's w and l, so a finger keeps its own shift, and
@@ -18,6 +23,9 @@ from pathlib import Path
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+BJT_MODEL = re.compile(r"^sky130_fd_pr__[np]np_\w+$")
+RES_MODEL = re.compile(r"^sky130_fd_pr__res_\w+$")
+MIM_MODEL = re.compile(r"^sky130_fd_pr__cap_mim_\w+$")
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
 
@@ -48,12 +56,25 @@ def merge(text):
     lines = text.splitlines()
     groups = OrderedDict()
     kept = []
+    units = OrderedDict()
     for line in lines:
         words = line.split()
+        if (words and words[0].upper().startswith("X") and len(words) == 5 and BJT_MODEL.match(words[4])):
+            unit = units.setdefault(tuple(words[1:5]), {"count": 0, "at": len(kept)})
+            unit["count"] += 1
+            continue
+        if words and words[0].upper().startswith("X") and len(words) >= 5 and RES_MODEL.match(words[4]):
+            if words[1] == words[2] == words[3]:
+                continue
+        if words and words[0].upper().startswith("X") and len(words) >= 4 and MIM_MODEL.match(words[3]):
+            if words[1] == words[2]:
+                continue
         if not words or not words[0].upper().startswith("X") or len(words) < 6 or not MOS_MODEL.match(words[5]):
             kept.append(line)
             continue
         drain, gate, source, bulk, model = words[1:6]
+        if drain == gate == source == bulk:
+            continue
         found = parameters(words[6:], line)
         missing = [name for name in ("w", "l", *JUNCTIONS) if name not in found]
         if missing:
@@ -83,6 +104,10 @@ def merge(text):
         devices.setdefault(group["at"], []).append(
             f"Xmerged{number} {first} {gate} {second} {bulk} {model} w={width:.6g} l={length:.6g}{copies} "
             f"ad={share['ad']:.6g} as={share['as']:.6g} pd={share['pd']:.6g} ps={share['ps']:.6g}")
+    for number, (key, unit) in enumerate(units.items()):
+        *pins, model = key
+        copies = f" m={unit['count']} mult={unit['count']}" if unit["count"] > 1 else ""
+        devices.setdefault(unit["at"], []).append(f"Xunits{number} {' '.join(pins)} {model}{copies}")
     out = []
     for index, line in enumerate(kept):
         out.extend(devices.get(index, []))

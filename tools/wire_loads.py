@@ -17,7 +17,8 @@ DEVICE_UM = 10
 BLOCK_UM = 100
 
 SUPPLIES = {"0", "vdd", "vss"}  # held by the supplies, so a load there changes nothing
-DRAWN = {"rovelle_ia_core", "rovelle_ota", "rovelle_gain_div", "rovelle_trim_dac"}  # their extractions carry their own wiring, and LVS refuses a C element
+DRAWN = {"rovelle_ia_core", "rovelle_ota", "rovelle_gain_div", "rovelle_trim_dac", "rovelle_phase_buf",
+         "rovelle_biquad_sc", "rovelle_bias"}  # their extractions carry their own wiring, and LVS refuses a C element
 DEVICE_PREFIX = "sky130_fd_"
 BLOCK_PREFIX = "rovelle_"
 

@@ -120,3 +120,12 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Failed (budget): the clean-clone `.ci/run` of commit e7b4aa3 passed every configuration but took 294.6 CPU-minutes, against the 200 allowed. Cause: most of the time goes to the channel's transistor runs. A 0.3 ms slice of the 1 kHz channel took 53.5 s of CPU with the reworked bias (twelve VBP stacks with their sinks, 194 devices) and 41.9 s with the bias of commit 35a8eaa, and the power-down cycle adds a run of 1231 s. Not mended yet. A scratch try kept one stack with mult=12 on its four devices, and it stopped the transient at its first point; this was not diagnosed. So this work stays off the main line. Mend, in three parts. (1) Each set of equal parallel units in the bias became one kit instance with m and mult set to its count, the units of a stack sharing their middle node, which leaves 59 MOS devices against 159. The kit divides each instance's mismatch by the square root of l w mult, so a set keeps the spread of its separate units. At tt the 40 dB channel run took 434 s of analysis against 551 s, with the gain moved from 39.797264 to 39.797261 dB, and gain_sigma read 0.062 dB over the ten samples (`signoff sim` of the ia_ac bench, input stage extracted). The mismatch draws differ from the separate units', so the sampled figures of the rovelle rows moved; the CI run gives them. (2) The fixture alters its sources for each setting, where it used to alter a parameter and reset, which re-read the kit's models (about 0.6 s each time). A trim run at tt read the same codes and offsets to the printed digit in 4.3 s against 7.7 s. (3) XSPICE lowers trtol from 7 to 1 in any deck with code models, and the channel deck now sets xtrtol=7. Runs at tt in both ranges of the 1 kHz band took 330 s of analysis against 418 s, and read 39.797 and 51.820 dB against 39.797 and 51.821 dB, with VREF's error unchanged at 0.023 mV. The 150 Hz run at tt took 1911 s against 2168 s and read 51.257 dB in both. Tried and not used, each on the same two runs: `.option bypass=1` (302 s, but the gains moved by +0.10 and +0.17 dB and VREF's error to 0.30 mV), chgtol=1e-11 (351 s, no faster), and a master clock drawn as a smooth tanh of a sine without breakpoints (52 s, but the time steps passed over clock edges and the gain read 23.8 dB). On the biquad's block bench, KLU with chgtol=1e-12 took 95 s against 122 s at tt but moved the droop from -0.263 to -0.306 dB and Q from 0.708 to 0.699, so that bench keeps the defaults.
 - Failed (time-out): the clean-clone `.ci/run` of commit b87f884 failed the eeg_gain row, because the 150 Hz channel run had not finished after the bench's 90 minutes. Every other row was met, every fault caught and every leaf configuration passed. The run took 6319 s and 497 CPU-minutes (29,528 s user and 296 s system) on an 8-core machine. Cause: that machine ran the same deck far slower than the machine of the earlier runs. A 0.3 ms slice of the 1 kHz channel deck of commit e7b4aa3 took 131.6 s of analysis on it, idle, against 53.5 s before, and each 1 kHz channel run took 1105 to 1199 s. The agreement bench's six channel runs, which repeat the gain rows' runs, took another 6849 s. Fix: the channel bench is a command that runs the channel deck as the agreement bench does, and both take each run from a folder that the benches of one sign-off run share, keyed by a digest of what it simulates, so each of the six 1 kHz runs is simulated once. The channel bench's time-out is 150 minutes.
 - Over budget as measured (not mended, calibrated): the clean-clone `.ci/run` of commit b801d69 passed every configuration (SIGNOFF PASS in all five) in 5834 s and 371.5 CPU-minutes (22,038 s user and 252 s system) on an 8-core machine, against the budget of 200. The channel configuration simulated eight channel runs instead of fourteen (six 1 kHz runs of 1243 to 1333 s, the power-down cycle 2125 s, the 150 Hz run 5006 s; 247 CPU-minutes). Cause of the excess: the machine. A 0.3 ms slice of the 1 kHz channel deck at tt took 91.3 s of analysis on that machine with the main line's bias (41.9 s on the machine of the main line's 148.6 CPU-minutes), 111.8 s with the bias of commit e7b4aa3 (53.5 s there) and 68.2 s with the merged bias of b801d69, each with two other runs beside it; with eight runs beside it the e7b4aa3 slice took 194.7 s. The main line's own clean-clone `.ci/run` of commit 35a8eaa, started on the same machine when this one ended, took 6391 s and 536.2 CPU-minutes (31,885 s user and 284 s system) and failed: its 150 Hz channel run had not finished after its bench's 90 minutes, so eeg_gain gave no value, and the four leaf configurations passed. It took 1575 to 1695 s for each of its 1 kHz channel runs, against 1243 to 1333 s in the run of b801d69, and it simulates twelve of them (six for the gain rows and six again for the agreement bench). On the same machine the CI of b801d69 thus took 31% less CPU than the main line's, which is itself a lower bound, since that run stopped its 150 Hz run at 5400 s. Scaled by the main line's 536.2 against its 148.6 CPU-minutes on the other machine, that run would take about 103 CPU-minutes there; that figure is an estimate, not a measurement. So the budget is read against the main line's cost on the same machine, and b801d69 with its records lands on the main line.
+
+## Drawing the bias, the biquad's capacitors and switches, and the phase buffer
+
+- Failed: the first DRC of the drawn biquad capacitors and switches (`signoff run signoff/rovelle_biquad_sc.toml`) found 32 violations of capm.2b_a (metal3 within 1.2 um of a bottom plate) and 96 of capm.11 (metal3 within 1.34 um of a MIM). Cause: the metal3 piece under each unit's top-plate post ended 1.08 um below the plate, and the next row's metal3 started 1.2 um above the row below. Fix: the first metal2 line of a row sits 3.5 um under its plates (1.98 um from the piece to the plate) and rows are 1.0 um further apart; drc and lvs then passed.
+- Failed: the first extraction of the drawn bias did not match its schematic: VDD and VREF_RAW were shorted. Cause: the shared MIM drawing in `layout/devices.py` laid the two metal2 bands of every MIM on the same two rows, which was harmless with one MIM a block (ota, divider) and joined the VREF capacitor's top plate to the compensation capacitor's with two. Fix: each MIM has two bands of its own; the ota's and the divider's layouts, with one MIM each, draw the same bands as before. `tests/test_layout.py` checks that two MIMs get four band rows.
+- Moved, not mended (fault): with the bias extracted, the fault `startup_branch_cut` (the start-up pull-up's source on an open net, in the layout and the schematic alike) no longer fails the startup row: the multiplier leaves its zero-current state during both supply ramps even with the branch cut, in 23.6, 35.0 and 12.6 us at tt, ss_1v62_0c and ff_1v98_70c (`signoff sim signoff/rovelle_bias.toml startup` on the patched copy). The release from power-down starts from gates that PD held at the rails and does not start without the branch: t_wake_us read 300 (the end of the run) at tt and ss_1v62_0c and 178 to 179 us at ff_1v98_70c. The fault is therefore declared on the wake_up row of the same bench, which runs at every corner with the same limit. Why the ramps start the drawn bias and did not start the schematic was not separated; the likely path is the ramp's coupling through the capacitance of the 144 pair fingers and the extracted wiring.
+- Slower (measured before the layout keys went in): a 1 ms slice of the 150 Hz channel run (1.8 V, 52 dB range, tt, one thread) took 202 s with every leaf extracted against 148 s with the bias, biquad and phase buffer as schematics, run side by side on this machine. Swapping one leaf back to its schematic at a time read 170 s (bias schematic), 209 s (biquad capacitors schematic) and 205 s (phase buffer schematic), so the bias's extraction held most of it. Its merged netlist still held 25 separate pnp units, and 7 transistors and 14 resistors with every pin on one net (the dummies that end its strips and arrays; the biquad's capacitor array had 32 such MIMs). Fix: `tools/merge_fingers.py` joins parallel units of a kit bipolar cell into one instance with m and mult (as the schematic writes Q2), and leaves out transistors with all four pins on one net, resistors with both ends and the body on one net and MIMs with both plates on one net, which carry no current and no charge. The slice then took 175.5 s against 142.1 s (1.24 times), and 266.7 s against 214.4 s in a second pair under more load (1.24 times); the model bench's figures at tt did not move in their fifth digit. Not mended further: the remaining quarter was not separated (the bias's 48 resistor segments, each with its head, and its wiring capacitance are the candidates).
+- Larger than needed (first draw): the first drawn bias measured 413.7 by 444.6 um (183,940 um2), because its eighteen VBT fingers at L = 16 sat in one strip beside the power-down switches and set the width of the whole block. Fix: VBT in three rows of six, and the bandgap sources and the amplifier load in rows of their own: 250.5 by 470.8 um (117,930 um2), drc and lvs passed again.
+- Stale (test patch): `tests/faults/ia_core_r1_contact.patch` still carried the context of the input stage's R2 layout from before the gain rework, and signoff applied it with a fuzz of one line. Its context is written again from the present script; its change is the same.
