@@ -9,7 +9,9 @@ import ia_fixture as fixture  # noqa: E402
 
 GAIN_HZ = 500.0
 SUPPLY_TEMPERATURE = [(1.8, 27.0), (1.62, 0.0), (1.98, 0.0), (1.62, 70.0), (1.98, 70.0)]
-BIAS_DEVICE = "@m.xbias.xpair_a.msky130_fd_pr__pfet_01v8_lvt[id]"
+# An extraction renumbers the bias's devices, so the multiplier is read from nodes: the drop across R_B, which
+# the multiplier's K device carries and the startup bench judges.
+BIAS_DROP = "v(VDD) - v(xbias.pair_source)"
 
 
 def main():
@@ -30,7 +32,7 @@ def main():
         part.session.command("op")
         vref = part.session.value("v(VREF)")
         supply_current = -part.session.value("i(vsupply)")
-        bias_current = abs(part.session.value(BIAS_DEVICE))
+        bias_drop = part.session.value(BIAS_DROP)
 
         figures = {}
         for vdd, temp in SUPPLY_TEMPERATURE:
@@ -50,7 +52,7 @@ def main():
     fixture.figure("psrr_db", fixture.ratio_db(gain52_50, supply))
     fixture.figure("vref_v", vref)
     fixture.figure("supply_ua", supply_current * 1e6)
-    fixture.figure("bias_ua", bias_current * 1e6)
+    fixture.figure("bias_drop_mv", bias_drop * 1e3)
     for name, value in figures.items():
         fixture.figure(name, value)
 

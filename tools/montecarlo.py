@@ -18,7 +18,7 @@ FIGURES = [
     ("psrr_db", "PSRR at 50 Hz, 52 dB range, input-referred", "dB", 70.0, None, None),
     ("vref_v", "VREF", "V", 0.582, 0.618, None),
     ("step_mv_1v80_27c", "Trim step at the kept code, 1.8 V, 27 C", "mV", None, None, None),
-    ("bias_ua", "Beta-multiplier current", "uA", None, None, None),
+    ("bias_drop_mv", "Drop across R_B, which the beta multiplier's current makes", "mV", None, None, None),
     ("supply_ua", "Supply current of the amplifier, bias and reference buffer", "uA", None, None, None),
 ]
 POINTS = ["1v80_27c", "1v62_0c", "1v98_0c", "1v62_70c", "1v98_70c"]
@@ -129,8 +129,8 @@ def document(runs, rows, source, plot_name):
         "",
         f"The montecarlo bench ran {len(runs)} fixed-seed mismatch samples at tt (1.8 V, 27 C), the first ten of "
         f"them the draw that the sign-off's rows use. The record comes from {source}. "
-        "The input stage, the ota, the gain divider and the trim DAC are their extractions, and the bias is its "
-        "schematic. Each sample was trimmed at 1.8 V and 27 C as production does, kept its code, and was then read "
+        "Every drawn leaf that the amplifier holds is its extraction: the input stage, the ota, the gain divider, the "
+        "trim DAC and the bias. Each sample was trimmed at 1.8 V and 27 C as production does, kept its code, and was then read "
         "in both ranges at the trim point and at the four corners of supply and temperature. Every figure here is "
         "from that run of the transistor-level circuit.",
         "",
