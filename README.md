@@ -99,14 +99,14 @@ CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 | Folder | Contents |
 |---|---|
 | `design/` | one SPICE subcircuit per block, `rovelle_<block>.sp`, with estimated wire loads written by `tools/wire_loads.py` in every block that is not drawn |
-| `layout/` | one gdstk script per drawn leaf (`rovelle_ia_core.py`, `rovelle_ota.py`, `rovelle_gain_div.py`, `rovelle_trim_dac.py`, each writing `build/gds/<leaf>.gds`) and `devices.py`, the drawing functions that they share (fingered MOS strip, resistor segments, MIM capacitor, taps, via stacks, rows of devices beside metal3 trunks) |
+| `layout/` | one gdstk script per drawn leaf (`rovelle_ia_core.py`, `rovelle_ota.py`, `rovelle_gain_div.py`, `rovelle_trim_dac.py`, `rovelle_bias.py`, `rovelle_biquad_sc.py`, `rovelle_phase_buf.py`, each writing `build/gds/<leaf>.gds`) and `devices.py`, the drawing functions that they share (fingered MOS strip, resistor segments, MIM capacitor, an array of unit MIMs over shielded metal2 lines, the kit's fixed pnp cell read from the kit's GDS in an array, taps, via stacks, rows of devices beside metal3 trunks) |
 | `rtl/` | `rovelle_clkgen.sv` |
 | `model/` | `rovelle_channel.sv`, the real-number model of the channel, its testbench, `rovelle_model.py` (block simulations that write its parameter file, and runs in Icarus), the long records and the model's datasheet plots |
 | `flow/` | the OpenROAD flow configuration of the clock logic and `run.py`, which runs it and times the routed block |
 | `benches/` | ngspice decks, the amplifier fixture `ia_fixture.sp` that the amplifier benches include, the command benches that trim each part first, the model and agreement benches, and the logic testbenches with their runner |
 | `trim/` | `rovelle_trim.py`, the production trim procedure, and `model_part.py`, a part on the model for its tests |
 | `tools/` | `gmid.py` (gm/ID tables from ngspice sweeps), `cells2spice.py` (synthesised logic as kit-cell SPICE), `wire_loads.py`, `crossings.py`, `montecarlo.py`, `plots.py`, `results.py` |
-| `signoff/` | `rovelle.toml` (the channel, kind models) and one configuration of kind analog for each drawn leaf (`rovelle_ia_core.toml`, `rovelle_ota.toml`, `rovelle_gain_div.toml`, `rovelle_trim_dac.toml`), each with its locked limits, the locked limits of the blocks not drawn yet, and the list of open items |
+| `signoff/` | `rovelle.toml` (the channel, kind models) and one configuration of kind analog for each drawn leaf (`rovelle_ia_core.toml`, `rovelle_ota.toml`, `rovelle_gain_div.toml`, `rovelle_trim_dac.toml`, `rovelle_bias.toml`, `rovelle_biquad_sc.toml`, `rovelle_phase_buf.toml`), each with its locked limits, the locked limits of the top, which is not assembled yet, and the list of open items |
 | `sim/`, `crossings/` | configurations for design runs outside CI |
 | `tests/` | pytest of our own Python, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design failures, crossings, Monte Carlo record |

@@ -145,6 +145,26 @@ The balancing ota, the gain divider and the trim DAC are drawn too, each by a sh
 
 Each leaf has its own configuration of kind analog (`signoff/rovelle_ota.toml`, `signoff/rovelle_gain_div.toml`, `signoff/rovelle_trim_dac.toml`): drc, lvs and pex, and one row on Magic's extraction of the leaf as written, with the other blocks as schematic. The channel's configuration simulates the same extractions with their parallel fingers merged. The ota and the divider hold the stability row, and the trim DAC the offset after trim over eight mismatch samples. In the CI run named under Electrical characteristics all three ended in SIGNOFF PASS: the stability row read 65.07 deg worst (ss_1v62_0c) with the ota extracted and with the divider extracted, and the offset after trim 0.227 mV worst (tt, 0 C, 1.98 V) with the trim DAC extracted.
 
+## Drawn bias, biquad capacitors and switches, and phase buffer
+
+The last three analog leaves are drawn the same way: the bias with its bandgap core and power-down devices (`layout/rovelle_bias.py`), the biquad's capacitors and switches, which are a leaf of their own, rovelle_biquad_sc, under rovelle_biquad with its two integrator otas (`layout/rovelle_biquad_sc.py`), and the phase buffer with its PD gate (`layout/rovelle_phase_buf.py`). Each schematic carries the fingers and resistor segments that its layout draws, and none carries estimated wire loads. Sizes and areas are the lvs figures of each leaf's own configuration in the CI run named under Electrical characteristics.
+
+| Leaf | Size (um) | Area (um2) | Matching |
+|---|---|---|---|
+| rovelle_bias | 250.5 x 470.8 | 117,930 | beta-multiplier pair as nine blocks of sixteen fingers (W = 8, L = 2), the unit device in the centre on an n-well at VDD and the K = 8 device's eight blocks around it on n-wells at their common source; the multiplier's NMOS diode and its copy at the two ends of one strip with the twelve VBP-branch sinks between them; VBP's twelve units on one strip beside the VBPC diode; the bandgap sources in drain-sharing pairs ordered O A B A B B A B A O, so both core branches and the output share the strip's centre; the core amplifier's pair ABBA and its load D L L D; R2's halves interleaved segment by segment, R1, R_OUT, R_B, R_CA, R_C and R_P in straight 0.36 um segments with dummies; the 1:24 pnp array as 5 x 5 of the kit's fixed cell, read from the kit's GDS at build time, Q1 in the centre; the VREF and compensation MIMs |
+| rovelle_biquad_sc | 113.4 x 160.3 | 18,178 | 38 unit and fractional MIMs in five rows of eight inside a ring of 30 dummies; every slot's image through the array's centre holds the same capacitor, so both integrating capacitors have their centre there, and the four switched units and the two fractions sit in the middle pairs beside it; bottom plates on the driven nodes; each summing node's metal2 lines and trunk lie only beside its own integrator's output, its top-plate node and VSS shields; the twelve transmission gates in an nfet and a pfet row below |
+| rovelle_phase_buf | 76.8 x 90.0 | 6,920 | the clock NOR and five chains in two pairs of rows; each line driver beside its complement with the same sizes and the same route to its trunk |
+
+![Layout of the bias and bandgap core](img/bias_layout.png)
+
+![Layout of the biquad's capacitors and switches](img/biquad_sc_layout.png)
+
+![Layout of the phase buffer](img/phase_buf_layout.png)
+
+Each res_high_po of the bias is a chain of equal straight segments 0.36 um wide (R_B 2, R_CA 4, R_C 2, R_P 2, R1 2, each R2 half 12, R_OUT 12), and each segment's l is set so that the chain keeps the value of the one resistor it replaces at tt, since every segment adds a head of about 702 Ohm. The multiplier pair, whose former single 128 um fingers no layout could hold, is sixteen fingers of 8 um a block; with these fingers and segments the schematic's IA gain at tt read 40.0102 dB against 40.0100 dB before (ia_ac bench, `signoff sim`, schematic bias).
+
+Each leaf has its configuration of kind analog (`signoff/rovelle_bias.toml`, `signoff/rovelle_biquad_sc.toml`, `signoff/rovelle_phase_buf.toml`): drc, lvs and pex, and its row on Magic's extraction as written, with the other blocks as schematic. In the CI run named under Electrical characteristics: the bias's startup row read 23.0 us worst (ss_1v62_0c, at most 100); the biquad leaf's filter_corner_1k row read 981.2 to 984.8 Hz (950 to 1050); the phase buffer's filter_corner_1k row read 1000.3 to 1003.1 Hz (950 to 1050). The channel's configuration simulates the same extractions with parallel fingers and pnp units merged and the dummies left out, and the stability bench cuts the bandgap loop from the bias's merged extraction.
+
 ## Channel model
 
 `model/rovelle_channel.sv` models the channel in real-number SystemVerilog. It holds its own instance of the clock logic, so its biquad runs on the same phases as the circuit and its corner follows the clock division.
@@ -247,20 +267,20 @@ The plot run (`make plots`, tt, 1.8 V, 27 C, run before the ota, divider and tri
 
 ### Spread over parts
 
-`make montecarlo` trims 100 fixed-seed mismatch samples at tt and reads each in both ranges and at the four corners of supply and temperature, with the drawn amplifier leaves extracted and the bias schematic (`doc/montecarlo.md`, run at commit b801d69). Its first ten samples are the draw that the sign-off's rows use.
+`make montecarlo` trims 100 fixed-seed mismatch samples at tt and reads each in both ranges and at the four corners of supply and temperature, with the input stage, the ota, the gain divider, the trim DAC and the bias extracted (`doc/montecarlo.md`, run at commit cedd59c, whose design equals that of the CI run named above). Its first ten samples are the draw that the sign-off's rows use.
 
 | Parameter | Conditions | Mean | Sigma | Range of 100 | Unit |
 |---|---|---|---|---|---|
-| IA gain, 40 dB range | 500 Hz, trimmed, 1.8 V, 27 C | 40.03 | 0.053 | 39.88 to 40.15 | dB |
-| IA gain, 52 dB range | as above | 52.06 | 0.061 | 51.88 to 52.19 | dB |
-| Offset before trim | 52 dB range, 1.8 V, 27 C | -0.03 | 0.74 | -1.82 to +1.79 | mV |
-| Offset after trim | trimmed at 1.8 V, 27 C, read at 1.62 and 1.98 V and at 0 and 70 C | 0.00 | 0.12 | -0.25 to +0.25 | mV |
-| CMRR | 50 Hz, 52 dB range | 104.0 | 9.3 | 90.3 to 132 (39 below the stretch 100) | dB |
-| PSRR, input-referred | 50 Hz, 52 dB range | 106.7 | 8.6 | 93.4 to 141 | dB |
-| VREF | 1.8 V, 27 C | 0.5994 | 0.0094 | 0.567 to 0.621 (4 outside +/- 3%) | V |
-| Trim step | at the kept code, 1.8 V, 27 C | 0.412 | 0.026 | 0.313 to 0.499 | mV |
+| IA gain, 40 dB range | 500 Hz, trimmed, 1.8 V, 27 C | 40.04 | 0.056 | 39.85 to 40.15 | dB |
+| IA gain, 52 dB range | as above | 52.06 | 0.066 | 51.88 to 52.23 | dB |
+| Offset before trim | 52 dB range, 1.8 V, 27 C | 0.13 | 0.83 | -2.03 to +2.08 | mV |
+| Offset after trim | trimmed at 1.8 V, 27 C, read at 1.62 and 1.98 V and at 0 and 70 C | 0.00 | 0.12 to 0.14 | -0.25 to +0.27 | mV |
+| CMRR | 50 Hz, 52 dB range | 105.0 | 8.7 | 90.7 to 126 (29 below the stretch 100) | dB |
+| PSRR, input-referred | 50 Hz, 52 dB range | 105.6 | 8.7 | 90.6 to 136 | dB |
+| VREF | 1.8 V, 27 C | 0.6007 | 0.0091 | 0.580 to 0.620 (5 outside +/- 3%) | V |
+| Trim step | at the kept code, 1.8 V, 27 C | 0.418 | 0.032 | 0.322 to 0.520 | mV |
 
-The gain's sigma is the gain_sigma row's figure over a larger draw. The sign-off's ten samples read 0.062 dB in the 40 dB range (row gain_sigma, the clean-clone `.ci/run` of commit b801d69).
+The gain's sigma is the gain_sigma row's figure over a larger draw. Against the record of commit b801d69, with the bias as schematic, the gain sigmas moved from 0.053 and 0.061 dB to 0.056 and 0.066 dB and the offset before trim from 0.74 to 0.83 mV: the drawn bias has other device names and counts, so the seeds give each device another draw, and the two records are different draws rather than a paired comparison.
 
 ## Typical performance
 
@@ -286,8 +306,8 @@ Biquad magnitude from its block transient at six tones in the 1 kHz band, driven
 
 - The 100 dB CMRR stretch figure is missed on 5 of the 10 mismatch samples at tt with the amplifier leaves extracted (91.3 dB worst, sign-off run above) and on 39 of the 100 samples of the Monte Carlo record (90.3 dB worst); the 85 dB limit is met on all of them. The fast, hot corner has the least headroom in the input stack: before the stage was drawn, `signoff sim` of the cmrr bench at ff_1v98_70c read 93.6 dB worst of ten samples on the schematic. That corner has not been run on the extraction, since the specification holds CMRR at the typical corner.
 - PSRR under mismatch has little margin at the process skew fs, 1.98 V, 70 C, outside the sign-off corners: 70.07 dB on the worst of ten trimmed samples against the limit of 70 dB, and 81.2 dB or more at the other three skews (`make crossings` of commit f83773b, amplifier leaves extracted, bias schematic). It read 89.7 dB or more there before the tails went to 10 uA. The likely cause, which no run has separated yet, is that a supply ripple on the bias current now meets 2.5 times the former drop on R1, which the tails' mismatch makes differential. The skew sf, 1.62 V, 0 C, which missed before, reads 81.2 dB now that VBPC comes from a branch of its own.
-- VREF spreads with a sigma of 1.6% under mismatch (0.567 to 0.621 V over the 100 samples of the Monte Carlo record), so 4 of 100 parts fall outside the +/- 3% of the pin table. It is listed in `signoff/pending`.
-- The offset before trim has a sigma of 0.73 to 0.77 mV in the Monte Carlo record, because the tails' mismatch meets a 62 mV drop on each half of R1. It stays well inside the trim range of +/- 6.4 mV.
+- VREF spreads with a sigma of 1.5% under mismatch (0.580 to 0.620 V over the 100 samples of the Monte Carlo record, bias extracted), so 5 of 100 parts fall outside the +/- 3% of the pin table. It is listed in `signoff/pending`.
+- The offset before trim has a sigma of 0.81 to 0.86 mV in the Monte Carlo record, because the tails' mismatch meets a 62 mV drop on each half of R1. It stays well inside the trim range of +/- 6.4 mV.
 - The model does not model the wake-up from power-down.
 - The gain rows read the channel in the period that starts 1 ms after power-up, as the specification sets. At tt in the 40 dB range that period still holds the biquad's start-up transient and reads 0.05 dB above the gain of every later period (scratch runs of the channel deck).
 - An offset of about 9.5 mV on the bandgap core's amplifier moves VREF by up to 7.0% (ff_1v98_70c, startup_offset bench on the schematic). The core starts at every corner with either sign.

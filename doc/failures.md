@@ -124,8 +124,10 @@ Each entry is a failure met while building the channel, with its cause and the f
 ## Drawing the bias, the biquad's capacitors and switches, and the phase buffer
 
 - Failed: the first DRC of the drawn biquad capacitors and switches (`signoff run signoff/rovelle_biquad_sc.toml`) found 32 violations of capm.2b_a (metal3 within 1.2 um of a bottom plate) and 96 of capm.11 (metal3 within 1.34 um of a MIM). Cause: the metal3 piece under each unit's top-plate post ended 1.08 um below the plate, and the next row's metal3 started 1.2 um above the row below. Fix: the first metal2 line of a row sits 3.5 um under its plates (1.98 um from the piece to the plate) and rows are 1.0 um further apart; drc and lvs then passed.
+- Failed: with the biquad's capacitors and switches first drawn, the biquad's block transient at tt read Q = 0.741 and a gain at 500 Hz of -0.108 dB, against 0.707 and -0.265 dB with the same leaf as schematic and everything else alike (`signoff sim` of the biquad bench on two scratch configurations that differ only in that leaf), and the model's fit lost 3% of a_input and gained 2% of a_couple. Cause: the metal2 lines under each row of units ran the first integrator's nets beside the second's, so Magic's extraction held 21 fF from INT1 to SUM2 and 19 fF from OUT to SUM1, each a fifth of a unit, coupled straight into a summing node, and the trunks put SUM1 beside SUM2 (17 fF). Fix: an order for the lines and the trunks, in which each summing node lies only beside its own integrator's output, its top-plate node and quiet nets, with VSS shields between the two integrators' nets and the driven bottom plates. The couplings fell to 2.3, 3.1 and 6.4 fF, and the same bench read Q = 0.711 and -0.264 dB; the model's corner moved from 999.6 to 987.7 Hz at tt, because every unit also carries 5 to 8 fF of fringe between its plates.
 - Failed: the first extraction of the drawn bias did not match its schematic: VDD and VREF_RAW were shorted. Cause: the shared MIM drawing in `layout/devices.py` laid the two metal2 bands of every MIM on the same two rows, which was harmless with one MIM a block (ota, divider) and joined the VREF capacitor's top plate to the compensation capacitor's with two. Fix: each MIM has two bands of its own; the ota's and the divider's layouts, with one MIM each, draw the same bands as before. `tests/test_layout.py` checks that two MIMs get four band rows.
 - Moved, not mended (fault): with the bias extracted, the fault `startup_branch_cut` (the start-up pull-up's source on an open net, in the layout and the schematic alike) no longer fails the startup row: the multiplier leaves its zero-current state during both supply ramps even with the branch cut, in 23.6, 35.0 and 12.6 us at tt, ss_1v62_0c and ff_1v98_70c (`signoff sim signoff/rovelle_bias.toml startup` on the patched copy). The release from power-down starts from gates that PD held at the rails and does not start without the branch: t_wake_us read 300 (the end of the run) at tt and ss_1v62_0c and 178 to 179 us at ff_1v98_70c. The fault is therefore declared on the wake_up row of the same bench, which runs at every corner with the same limit. Why the ramps start the drawn bias and did not start the schematic was not separated; the likely path is the ramp's coupling through the capacitance of the 144 pair fingers and the extracted wiring.
 - Slower (measured before the layout keys went in): a 1 ms slice of the 150 Hz channel run (1.8 V, 52 dB range, tt, one thread) took 202 s with every leaf extracted against 148 s with the bias, biquad and phase buffer as schematics, run side by side on this machine. Swapping one leaf back to its schematic at a time read 170 s (bias schematic), 209 s (biquad capacitors schematic) and 205 s (phase buffer schematic), so the bias's extraction held most of it. Its merged netlist still held 25 separate pnp units, and 7 transistors and 14 resistors with every pin on one net (the dummies that end its strips and arrays; the biquad's capacitor array had 32 such MIMs). Fix: `tools/merge_fingers.py` joins parallel units of a kit bipolar cell into one instance with m and mult (as the schematic writes Q2), and leaves out transistors with all four pins on one net, resistors with both ends and the body on one net and MIMs with both plates on one net, which carry no current and no charge. The slice then took 175.5 s against 142.1 s (1.24 times), and 266.7 s against 214.4 s in a second pair under more load (1.24 times); the model bench's figures at tt did not move in their fifth digit. Not mended further: the remaining quarter was not separated (the bias's 48 resistor segments, each with its head, and its wiring capacitance are the candidates).
 - Larger than needed (first draw): the first drawn bias measured 413.7 by 444.6 um (183,940 um2), because its eighteen VBT fingers at L = 16 sat in one strip beside the power-down switches and set the width of the whole block. Fix: VBT in three rows of six, and the bandgap sources and the amplifier load in rows of their own: 250.5 by 470.8 um (117,930 um2), drc and lvs passed again.
 - Stale (test patch): `tests/faults/ia_core_r1_contact.patch` still carried the context of the input stage's R2 layout from before the gain rework, and signoff applied it with a fuzz of one line. Its context is written again from the present script; its change is the same.
+- Missed (open, attempt 1): in the clean-clone `.ci/run` of commit 2842952, with every leaf extracted, the model_agreement row read 0.120, 0.241 and 0.226 dB at tt, ss_1v62_0c and ff_1v98_70c against at most 0.2 dB; every other row was met, every fault caught and every leaf configuration passed. The transistors did not move (gain_40 39.69 to 39.90 dB against 39.70 to 39.92 before); the model did (39.45 dB against 39.69 at ss_1v62_0c in the 40 dB range). The model takes the biquad's charge ratios from a least-squares fit of the extracted leaf's block transient (10 kOhm source, ideal phase pulses), and that fit reads a_input at 0.976 of a_feedback at ss_1v62_0c and 0.990 at tt, where the schematic read 1.008; raising a_input to 0.04385 in the parameter file raises the model's gain at ss by 0.18 dB. The biquad bench's own block transient with the same source and phases reads the 500 Hz gain at -0.256 to -0.268 dB, as on the schematic, so the fit's four-ratio form, not the circuit, loses the gain. Refitting the same samples with the input read anywhere from 4.0 to 5.5 master cycles gives the same ratio, and adding the previous period's OUT as a fifth term gives 0.990 (its coefficient -0.0074). Cause not found. The row stays in `signoff/pending` with its figures.
