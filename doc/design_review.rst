@@ -154,19 +154,19 @@ The part of the plan that draws every leaf and adds power-down was reviewed agai
      - medium
      - Each leaf's own row is short (stability for the ota and the divider, offset after trim for the DAC) and runs on Magic's extraction as written; every extraction that the channel's rows simulate has its parallel fingers merged. The trim DAC unmerged in the channel's rows cost a quarter more CPU and took CI past its budget (``doc/failures.md``), so the channel keeps the merged DAC. A 1 ms slice of the 150 Hz channel run took 107 s of CPU with the three leaves as schematic and 115 s with them extracted (``signoff sim`` at tt).
      - CI's time, with each configuration's time.
-     - over the budget as measured on a slower machine: the clean-clone ``.ci/run`` of commit b801d69 passed every configuration in 5834 s on 8 cores and 371.5 CPU-minutes; configuration times 5611 s (channel), 378 s (ia_core), 316 s (ota), 223 s (gain_div), 951 s (trim_dac). The channel and agreement benches share each channel run, so the channel configuration simulates eight channel runs (six 1 kHz, the power-down cycle, 150 Hz) where it simulated fourteen. On that machine a 0.3 ms slice of the 1 kHz channel took 68.2 s of analysis with this bias and 91.3 s with the main line's (41.9 s on the machine of the main line's run). The main line's own clean-clone ``.ci/run`` of commit 35a8eaa, started on the same machine when this one ended, took 6391 s and 536.2 CPU-minutes (31,885 s user and 284 s system) and failed: its 150 Hz channel run had not finished after its bench's 90 minutes, so eeg_gain gave no value, and the four leaf configurations passed. It took 1575 to 1695 s for each of its 1 kHz channel runs, against 1243 to 1333 s here, and it simulates twelve of them (six for the gain rows and six again for the agreement bench). On the same machine this commit's CI thus took 31% less CPU than the main line's, which is itself a lower bound, since that run stopped its 150 Hz run at 5400 s. Scaled by the main line's 536.2 against its 148.6 CPU-minutes on the other machine, this run would take about 103 CPU-minutes there; that figure is an estimate, not a measurement. Earlier: the clean-clone ``.ci/run`` of commit e7b4aa3 took 294.6 CPU-minutes and 3633 s on 8 cores; the main line's clean-clone ``.ci/run`` of commit c0f44bd took 148.6 CPU-minutes and 2090 s on 8 cores; configuration times 1984 s (channel), 122 s (ia_core), 152 s (ota), 107 s (gain_div), 374 s (trim_dac)
+     - over the budget as measured on a slower machine: the clean-clone ``.ci/run`` of commit b88bff8, with every leaf extracted, took 6978 s on 8 cores and 449.8 CPU-minutes, with two diagnostic runs beside it for its first 30 minutes; the same design alone (commit 2842952) took 5064 s and 324.2 CPU-minutes. Configuration times 6722 s (channel), 141 s (bias), 535 s (biquad_sc), 284 s (gain_div), 337 s (ia_core), 407 s (ota), 513 s (phase_buf), 752 s (trim_dac). A 1 ms slice of the 150 Hz channel run took 1.24 times as long with every leaf extracted, measured before the layout keys went in (``doc/failures.md``). The run of commit b801d69 on the same machine took 371.5 CPU-minutes; the README gives the calibration against the machine of the 200 CPU-minute budget.
    * - 22
      - A 0.35 um res_high_po extracts as the fixed-width 0p35 device, 14% higher, silent in .noise and another class for LVS.
      - high
-     - The divider's sixteen units (each two straight halves of l = 50.85) and the ota's nulling resistor (two segments of l = 22.76) are 0.36 um wide, with l set for the same value at tt.
-     - lvs of each leaf's configuration; every row of ``signoff/rovelle.toml``; ``tests/test_layout.py`` refuses a drawn resistor under 0.36 um.
-     - met: lvs, drc and pex passed in each leaf's configuration (CI, commit c0f44bd), every res_high_po of the three leaves 0.36 um wide
+     - The divider's sixteen units (each two straight halves of l = 50.85) and the ota's nulling resistor (two segments of l = 22.76) are 0.36 um wide, with l set for the same value at tt. In the bias every res_high_po is a chain of straight 0.36 um segments (R_B 2, R_CA 4, R_C 2, R_P 2, R1 2, each R2 half 12, R_OUT 12) whose l keeps the chain's value at tt with a head of about 702 Ohm a segment; the schematic's IA gain at tt read 40.0102 dB with these segments and the pair's new fingers, against 40.0100 dB before (ia_ac bench, ``signoff sim``, schematic bias).
+     - lvs of each leaf's configuration; every row of ``signoff/rovelle.toml``; ``tests/test_layout.py`` refuses a drawn resistor under 0.36 um in every drawn leaf.
+     - met: lvs, drc and pex passed in each leaf's configuration, the bias's among them, every res_high_po of the seven leaves 0.36 um wide (CI, commit b88bff8)
    * - 23
      - The stability bench read the ota tail's vdsat by instance name, which an extraction renumbers.
      - medium
-     - The bench reads the tail's and the input pair's voltages from nodes and holds them against the largest vdsat that a schematic run read over the corners and skews (0.19 and 0.13 V).
-     - Row ``stability`` of ``signoff/rovelle_ota.toml``, ``signoff/rovelle_gain_div.toml`` and ``signoff/rovelle.toml``, all on the extracted ota.
-     - met: 65.07 deg worst in ``signoff/rovelle_ota.toml``, ``signoff/rovelle_gain_div.toml`` and ``signoff/rovelle.toml`` (CI, commit c0f44bd), each on the extracted ota
+     - The bench reads the tail's and the input pair's voltages from nodes and holds them against the largest vdsat that a schematic run read over the corners and skews (0.19 and 0.13 V). Once the bias is drawn, ``tools/break_loop.py`` cuts the bandgap loop from the bias's merged extraction, finding the drivers of core_gate by their gates (core_a and amp_mirror), since the extraction renumbers them; the Monte Carlo bench reads the multiplier as the drop across R_B instead of a device's current.
+     - Row ``stability`` of ``signoff/rovelle_ota.toml``, ``signoff/rovelle_gain_div.toml`` and ``signoff/rovelle.toml``, all on the extracted ota, the last with the loop cut from the drawn bias; tests of the cut by gates in ``tests/test_tools.py``.
+     - met: 62.74 deg worst in ``signoff/rovelle_ota.toml``, ``signoff/rovelle_gain_div.toml`` and ``signoff/rovelle.toml`` (CI, commit b88bff8), on the bandgap loop cut from the drawn bias's merged extraction, each on the extracted ota; ``make montecarlo`` ran its 100 samples on the drawn bias (commit cedd59c)
    * - 24
      - With PD high at tt and the master clock running, the clock logic's 13 flip-flops draw about 0.35 uA and the clock buffer 75 nA, and the start-up pull-up, which hangs from the multiplier's gate node that power-down takes to VDD, draws 0.5 to 6 uA.
      - high

@@ -22,62 +22,67 @@ Rovelle is a two-range biopotential input channel on SKY130 for a wearable ECG a
 ## Results
 
 <!-- RESULTS BEGIN -->
-The table below is the spec check that `signoff run signoff/rovelle.toml` (the sign-off step of CI) wrote in a `.ci/run` of commit b801d69 on a clean clone with an empty HOME (exit 0, 5611 s; SIGNOFF PASS). The View column, added by `tools/results.py` from each bench's cells in that run, says row by row which drawn leaves the bench simulated from their extractions (Magic's capacitance-only extraction, each set of parallel fingers merged by `tools/merge_fingers.py` into one instance of the finger with m and mult), or whether the row's bench simulates no circuit (the logic testbenches and the flow); blocks not drawn are simulated as schematics with estimated wire loads. The model rows run the model on parameters from block simulations at the same corner, in which the same leaves are extracted. signoff's own Status column says "on the schematic" for every row that simulates a circuit, because some block of each bench is simulated from its netlist.
+The table below is the spec check that `signoff run signoff/rovelle.toml` (the sign-off step of CI) wrote in a `.ci/run` of commit b88bff8 on a clean clone with an empty HOME (exit 0, 6722 s; SIGNOFF OPEN, with the model_agreement row in `signoff/pending`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| Input-referred noise 0.5-150 Hz, 52 dB range, amplifier with its bias, core extracted | at most 5 | 1.2024 | uVrms | ss_1v62_0c temp=70 | 1.095 | 1.2024 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Input-referred noise 0.5-150 Hz, 52 dB range, stretch | at most 3 | 1.2024 | uVrms | ss_1v62_0c temp=70 | 1.095 | 1.2024 | met on the schematic (stretch) | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Sampled and folded noise of the biquad, input-referred, 52 dB range, estimated from .noise | no limit | 0.73524 | uVrms | tt | 0.64941 | 0.84342 | measured on the schematic (stretch) | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| CMRR at 50 Hz at the amplifier output, 52 dB range, balanced source impedance, worst mismatch sample, core extracted | at least 85 | 91.279 | dB | tt sample 3 | 91.279 | 128.18 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| CMRR at 50 Hz, stretch | at least 100 | 91.279 | dB | tt sample 3 | 91.279 | 128.18 | missed on the schematic (stretch) | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Input-referred PSRR at 50 Hz, 52 dB range, transistors | at least 70 | 102.18 | dB | ss_1v62_0c temp=0 | 102.18 | 120.39 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Input-referred offset after trim, 52 dB range, over supply and temperature; each process corner trimmed once at 1.8 V and 27 C | at most 0.5 | 0.22686 | mV | ff_1v98_70c temp=0 vdd=1.98 sample 8 | 0.01741 | 0.22686 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Input-referred offset before trim, 52 dB range, reported | no limit | 0.83225 | mV | tt temp=0 vdd=1.62 sample 1 | -0.39314 | 0.97996 | measured on the schematic (stretch) | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Phase margin of every feedback amplifier in its own loop: balancing loop in both ranges, each biquad integrator, reference buffer | at least 45 | 65.216 | deg | ss_1v62_0c | 65.216 | 98.559 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Reference start-up after fast and slow supply ramps: time from the end of the ramp until VREF stays within 10% of 0.6 V and the bias current within 10% of its final value | at most 100 | 27.259 | us | ss_1v62_0c | 0 | 27.259 | met on the schematic | extracted: rovelle_ota; other blocks schematic |
-| Channel gain at 500 Hz, 1 kHz band, 40 dB range, whole circuit with its logic | at least 39.2, at most 40.2 | 39.92 | dB | ff_1v98_70c band_hz=1000 range_db=40 tone_hz=500 | 39.703 | 39.92 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Channel gain at 500 Hz, 1 kHz band, 52 dB range, whole circuit with its logic | at least 51.2, at most 52.2 | 51.94 | dB | ff_1v98_70c band_hz=1000 range_db=52 tone_hz=500 | 51.725 | 51.94 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Channel gain at 100 Hz, 150 Hz band, 52 dB range, whole circuit with its logic | at least 50.5, at most 51.8 | 51.257 | dB | tt band_hz=150 range_db=52 tone_hz=100 | 51.257 | 51.257 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Supply current with the logic running, both bands | at most 90 | 59.354 | uA | tt | 59.028 | 59.354 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Filter -3 dB corner, 150 Hz band, model from block simulations | at least 142.5, at most 157.5 | 149.66 | Hz | ss_1v62_0c | 149.66 | 149.86 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Filter -3 dB corner, 1 kHz band, model from block simulations | at least 950, at most 1050 | 997.92 | Hz | ss_1v62_0c | 997.92 | 999.58 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Model gain at 500 Hz, 1 kHz band, against the whole circuit on transistors, both ranges | at most 0.2 | 0.039475 | dB | ff_1v98_70c | 0.019557 | 0.039475 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Input-referred noise 0.5-150 Hz, 52 dB range, amplifier with its bias, core extracted | at most 5 | 1.2024 | uVrms | ss_1v62_0c temp=70 | 1.095 | 1.2024 | met | extracted: rovelle_bias, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Input-referred noise 0.5-150 Hz, 52 dB range, stretch | at most 3 | 1.2024 | uVrms | ss_1v62_0c temp=70 | 1.095 | 1.2024 | met (stretch) | extracted: rovelle_bias, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Sampled and folded noise of the biquad, input-referred, 52 dB range, estimated from .noise | no limit | 0.74679 | uVrms | tt | 0.66048 | 0.85623 | measured (stretch) | extracted: rovelle_bias, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| CMRR at 50 Hz at the amplifier output, 52 dB range, balanced source impedance, worst mismatch sample, core extracted | at least 85 | 91.669 | dB | tt sample 6 | 91.669 | 122.56 | met | extracted: rovelle_bias, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| CMRR at 50 Hz, stretch | at least 100 | 91.669 | dB | tt sample 6 | 91.669 | 122.56 | missed (stretch) | extracted: rovelle_bias, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Input-referred PSRR at 50 Hz, 52 dB range, transistors | at least 70 | 102.17 | dB | ss_1v62_0c temp=0 | 102.17 | 119.93 | met | extracted: rovelle_bias, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Input-referred offset after trim, 52 dB range, over supply and temperature; each process corner trimmed once at 1.8 V and 27 C | at most 0.5 | 0.19249 | mV | ff_1v98_70c temp=70 vdd=1.98 sample 2 | 0.00011369 | 0.19249 | met | extracted: rovelle_bias, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Input-referred offset before trim, 52 dB range, reported | no limit | -1.499 | mV | tt temp=0 vdd=1.62 sample 1 | -1.7003 | 1.2559 | measured (stretch) | extracted: rovelle_bias, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Phase margin of every feedback amplifier in its own loop: balancing loop in both ranges, each biquad integrator, reference buffer | at least 45 | 62.738 | deg | ss_1v62_0c | 62.738 | 98.559 | met | extracted: rovelle_bias, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Reference start-up after fast and slow supply ramps: time from the end of the ramp until VREF stays within 10% of 0.6 V and the bias current within 10% of its final value | at most 100 | 23.191 | us | ss_1v62_0c | 0 | 23.191 | met | extracted: rovelle_bias, rovelle_ota; other blocks schematic |
+| Channel gain at 500 Hz, 1 kHz band, 40 dB range, whole circuit with its logic | at least 39.2, at most 40.2 | 39.904 | dB | ff_1v98_70c band_hz=1000 range_db=40 tone_hz=500 | 39.693 | 39.904 | met | extracted: rovelle_bias, rovelle_biquad_sc, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_phase_buf, rovelle_trim_dac; other blocks schematic |
+| Channel gain at 500 Hz, 1 kHz band, 52 dB range, whole circuit with its logic | at least 51.2, at most 52.2 | 51.924 | dB | ff_1v98_70c band_hz=1000 range_db=52 tone_hz=500 | 51.716 | 51.924 | met | extracted: rovelle_bias, rovelle_biquad_sc, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_phase_buf, rovelle_trim_dac; other blocks schematic |
+| Channel gain at 100 Hz, 150 Hz band, 52 dB range, whole circuit with its logic | at least 50.5, at most 51.8 | 51.206 | dB | tt band_hz=150 range_db=52 tone_hz=100 | 51.206 | 51.206 | met | extracted: rovelle_bias, rovelle_biquad_sc, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_phase_buf, rovelle_trim_dac; other blocks schematic |
+| Supply current with the logic running, both bands | at most 90 | 65.924 | uA | tt | 65.67 | 65.924 | met on the schematic | extracted: rovelle_bias, rovelle_biquad_sc, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_phase_buf, rovelle_trim_dac; other blocks schematic |
+| Filter -3 dB corner, 150 Hz band, model from block simulations | at least 142.5, at most 157.5 | 147.77 | Hz | ff_1v98_70c | 147.77 | 148.49 | met | extracted: rovelle_bias, rovelle_biquad_sc, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_phase_buf, rovelle_trim_dac; other blocks schematic |
+| Filter -3 dB corner, 1 kHz band, model from block simulations | at least 950, at most 1050 | 985.62 | Hz | ff_1v98_70c | 985.62 | 990.09 | met | extracted: rovelle_bias, rovelle_biquad_sc, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_phase_buf, rovelle_trim_dac; other blocks schematic |
+| Model gain at 500 Hz, 1 kHz band, against the whole circuit on transistors, both ranges | at most 0.2 | 0.24055 | dB | ss_1v62_0c | 0.11973 | 0.24055 | missed | extracted: rovelle_bias, rovelle_biquad_sc, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_phase_buf, rovelle_trim_dac; other blocks schematic |
 | Failures of the self-checking logic testbench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | no circuit: logic or its flow |
 | Unknown outputs after reset, Icarus Verilog | at most 0 | 0 |  | tt | 0 | 0 | met | no circuit: logic or its flow |
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met | no circuit: logic or its flow |
 | Worst setup slack at the slow and fast corners with 5% derate | at least 0 | 664.55 | ns | tt | 664.55 | 664.55 | met | no circuit: logic or its flow |
 | Worst hold slack at the slow and fast corners with 5% derate | at least 0 | 0.1319 | ns | tt | 0.1319 | 0.1319 | met | no circuit: logic or its flow |
-| DC gain of the balancing loop, 52 dB range, from the stability bench's double injection at the ota output | at least 40 | 52.95 | dB | ff_1v98_70c | 52.95 | 56.764 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Reference start-up with a worst-case offset of each sign on the bandgap core's amplifier | at most 100 | 25.28 | us | ss_1v62_0c | 0 | 25.28 | met on the schematic | extracted: rovelle_ota; other blocks schematic |
-| Spread of the amplifier's 500 Hz gain, 40 dB range, over ten fixed-seed mismatch samples at mid-scale trim | at most 0.1 | 0.06211 | dB | tt, sigma of 10 samples | 0.06211 | 0.06211 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Supply current with PD high and the master clock running, logic included, from a transient after settling | at most 0.1 | 0.0048147 | uA | tt | 0.0048147 | 0.0048147 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Supply current with PD high and the master clock running, logic included, fast and hot | at most 1 | 0.42074 | uA | ff_1v98_70c | 0.42074 | 0.42074 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| From PD low until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, with a bandgap amplifier offset of each sign | at most 100 | 29.77 | us | ss_1v62_0c | 8.7549 | 29.77 | met on the schematic | extracted: rovelle_ota; other blocks schematic |
-| Channel gain at 500 Hz, 1 kHz band, 40 dB range, after a 200 us power-down less the gain before it | at least -0.05, at most 0.05 | 0.00098058 | dB | tt band_hz=1000 pd_cycle=1 range_db=40 tone_hz=500 | 0.00098058 | 0.00098058 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| CMRR at 50 Hz of a part with a planted +3 mV input offset, trimmed first | at least 85 | 104.81 | dB | tt | 104.81 | 104.81 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Offset after trim of a part with a planted +5 mV input offset, trimmed at 1.8 V and 27 C, read over supply and temperature | at most 0.5 | 0.1446 | mV | tt temp=0 vdd=1.98 | 0.11689 | 0.1446 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Input-referred PSRR at 50 Hz, 52 dB range, worst of ten fixed-seed mismatch samples, each trimmed first | at least 70 | 100.18 | dB | tt sample 5 | 100.18 | 137.15 | met on the schematic | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Biquad Q from its block transient, 1 kHz band, recorded at every corner | no limit | 0.70792 |  | tt | 0.70468 | 0.70901 | measured on the schematic (stretch) | extracted: rovelle_ota; other blocks schematic |
-| Biquad gain at 500 Hz from its block transient, 1 kHz band, recorded at every corner | no limit | -0.26348 | dB | tt | -0.276 | -0.2584 | measured on the schematic (stretch) | extracted: rovelle_ota; other blocks schematic |
-| Amplifier recovery after a 1 ms differential step that rails OUT_IA either way, 40 dB range | no limit | 10.302 | us | tt | 8.5105 | 13.743 | measured on the schematic (stretch) | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
-| Amplifier gain at 500 Hz from the electrodes to OUT_IA, 52 dB range, small-signal | no limit | 52.038 | dB | tt | 51.947 | 52.158 | measured on the schematic (stretch) | extracted: rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| DC gain of the balancing loop, 52 dB range, from the stability bench's double injection at the ota output | at least 40 | 52.947 | dB | ff_1v98_70c | 52.947 | 56.767 | met | extracted: rovelle_bias, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Reference start-up with a worst-case offset of each sign on the bandgap core's amplifier | at most 100 | 25.068 | us | ss_1v62_0c | 0 | 25.068 | met | extracted: rovelle_bias, rovelle_ota; other blocks schematic |
+| Spread of the amplifier's 500 Hz gain, 40 dB range, over ten fixed-seed mismatch samples at mid-scale trim | at most 0.1 | 0.059773 | dB | tt, sigma of 10 samples | 0.059773 | 0.059773 | met | extracted: rovelle_bias, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Supply current with PD high and the master clock running, logic included, from a transient after settling | at most 0.1 | 0.0047376 | uA | tt | 0.0047376 | 0.0047376 | met on the schematic | extracted: rovelle_bias, rovelle_biquad_sc, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_phase_buf, rovelle_trim_dac; other blocks schematic |
+| Supply current with PD high and the master clock running, logic included, fast and hot | at most 1 | 0.42003 | uA | ff_1v98_70c | 0.42003 | 0.42003 | met on the schematic | extracted: rovelle_bias, rovelle_biquad_sc, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_phase_buf, rovelle_trim_dac; other blocks schematic |
+| From PD low until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, with a bandgap amplifier offset of each sign | at most 100 | 28.715 | us | tt | 8.6929 | 28.715 | met | extracted: rovelle_bias, rovelle_ota; other blocks schematic |
+| Channel gain at 500 Hz, 1 kHz band, 40 dB range, after a 200 us power-down less the gain before it | at least -0.05, at most 0.05 | 0.0048811 | dB | tt band_hz=1000 pd_cycle=1 range_db=40 tone_hz=500 | 0.0048811 | 0.0048811 | met | extracted: rovelle_bias, rovelle_biquad_sc, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_phase_buf, rovelle_trim_dac; other blocks schematic |
+| CMRR at 50 Hz of a part with a planted +3 mV input offset, trimmed first | at least 85 | 104.81 | dB | tt | 104.81 | 104.81 | met | extracted: rovelle_bias, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Offset after trim of a part with a planted +5 mV input offset, trimmed at 1.8 V and 27 C, read over supply and temperature | at most 0.5 | 0.14437 | mV | tt temp=0 vdd=1.98 | 0.11651 | 0.14437 | met | extracted: rovelle_bias, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Input-referred PSRR at 50 Hz, 52 dB range, worst of ten fixed-seed mismatch samples, each trimmed first | at least 70 | 93.065 | dB | tt sample 6 | 93.065 | 122.39 | met | extracted: rovelle_bias, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Biquad Q from its block transient, 1 kHz band, recorded at every corner | no limit | 0.71146 |  | tt | 0.7094 | 0.71373 | measured (stretch) | extracted: rovelle_bias, rovelle_biquad_sc, rovelle_ota, rovelle_phase_buf; other blocks schematic |
+| Biquad gain at 500 Hz from its block transient, 1 kHz band, recorded at every corner | no limit | -0.26355 | dB | tt | -0.26756 | -0.25575 | measured (stretch) | extracted: rovelle_bias, rovelle_biquad_sc, rovelle_ota, rovelle_phase_buf; other blocks schematic |
+| Amplifier recovery after a 1 ms differential step that rails OUT_IA either way, 40 dB range | no limit | 10.33 | us | tt | 8.5114 | 13.741 | measured (stretch) | extracted: rovelle_bias, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
+| Amplifier gain at 500 Hz from the electrodes to OUT_IA, 52 dB range, small-signal | no limit | 52.038 | dB | tt | 51.948 | 52.157 | measured (stretch) | extracted: rovelle_bias, rovelle_gain_div, rovelle_ia_core, rovelle_ota, rovelle_trim_dac; other blocks schematic |
 <!-- RESULTS END -->
 
 In the same run every drawn leaf's own configuration ended in SIGNOFF PASS, each with drc, lvs and pex passed and its row met at tt, ss_1v62_0c and ff_1v98_70c on Magic's extraction of the leaf as written (unmerged), the other blocks as schematic:
 
 | Configuration | Row | Worst | Limit | Area (um2) | Time (s) |
 |---|---|---|---|---|---|
-| `signoff/rovelle_ia_core.toml` | noise | 1.202 uVrms (ss_1v62_0c, 70 C) | at most 5 | 80,408 | 378 |
-| `signoff/rovelle_ota.toml` | stability | 65.22 deg (ss_1v62_0c) | at least 45 | 12,686 | 316 |
-| `signoff/rovelle_gain_div.toml` | stability | 65.22 deg (ss_1v62_0c) | at least 45 | 5,869 | 223 |
-| `signoff/rovelle_trim_dac.toml` | offset_trimmed, 8 mismatch samples | 0.278 mV (tt, 70 C, 1.98 V, sample 8) | at most 0.5 | 28,913 | 951 |
+| `signoff/rovelle_ia_core.toml` | noise | 1.202 uVrms (ss_1v62_0c, 70 C) | at most 5 | 80,408 | 337 |
+| `signoff/rovelle_ota.toml` | stability | 62.74 deg (ss_1v62_0c) | at least 45 | 12,686 | 407 |
+| `signoff/rovelle_gain_div.toml` | stability | 62.74 deg (ss_1v62_0c) | at least 45 | 5,869 | 284 |
+| `signoff/rovelle_trim_dac.toml` | offset_trimmed, 8 mismatch samples | 0.189 mV (tt, 70 C, 1.62 V, sample 5) | at most 0.5 | 28,913 | 752 |
+| `signoff/rovelle_bias.toml` | startup | 22.97 us (ss_1v62_0c) | at most 100 | 117,930 | 141 |
+| `signoff/rovelle_biquad_sc.toml` | filter_corner_1k | 981.2 to 984.8 Hz | 950 to 1050 | 18,178 | 535 |
+| `signoff/rovelle_phase_buf.toml` | filter_corner_1k | 1000.3 to 1003.1 Hz | 950 to 1050 | 6,920 | 513 |
 
-The input stage's configuration caught its fault `ia_core_r1_contact` (one R1 contact on the other half's net) by lvs. The channel configuration caught its four faults: `startup_branch_cut` (spec:startup), `couple_unit_wide` (a coupling capacitor of the biquad at twice its width, spec:filter_corner_1k), `pd_kick_uncut` (the start-up pull-up left hanging from the multiplier's gate node, spec:pd_current) and `ph2_early` (ph2 rising one master cycle early, spec:logic_bench). The channel runs printed VREF's error at the biquad's sampling instants: 0.023 to 0.033 mV over the three corners in both ranges of the 1 kHz band, and 0.022 mV in the 150 Hz band at tt. The model bench read the trim step at mid-scale as 0.407 mV (ss_1v62_0c), 0.405 mV (tt) and 0.399 mV (ff_1v98_70c). `signoff/pending` lists the blocks not drawn yet (bias, biquad_sc, phase_buf and the top) and VREF's spread under mismatch, which the Monte Carlo record found (`doc/montecarlo.md`).
+The stability rows of the ota's and the divider's configurations now read their worst margin on the bandgap loop, which the bench cuts from the drawn bias's extraction (62.74 deg; 65.22 deg before, on the schematic bias).
 
-This work adds the PD pin and makes the gain hold on every part. Against the previous sign-off (the clean-clone `.ci/run` of commit c0f44bd) these figures moved: the supply current from 37.3 to 59.35 (150 Hz band) and 59.03 (1 kHz band) uA, of which 10 uA is the input tails (now 10 uA each) and about 12 uA the bias's VBP branch (twelve tail units instead of one, drawn in the netlist as one kit instance with m and mult); noise 1.321 to 1.202 uVrms worst; CMRR 97.8 to 91.3 dB worst (5 of 10 samples below the 100 dB stretch figure, against 3); PSRR 103.1 to 102.2 dB worst and, under mismatch, 97.4 to 100.2 dB; offset before trim from -1.24..+0.90 to -0.39..+0.98 mV and after trim 0.231 to 0.227 mV worst; start-up 10.1 to 27.3 us worst and with a core amplifier offset 13.5 to 25.3 us (ss_1v62_0c, where the larger VBP and VBN loads are charged by the same start-up branch); the trim step at mid-scale from 0.410..0.412 to 0.399..0.407 mV; channel gains 39.72..39.91 to 39.70..39.92 dB and 51.74..51.93 to 51.73..51.94 dB. The sampled figures (CMRR, PSRR under mismatch, the offsets) moved with the mismatch draw as well as with the circuit, because the bias's parallel units, now one instance each, draw their mismatch once per instance. The new rows read: gain_sigma 0.062 dB (at most 0.1), pd_current 0.0048 uA at tt (at most 0.1) and 0.42 uA at ff_1v98_70c (at most 1), wake_up 29.8 us worst (ss_1v62_0c, at most 100) and gain_pd_cycle +0.0010 dB (within 0.05). At the ten samples' headroom corner, ss_1v62_0c, the input tails' cascode keeps 0.18 V from drain to source against a vdsat of 0.12 V (0.25 V before), from an operating point of the ia_ac bench on the schematic at the design of commit e7b4aa3, before the bias's units were merged.
+The input stage's configuration caught its fault `ia_core_r1_contact` (one R1 contact on the other half's net) by lvs. The channel configuration caught its four faults: `startup_branch_cut` (the start-up pull-up's source on an open net, drawn and in the schematic alike; now spec:wake_up, because with the bias extracted the multiplier starts during both supply ramps even without the branch, see `doc/failures.md`), `couple_unit_wide` (a dummy slot of the biquad's array drawn as a second coupling unit, spec:filter_corner_1k), `pd_kick_uncut` (the start-up pull-up left hanging from the multiplier's gate node, drawn and in the schematic alike, spec:pd_current) and `ph2_early` (ph2 rising one master cycle early, spec:logic_bench). The faults on the bias and the biquad patch their layout scripts and rebuild the merged extraction.
 
-The CI run took 5834 s (97.2 minutes) on an 8-core machine and 371.5 CPU-minutes (22,038 s user and 252 s system). The channel's configuration took 5611 s, most of it the 150 Hz channel run on a core of its own (5006 s), and the four leaf configurations 1868 s one after another beside it (378 s ia_core, 316 s ota, 223 s gain_div, 951 s trim_dac). The channel and agreement benches now share each channel run of a sign-off run, so the configuration simulated eight channel runs where it used to simulate fourteen: the six 1 kHz runs (1243 to 1333 s each), the power-down cycle (2125 s) and the 150 Hz run, 247 CPU-minutes in all. As measured, that is over the budget of 200 CPU-minutes. The machine is slower than the one on which the main line's clean-clone run of commit c0f44bd took 148.6 CPU-minutes: a 0.3 ms slice of the 1 kHz channel deck at tt with the main line's bias put in it took 91.3 s of analysis here with two other runs beside it, against 41.9 s there, and the same slice took 68.2 s with this commit's bias (scratch runs of the deck that this CI wrote, outside the repository). Beside eight other runs, as in CI, the same deck runs slower again: the slice with the bias of commit e7b4aa3 took 194.7 s with eight runs beside it and 111.8 s with two. The main line's own clean-clone `.ci/run` of commit 35a8eaa, started on the same machine when this one ended, took 6391 s and 536.2 CPU-minutes (31,885 s user and 284 s system) and failed: its 150 Hz channel run had not finished after its bench's 90 minutes, so eeg_gain gave no value, and the four leaf configurations passed. It took 1575 to 1695 s for each of its 1 kHz channel runs, against 1243 to 1333 s here, and it simulates twelve of them (six for the gain rows and six again for the agreement bench). On the same machine this commit's CI thus took 31% less CPU than the main line's, which is itself a lower bound, since that run stopped its 150 Hz run at 5400 s. Scaled by the main line's 536.2 against its 148.6 CPU-minutes on the other machine, this run would take about 103 CPU-minutes there; that figure is an estimate, not a measurement.
+Every analog leaf is now drawn and every row of `signoff/rovelle.toml` simulates every leaf from its merged extraction; only the top keeps estimated wire loads. One row is not met and is listed in `signoff/pending`: model_agreement read 0.120, 0.241 and 0.226 dB at tt, ss_1v62_0c and ff_1v98_70c (at most 0.2). The transistor channel did not move (gain_40 39.69 to 39.90 dB against 39.70 to 39.92 dB with the bias, biquad and phase buffer as schematics in the clean-clone run of commit b801d69), but the model's biquad ratios, fitted to the extracted biquad leaf's block transient, read a_input 2.4% below a_feedback at ss_1v62_0c, which lowers the model's gain; two attempts at the cause are in `doc/failures.md`. Other figures that moved against commit b801d69: the filter corners from 997.9..999.6 to 985.6..990.1 Hz (1 kHz band) and from 149.7..149.9 to 147.8..148.5 Hz (150 Hz band), because every MIM unit carries 5 to 8 fF of fringe between its plates; eeg_gain from 51.26 to 51.21 dB; CMRR 91.3 to 91.7 dB worst; PSRR under mismatch 100.2 to 93.1 dB worst; gain_sigma 0.062 to 0.060 dB; the phase margin 65.2 to 62.7 deg worst; start-up 27.3 to 23.2 us worst; the supply current with the logic running from 59.0..59.4 to 65.7..65.9 uA (at most 90; the cause of the 6.5 uA was not separated); VREF's error at the biquad's sampling instants from 0.022..0.033 to 0.022..0.110 mV. The sampled figures also moved with the mismatch draw, since the drawn bias has other devices. `signoff/pending` also lists the top, not assembled yet, and VREF's spread under mismatch (`doc/montecarlo.md`, now with the bias extracted).
+
+The CI run of commit b88bff8 took 6978 s (116.3 minutes) on an 8-core machine and 449.8 CPU-minutes (26,743 s user and 246 s system), over the budget of 200 CPU-minutes as measured. The channel's configuration took 6722 s, most of it the 150 Hz channel run (5812 s), and the seven leaf configurations 3009 s one after another beside it (141 s bias, 535 s biquad_sc, 284 s gain_div, 337 s ia_core, 407 s ota, 513 s phase_buf, 752 s trim_dac). Its 1 kHz channel runs took 1329 to 1628 s and the power-down cycle 2629 s. For the first 30 minutes two diagnostic model runs of our own shared the machine with it. The run before it, of commit 2842952 (the same design; it failed on model_agreement, which was not yet in `signoff/pending`), ran alone and took 5064 s and 324.2 CPU-minutes (19,276 s user and 175 s system), with 1 kHz channel runs of 990 to 1087 s. Against the run of commit b801d69 on this machine (371.5 CPU-minutes, 1 kHz runs of 1243 to 1333 s, 150 Hz run 5006 s), every leaf now simulates extracted. Before the layout keys went in, a 1 ms slice of the 150 Hz channel run at tt took 1.24 times as long with every leaf extracted as with the bias, the biquad's capacitors and the phase buffer as schematics (175.5 s against 142.1 s side by side), after `tools/merge_fingers.py` learned to join parallel pnp units and leave out dummies (1.37 times before). This machine runs ngspice about 2.2 times slower than the one on which the main line's run of commit c0f44bd took 148.6 CPU-minutes (README of commit b801d69 and `doc/failures.md`); scaled by that, the run alone would take about 150 CPU-minutes there, which is an estimate, not a measurement.
 
 ## Getting started
 

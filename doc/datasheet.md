@@ -105,12 +105,12 @@ Releasing PD is a start-up with the supply already up. The start-up branch resta
 
 | Parameter | Conditions | Limit | Value | Unit | Source |
 |---|---|---|---|---|---|
-| Supply current in power-down | PD high, CLK running at 1.2 MHz, logic as kit cells, tt, 27 C | at most 0.1 | 0.0048 | uA | row pd_current |
+| Supply current in power-down | PD high, CLK running at 1.2 MHz, logic as kit cells, tt, 27 C | at most 0.1 | 0.0047 | uA | row pd_current |
 | Supply current in power-down, fast and hot | as above, ff_1v98_70c | at most 1 | 0.42 | uA | row pd_current_hot |
-| Wake-up time | from PD low until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, core amplifier offset of each sign, every corner | at most 100 | 29.8 worst (ss_1v62_0c), 8.8 best (ff_1v98_70c) | us | row wake_up |
-| Gain change after a power-down | 200 us of PD, then the channel gain at 500 Hz in the 1 kHz band, 40 dB range, tt, against the gain before it | within +/- 0.05 | +0.0010 (39.748 dB before and after) | dB | row gain_pd_cycle |
+| Wake-up time | from PD low until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, core amplifier offset of each sign, every corner | at most 100 | 28.7 worst (tt), 8.7 best (ff_1v98_70c) | us | row wake_up |
+| Gain change after a power-down | 200 us of PD, then the channel gain at 500 Hz in the 1 kHz band, 40 dB range, tt, against the gain before it | within +/- 0.05 | +0.0049 | dB | row gain_pd_cycle |
 
-The figures come from the sign-off run named under Electrical characteristics (transistors, with the drawn amplifier leaves extracted and the bias, biquad and phase buffer as schematics). The model does not model the wake-up: in power-down its outputs are zero and its integrators are cleared.
+The figures come from the sign-off run named under Electrical characteristics (transistors, every leaf extracted). The model does not model the wake-up: in power-down its outputs are zero and its integrators are cleared.
 
 ## Drawn input stage
 
@@ -124,7 +124,7 @@ The IA's input stage (rovelle_ia_core) is drawn by `layout/rovelle_ia_core.py`, 
 - Each pair device and each cascode block has its own n-well, tied to its source (pairs) or drain (cascodes), with tap strips above and below. The tails share one n-well at VDD, interdigitated unit by unit.
 - R1's halves and R_S are ABBA with dummies. R2's 10 segments are spread through R_AB's 42, so both have one centroid. R2 and R_AB are 0.36 um wide, because Magic extracts a 0.35 um resistor as the kit's fixed-width model, which reads 14% higher and makes no noise in .noise.
 
-In the clean-clone `.ci/run` of commit b801d69, `signoff run signoff/rovelle_ia_core.toml` ended in SIGNOFF PASS: the drawn stage passed the kit's KLayout DRC and Magic's full rules with no error, matched its schematic in LVS, and its noise row read 1.10 to 1.20 uVrms (at most 5) on Magic's capacitance-only extraction at the three corners, the other blocks as schematic; the layout fault `ia_core_r1_contact` (one R1 contact on the other half's net) was caught by lvs. That extraction, with its parallel fingers merged, is what the noise, CMRR, PSRR, trim, stability, recovery and channel rows of `signoff/rovelle.toml` simulate.
+In the clean-clone `.ci/run` of commit b88bff8, `signoff run signoff/rovelle_ia_core.toml` ended in SIGNOFF PASS: the drawn stage passed the kit's KLayout DRC and Magic's full rules with no error, matched its schematic in LVS, and its noise row read 1.10 to 1.20 uVrms (at most 5) on Magic's capacitance-only extraction at the three corners, the other blocks as schematic; the layout fault `ia_core_r1_contact` (one R1 contact on the other half's net) was caught by lvs. That extraction, with its parallel fingers merged, is what the noise, CMRR, PSRR, trim, stability, recovery and channel rows of `signoff/rovelle.toml` simulate.
 
 ## Drawn amplifier leaves
 
@@ -143,7 +143,7 @@ The balancing ota, the gain divider and the trim DAC are drawn too, each by a sh
 
 ![Layout of the trim DAC](img/trim_dac_layout.png)
 
-Each leaf has its own configuration of kind analog (`signoff/rovelle_ota.toml`, `signoff/rovelle_gain_div.toml`, `signoff/rovelle_trim_dac.toml`): drc, lvs and pex, and one row on Magic's extraction of the leaf as written, with the other blocks as schematic. The channel's configuration simulates the same extractions with their parallel fingers merged. The ota and the divider hold the stability row, and the trim DAC the offset after trim over eight mismatch samples. In the CI run named under Electrical characteristics all three ended in SIGNOFF PASS: the stability row read 65.07 deg worst (ss_1v62_0c) with the ota extracted and with the divider extracted, and the offset after trim 0.227 mV worst (tt, 0 C, 1.98 V) with the trim DAC extracted.
+Each leaf has its own configuration of kind analog (`signoff/rovelle_ota.toml`, `signoff/rovelle_gain_div.toml`, `signoff/rovelle_trim_dac.toml`): drc, lvs and pex, and one row on Magic's extraction of the leaf as written, with the other blocks as schematic. The channel's configuration simulates the same extractions with their parallel fingers merged. The ota and the divider hold the stability row, and the trim DAC the offset after trim over eight mismatch samples. In the CI run named under Electrical characteristics all three ended in SIGNOFF PASS: the stability row read 62.74 deg worst (ss_1v62_0c, the bandgap loop, cut from the drawn bias's extraction) with the ota extracted and with the divider extracted, and the offset after trim 0.189 mV worst (tt, 70 C, 1.62 V) with the trim DAC extracted.
 
 ## Drawn bias, biquad capacitors and switches, and phase buffer
 
@@ -227,30 +227,30 @@ Synthesis gives 67 cells (691 um2), and the routed block uses 903 um2 of a 60 by
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI (a `.ci/run` of commit b801d69 on a clean clone with an empty HOME, which ended in SIGNOFF PASS for every configuration), as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view: "extracted leaves" means that the input stage, the ota (all four instances), the gain divider and the trim DAC were simulated from Magic's capacitance-only extractions of their layouts (each set of parallel fingers merged by `tools/merge_fingers.py` into one instance of the finger with m and mult, every capacitor kept) and every other block from its schematic with estimated wire loads; "schematic" means every block from its schematic with estimated wire loads. Junction areas are on every MOSFET.
+The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of CI (a `.ci/run` of commit b88bff8 on a clean clone with an empty HOME; every leaf configuration ended in SIGNOFF PASS, and the channel's in SIGNOFF OPEN with the model_agreement row pending, see Known limits), as the range over every corner, temperature and sample that the row runs. The Source column names the sign-off row, the analysis and the view: "extracted leaves" means that every analog leaf (the input stage, the ota in all four instances, the gain divider, the trim DAC, the bias, the biquad's capacitors and switches and the phase buffer) was simulated from Magic's capacitance-only extraction of its layout (each set of parallel fingers merged by `tools/merge_fingers.py` into one instance of the finger with m and mult, parallel pnp units into one instance, dummies on one net left out, every capacitor kept), and only the parents (rovelle_ia, rovelle_biquad, rovelle_top) from their schematics with estimated wire loads. Junction areas are on every MOSFET.
 
 | Parameter | Conditions | Limit | Value | Unit | Source |
 |---|---|---|---|---|---|
 | Input-referred noise | 0.5 to 150 Hz, 52 dB range, every corner at 0, 27 and 70 C | at most 5.0 (stretch 3.0) | 1.10 to 1.20 | uVrms | row noise, .noise of the IA with its bias, extracted leaves |
 | Filter noise, sampled and folded | input-referred, 52 dB range | reported | 0.65 to 0.84 (estimate) | uVrms | row filter_noise, estimate from .noise, extracted leaves |
-| CMRR | 50 Hz at OUT_IA, 52 dB range, balanced electrodes, worst of 10 trimmed mismatch samples, tt | at least 85 (stretch 100) | 91.3 worst (sample 3), 5 of 10 samples below the stretch figure; sigma 9.3 over 100 samples | dB | row cmrr, .ac, extracted leaves |
-| PSRR, input-referred | 50 Hz on VDD, read on OUT_IA - VREF, 52 dB range, every corner at 0, 27 and 70 C | at least 70 | 102.2 to 120.4 | dB | row psrr, .ac, extracted leaves |
-| PSRR under mismatch | as above, worst of 10 trimmed mismatch samples, tt | at least 70 | 100.2 worst (sample 5); sigma 8.6 over 100 samples | dB | row psrr_mismatch, .ac, extracted leaves |
-| Offset after trim | 52 dB range, trimmed at 1.8 V and 27 C, read at 1.62 and 1.98 V and at 0 and 70 C, 8 mismatch samples, every corner | at most 0.5 | 0.017 to 0.227; sigma 0.12 over 100 samples | mV | row offset_trimmed, operating point, extracted leaves |
-| Offset before trim | as above | reported | -0.39 to +0.98; sigma 0.74 over 100 samples | mV | row offset_untrimmed, operating point, extracted leaves |
-| Channel gain, 40 dB range | 500 Hz, 1 kHz band, every corner | 39.2 to 40.2 | 39.70 to 39.92; IA gain sigma 0.053 over 100 samples | dB | row gain_40, whole-channel transient with its logic, extracted leaves |
-| Channel gain, 52 dB range | 500 Hz, 1 kHz band, every corner | 51.2 to 52.2 | 51.73 to 51.94; IA gain sigma 0.061 over 100 samples | dB | row gain_52, whole-channel transient with its logic, extracted leaves |
-| Channel gain, EEG use | 100 Hz, 150 Hz band, 52 dB range, tt | 50.5 to 51.8 | 51.26 | dB | row eeg_gain, whole-channel transient with its logic, extracted leaves |
-| VREF error at the sampling instants | end of each early phase, both ranges of the 1 kHz band at every corner, and the 150 Hz band at tt | reported | 0.022 to 0.033 | mV | vref_err_mv printed by the channel bench in the same runs, extracted leaves |
-| Supply current | logic running, both bands, tt | at most 90 | 59.35 (150 Hz band), 59.03 (1 kHz band) | uA | row supply_current, transient with the logic as kit cells, extracted leaves |
-| Start-up time | from the end of a 10 us or 1 ms supply ramp until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, every corner | at most 100 | 27.3 worst (ss_1v62_0c) | us | row startup, transient, extracted ota (reference buffer), the rest schematic |
-| Start-up with a core amplifier offset | as above, with a worst-case offset of each sign on the bandgap core's amplifier | at most 100 | 25.3 worst (ss_1v62_0c) | us | row startup_core_offset, transient, extracted ota (reference buffer), the rest schematic |
-| Phase margin | balancing loop in both ranges, each biquad integrator, reference buffer, every corner | at least 45 | 65.2 worst (ss_1v62_0c) | deg | row stability, .ac with the loop broken, extracted leaves |
+| CMRR | 50 Hz at OUT_IA, 52 dB range, balanced electrodes, worst of 10 trimmed mismatch samples, tt | at least 85 (stretch 100) | 91.7 worst (sample 6), 4 of 10 samples below the stretch figure; sigma 8.7 over 100 samples | dB | row cmrr, .ac, extracted leaves |
+| PSRR, input-referred | 50 Hz on VDD, read on OUT_IA - VREF, 52 dB range, every corner at 0, 27 and 70 C | at least 70 | 102.2 to 119.9 | dB | row psrr, .ac, extracted leaves |
+| PSRR under mismatch | as above, worst of 10 trimmed mismatch samples, tt | at least 70 | 93.1 worst (sample 6); sigma 8.7 over 100 samples | dB | row psrr_mismatch, .ac, extracted leaves |
+| Offset after trim | 52 dB range, trimmed at 1.8 V and 27 C, read at 1.62 and 1.98 V and at 0 and 70 C, 8 mismatch samples, every corner | at most 0.5 | 0.0001 to 0.192; sigma 0.12 to 0.14 over 100 samples | mV | row offset_trimmed, operating point, extracted leaves |
+| Offset before trim | as above | reported | -1.70 to +1.26; sigma 0.83 over 100 samples | mV | row offset_untrimmed, operating point, extracted leaves |
+| Channel gain, 40 dB range | 500 Hz, 1 kHz band, every corner | 39.2 to 40.2 | 39.69 to 39.90; IA gain sigma 0.056 over 100 samples | dB | row gain_40, whole-channel transient with its logic, extracted leaves |
+| Channel gain, 52 dB range | 500 Hz, 1 kHz band, every corner | 51.2 to 52.2 | 51.72 to 51.92; IA gain sigma 0.066 over 100 samples | dB | row gain_52, whole-channel transient with its logic, extracted leaves |
+| Channel gain, EEG use | 100 Hz, 150 Hz band, 52 dB range, tt | 50.5 to 51.8 | 51.21 | dB | row eeg_gain, whole-channel transient with its logic, extracted leaves |
+| VREF error at the sampling instants | end of each early phase, both ranges of the 1 kHz band at every corner, and the 150 Hz band at tt | reported | 0.022 to 0.110 | mV | vref_err_mv printed by the channel bench in the same runs, extracted leaves |
+| Supply current | logic running, both bands, tt | at most 90 | 65.92 and 65.67 (the two bands) | uA | row supply_current, transient with the logic as kit cells, extracted leaves |
+| Start-up time | from the end of a 10 us or 1 ms supply ramp until VREF is within 10% of 0.6 V and the bias current within 10% of its final value, every corner | at most 100 | 23.2 worst (ss_1v62_0c) | us | row startup, transient, extracted bias and ota (reference buffer) |
+| Start-up with a core amplifier offset | as above, with a worst-case offset of each sign on the bandgap core's amplifier | at most 100 | 25.1 worst (ss_1v62_0c) | us | row startup_core_offset, transient, extracted bias and ota (reference buffer) |
+| Phase margin | balancing loop in both ranges, each biquad integrator, reference buffer, every corner | at least 45 | 62.7 worst (ss_1v62_0c) | deg | row stability, .ac with the loop broken, extracted leaves |
 | Balancing loop DC gain | 52 dB range, every corner | at least 40 | 53.0 worst (ff_1v98_70c) to 56.8 | dB | row loop_gain, from the stability bench, extracted leaves |
-| Gain spread under mismatch | 500 Hz, 40 dB range, sigma of 10 samples, tt | at most 0.1 | 0.062 (0.053 over 100 samples) | dB | row gain_sigma, .ac, extracted leaves |
-| Supply current in power-down | PD high, CLK running, tt and ff_1v98_70c | at most 0.1 and 1 | 0.0048 and 0.42 | uA | rows pd_current and pd_current_hot, transient with the logic as kit cells |
-| Wake-up time | PD low until VREF and the bias current are within 10%, core amplifier offset of each sign, every corner | at most 100 | 29.8 worst (ss_1v62_0c) | us | row wake_up, transient, schematic bias |
-| Gain after a power-down | 500 Hz, 1 kHz band, 40 dB range, against the gain before it, tt | within +/- 0.05 | +0.0010 | dB | row gain_pd_cycle, whole-channel transient with its logic, extracted leaves |
+| Gain spread under mismatch | 500 Hz, 40 dB range, sigma of 10 samples, tt | at most 0.1 | 0.060 (0.056 over 100 samples) | dB | row gain_sigma, .ac, extracted leaves |
+| Supply current in power-down | PD high, CLK running, tt and ff_1v98_70c | at most 0.1 and 1 | 0.0047 and 0.42 | uA | rows pd_current and pd_current_hot, transient with the logic as kit cells, extracted leaves |
+| Wake-up time | PD low until VREF and the bias current are within 10%, core amplifier offset of each sign, every corner | at most 100 | 28.7 worst (tt) | us | row wake_up, transient, extracted bias |
+| Gain after a power-down | 500 Hz, 1 kHz band, 40 dB range, against the gain before it, tt | within +/- 0.05 | +0.0049 | dB | row gain_pd_cycle, whole-channel transient with its logic, extracted leaves |
 
 The plot run (`make plots`, tt, 1.8 V, 27 C, run before the ota, divider and trim DAC were drawn, with the input stage extracted and the rest schematic) adds the following figures. It also predates the 10 uA input tails, with which the ia_ac bench of the sign-off run above reads the 52 dB range's upper -3 dB frequency as 18.9 kHz at tt.
 
@@ -308,6 +308,7 @@ Biquad magnitude from its block transient at six tones in the 1 kHz band, driven
 - PSRR under mismatch has little margin at the process skew fs, 1.98 V, 70 C, outside the sign-off corners: 70.07 dB on the worst of ten trimmed samples against the limit of 70 dB, and 81.2 dB or more at the other three skews (`make crossings` of commit f83773b, amplifier leaves extracted, bias schematic). It read 89.7 dB or more there before the tails went to 10 uA. The likely cause, which no run has separated yet, is that a supply ripple on the bias current now meets 2.5 times the former drop on R1, which the tails' mismatch makes differential. The skew sf, 1.62 V, 0 C, which missed before, reads 81.2 dB now that VBPC comes from a branch of its own.
 - VREF spreads with a sigma of 1.5% under mismatch (0.580 to 0.620 V over the 100 samples of the Monte Carlo record, bias extracted), so 5 of 100 parts fall outside the +/- 3% of the pin table. It is listed in `signoff/pending`.
 - The offset before trim has a sigma of 0.81 to 0.86 mV in the Monte Carlo record, because the tails' mismatch meets a 62 mV drop on each half of R1. It stays well inside the trim range of +/- 6.4 mV.
+- The model reads the channel's gain at 500 Hz 0.120, 0.241 and 0.226 dB below the transistors at tt, ss_1v62_0c and ff_1v98_70c with every leaf extracted (at most 0.2 dB, row model_agreement, listed in `signoff/pending`): its biquad ratios, fitted to the extracted biquad leaf's block transient, read a_input 2.4% below a_feedback at ss_1v62_0c, while the transistor channel's gains did not move. The cause is not found (`doc/failures.md`).
 - The model does not model the wake-up from power-down.
 - The gain rows read the channel in the period that starts 1 ms after power-up, as the specification sets. At tt in the 40 dB range that period still holds the biquad's start-up transient and reads 0.05 dB above the gain of every later period (scratch runs of the channel deck).
 - An offset of about 9.5 mV on the bandgap core's amplifier moves VREF by up to 7.0% (ff_1v98_70c, startup_offset bench on the schematic). The core starts at every corner with either sign.
