@@ -181,15 +181,15 @@ The parameter file is plain text, one name and value a line. The model bench (`b
 | V_step, V_os | operating point at codes 15 and 16, 52 dB range | 0.405 mV (0.407 at ss_1v62_0c, 0.399 at ff_1v98_70c), 0.001 mV |
 | a2, a3, swing | DC sweep of an input offset from -0.4 to +0.8 mV, and +/- 5 mV for the rails | 3.7e-5 /V, 5.8e-4 /V^2, -0.59 to +1.18 V |
 | e_w, f_c | .noise of the amplifier with its bias, 0.5 Hz to 10 kHz, fitted in relative error | 27.9 nV/rtHz, 267 Hz |
-| a_in, a_fb, a_c, a_d | transient of the biquad with its phase drivers, 700 Hz tone, both integrators sampled once a period and fitted to the difference equations (largest misfit 0.5% of a step) | 0.04481, 0.04439, 0.09284, 0.09289 |
+| a_in, a_fb, a_c, a_d | transient of the biquad with its phase drivers, 700 Hz tone, both integrators sampled once a period and fitted to the difference equations (largest misfit 0.7% of a step at tt) | 0.04343, 0.04385, 0.09041, 0.09042 |
 
-The tt values are from the model bench at tt in the sign-off run named under Electrical characteristics, with the input stage, the ota, the divider and the trim DAC extracted and the rest schematic. The drawn capacitor ratios would give 0.04441 for the first pair and 0.09293 for the second. The filter corners are found by tones through the model with its noise off, by bisection in frequency against the gain at a twentieth of the corner.
+The tt values are from the model bench at tt in the sign-off run named under Electrical characteristics, with every leaf extracted. The drawn capacitor ratios would give 0.04441 for the first pair and 0.09293 for the second. The filter corners are found by tones through the model with its noise off, by bisection in frequency against the gain at a twentieth of the corner.
 
 | Parameter | Limit | Value | Unit | Source |
 |---|---|---|---|---|
-| Filter -3 dB corner, 150 Hz band | 142.5 to 157.5 | 149.66 to 149.86 | Hz | row filter_corner_150, model from block simulations at every corner |
-| Filter -3 dB corner, 1 kHz band | 950 to 1050 | 997.9 to 999.6 | Hz | row filter_corner_1k, model from block simulations at every corner |
-| Model gain against transistors | at most 0.2 | 0.027 (tt), 0.020 (ss_1v62_0c), 0.044 (ff_1v98_70c) | dB | row model_agreement, 500 Hz, 1 kHz band, both ranges, every corner |
+| Filter -3 dB corner, 150 Hz band | 142.5 to 157.5 | 147.77 to 148.49 | Hz | row filter_corner_150, model from block simulations at every corner |
+| Filter -3 dB corner, 1 kHz band | 950 to 1050 | 985.6 to 990.1 | Hz | row filter_corner_1k, model from block simulations at every corner |
+| Model gain against transistors | at most 0.2 | 0.120 (tt), 0.241 (ss_1v62_0c, missed), 0.226 (ff_1v98_70c, missed) | dB | row model_agreement, pending, 500 Hz, 1 kHz band, both ranges, every corner |
 | Trim step | reported | 0.399 (ff_1v98_70c) to 0.407 (ss_1v62_0c) | mV | trim_step_mv of the model bench, every corner |
 
 The agreement bench (`benches/agreement.py`) repeats the block simulations at its corner, runs the model at 500 Hz in the 1 kHz band with the channel bench's timing (1 ms of settling, one period, 2 mV and 0.5 mV inputs), then runs the channel deck on transistors with the same models, and prints the larger difference of the two ranges. All values are from the sign-off run named under Electrical characteristics. The model reads 0.02 to 0.03 dB above the transistors at tt and ss_1v62_0c and 0.04 dB below them at ff_1v98_70c.
