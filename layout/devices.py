@@ -548,7 +548,7 @@ class PnpArray:
     def nets(self):
         return ["VSS"] + [net for row in self.plan for net in row]
 
-    def kit_cell(self, library):
+    def kit_cell(self):
         import os
         import warnings
         with warnings.catch_warnings():
@@ -558,12 +558,10 @@ class PnpArray:
         found = [cell for cell in kit.cells if cell.name == self.cell_name]
         if not found:
             raise SystemExit(f"the kit's GDS has no cell {self.cell_name}")
-        for cell in [found[0]] + found[0].dependencies(True):
-            library.add(cell)
         return found[0]
 
-    def draw(self, cell, x0, y, trunks, spans, library):
-        kit = self.kit_cell(library)
+    def draw(self, cell, x0, y, trunks, spans):
+        kit = self.kit_cell()
         others = [net for row in self.plan for net in row if net != self.main_net]
         under = {net: y + 0.6 + k * BAND_PITCH for k, net in enumerate(dict.fromkeys(others))}
         for net, line in under.items():
@@ -653,10 +651,7 @@ def build_block(name, rows, ports, path, mims=(), arrays=(), trunk_order=()):
     for row in rows:
         draw_row(cell, row, trunks, spans)
     for array in arrays:
-        if isinstance(array, PnpArray):
-            height = array.draw(cell, x0, height, trunks, spans, lib)
-        else:
-            height = array.draw(cell, x0, height, trunks, spans)
+        height = array.draw(cell, x0, height, trunks, spans)
     if mims:
         draw_mims(cell, mims, x0, height, trunks, spans)
 
@@ -680,6 +675,8 @@ def build_block(name, rows, ports, path, mims=(), arrays=(), trunk_order=()):
         if net in ports:
             cell.add(gdstk.Label(net, (tx, max(ys)), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
 
+    # cells placed by reference (the kit's fixed devices) are written with the block
+    lib.add(*cell.dependencies(True))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(path)
     return cell
