@@ -2,7 +2,7 @@
 
 Rovelle is a biopotential input channel on SKY130 for a wearable ECG and EEG sensor chip. It takes an AC-coupled electrode pair at a 0.6 V common mode, amplifies it by 40 or 52 dB in a current-balancing instrumentation amplifier (IA), and band-limits it to 150 Hz or 1 kHz in a switched-capacitor Butterworth biquad. A 5-bit current DAC trims the IA offset in production. The channel runs from one 1.62 to 1.98 V supply over 0 to 70 C and needs a 1.2 MHz master clock.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the clock logic is SystemVerilog. The IA's input stage, the ota (the balancing amplifier, both biquad integrators and the reference buffer are instances of it), the gain divider and the trim DAC are drawn, and every row that holds them simulates their extractions. The bias, the biquad's capacitors and switches and the phase buffer are not drawn yet, and are simulated as schematics with junction areas and estimated wire loads. A real-number SystemVerilog model of the whole channel, whose parameters come from block simulations at each corner, gives the filter corners and carries the records that are too long for transistors.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the clock logic is SystemVerilog. Every analog leaf is drawn: the IA's input stage, the ota (the balancing amplifier, both biquad integrators and the reference buffer are instances of it), the gain divider, the trim DAC, the bias, the biquad's capacitors and switches and the phase buffer. Every row that holds them simulates their extractions, and only the parents (rovelle_ia, rovelle_biquad, rovelle_top) carry estimated wire loads. A real-number SystemVerilog model of the whole channel, whose parameters come from block simulations at each corner, gives the filter corners and carries the records that are too long for transistors.
 
 ## Block diagram
 
@@ -252,12 +252,12 @@ The figures come from `signoff run signoff/rovelle.toml`, the sign-off step of C
 | Wake-up time | PD low until VREF and the bias current are within 10%, core amplifier offset of each sign, every corner | at most 100 | 28.7 worst (tt) | us | row wake_up, transient, extracted bias |
 | Gain after a power-down | 500 Hz, 1 kHz band, 40 dB range, against the gain before it, tt | within +/- 0.05 | +0.0049 | dB | row gain_pd_cycle, whole-channel transient with its logic, extracted leaves |
 
-The plot run (`make plots`, tt, 1.8 V, 27 C, run before the ota, divider and trim DAC were drawn, with the input stage extracted and the rest schematic) adds the following figures. It also predates the 10 uA input tails, with which the ia_ac bench of the sign-off run above reads the 52 dB range's upper -3 dB frequency as 18.9 kHz at tt.
+The plot run (`make plots`, tt, 1.8 V, 27 C, run before the ota, divider and trim DAC were drawn, with the input stage extracted and the rest schematic) adds the following figures. It also predates the 10 uA input tails.
 
 | Parameter | Conditions | Value | Unit |
 |---|---|---|---|
 | IA gain, electrodes to OUT_IA - VREF | 500 Hz, trim code 16, 40 dB and 52 dB range | 40.01 and 52.03 | dB |
-| IA upper -3 dB frequency | 40 dB and 52 dB range | 80.2 and 15.9 | kHz |
+| IA upper -3 dB frequency | 40 dB and 52 dB range, before the 10 uA input tails; the present corners are higher (Known limits) | 80.2 and 15.9 | kHz |
 | Lower -3 dB frequency | set by the off-chip coupling, both ranges | 0.50 | Hz |
 | Input-referred noise density | 1 kHz, 52 dB range | 33.9 | nV/rtHz |
 | Biquad -3 dB frequency | 1 kHz band, block transient | 999 | Hz |
@@ -288,7 +288,7 @@ We make these plots with `make plots`. It runs the ia_ac, noise, biquad and star
 
 ![IA gain against frequency in both ranges](img/ia_gain.png)
 
-Gain from the electrode sources to OUT_IA - VREF, with 10 kOhm electrodes, the off-chip coupling and trim code 16. The low corner is the coupling's 0.5 Hz. The upper corner is set by the balancing loop and falls as the range rises (80.2 kHz at 40 dB, 15.9 kHz at 52 dB).
+Gain from the electrode sources to OUT_IA - VREF, with 10 kOhm electrodes, the off-chip coupling and trim code 16. The low corner is the coupling's 0.5 Hz. The upper corner is set by the balancing loop and falls as the range rises (80.2 kHz at 40 dB, 15.9 kHz at 52 dB in this run, which predates the 10 uA input tails; the present corners are higher).
 
 ![Input-referred noise density in the 52 dB range](img/ia_noise.png)
 
@@ -315,9 +315,9 @@ Biquad magnitude from its block transient at six tones in the 1 kHz band, driven
 - The estimated wire loads of the blocks that are not drawn are fixed capacitors, so they do not follow the capacitor corner.
 - The filter corners are those of the model, whose biquad ratios come from a block transient in the 1 kHz band at each corner. The 150 Hz band uses the same ratios, so leakage over its longer periods is not in its corner. The transistor channel in the 150 Hz band is run at tt alone (the eeg_gain row).
 - The model's amplifier has no bandwidth of its own: its gain at every frequency is the closed-loop gain found at 500 Hz. Its loop gain is solved from the gains of the two ranges, so any difference of the core ratio between the ranges is counted as loop gain. Its noise is the amplifier's .noise density, not folded by the sampling, and its biquad has no offset, no swing limit and no noise of its own. Only OUT_IA clips.
-- The IA's own roll-off is the only filtering ahead of the sampled biquad. In the 150 Hz band (sampled at 15 kHz) the 52 dB range is 3 dB down only at 15.9 kHz, and in the 1 kHz band (sampled at 100 kHz) the 40 dB range reaches 80 kHz. Interference near multiples of the sample rate folds into the band, and so does the IA's white noise. The filter noise row estimates the latter.
+- The IA's own roll-off is the only filtering ahead of the sampled biquad. In the 150 Hz band (sampled at 15 kHz) the 52 dB range is 3 dB down only at 18.9 kHz (ia_ac bench of the sign-off run above, tt), and in the 1 kHz band (sampled at 100 kHz) the 40 dB range reaches past 80 kHz, above the plot run's 80.2 kHz, which predates the 10 uA input tails. Interference near multiples of the sample rate folds into the band, and so does the IA's white noise. The filter noise row estimates the latter.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the clocked filter is an estimate from .noise.
-- VREF rises to about 1.3 V for a few microseconds during start-up. A load hung on VREF (the later ADC) must tolerate this.
+- After a fast supply ramp VREF can rise close to VDD for a few microseconds while the bandgap core starts (1.27 V at tt in the plot run, more at the fast corners), so a load hung on VREF (the later ADC) must tolerate VDD.
 - The trim code is found once at 1.8 V and 27 C and then held. Beyond the last code's correction plus half a step the procedure reports an error rather than keeping a code.
 - BAND must be driven when RST_N is released. In simulation an unknown BAND at that edge keeps every phase unknown until the next reset.
 - OUT_IA is a test output and is verified only with the biquad's input, about 2 pF, as its load.
