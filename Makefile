@@ -126,7 +126,7 @@ plots: deps layout
 	$(PYTHON) tools/plots.py build/plots
 
 # MODEL PLOTS
-# Channel gain against frequency and the trim transfer, from the model and agreement benches at tt of a sign-off
+# Channel gain against frequency and the trim transfer, from the model and channel benches at tt of a sign-off
 # run (by default the last one here).
 MODEL_RUN ?= build/signoff/rovelle
 MODEL_LABEL ?= signoff run of signoff/rovelle.toml, drawn amplifier leaves extracted

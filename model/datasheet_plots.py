@@ -18,6 +18,8 @@ import rovelle_trim as trim  # noqa: E402
 
 AMPLITUDE_V = {0: 1e-3, 1: 0.25e-3}  # range52: input amplitude, inside the linear range
 EEG_RUN = "tt_band_hz_150_range_db_52_tone_hz_100"
+# The channel bench's runs at tt in the 1 kHz band; each also holds the model's parameters from its corner.
+ECG_RUN = "tt_band_hz_1000_range_db_{}_tone_hz_500"
 
 
 def figures(path):
@@ -27,16 +29,17 @@ def figures(path):
 
 def transistor_points(run):
     """(band, range52, frequency, gain_db) measured on transistors at tt in a sign-off run."""
-    values = figures(run / "spec" / "agreement" / "tt" / "command.log")
-    points = [(1, 0, 500.0, values["transistors40_db"]), (1, 1, 500.0, values["transistors52_db"])]
-    eeg = run / "spec" / "channel" / EEG_RUN / "run.log"
+    channel = run / "spec" / "channel"
+    points = [(1, int(range_db == 52), 500.0, figures(channel / ECG_RUN.format(range_db) / "command.log")["gain_db"])
+              for range_db in (40, 52)]
+    eeg = channel / EEG_RUN / "command.log"
     if eeg.exists():
         points.append((0, 1, 100.0, figures(eeg)["gain_db"]))
     return points
 
 
 def plot_channel_gain(run, out, label):
-    params = run / "spec" / "agreement" / "tt" / "channel.params"
+    params = run / "spec" / "channel" / ECG_RUN.format(40) / "channel.params"
     if not params.exists():
         raise model.ModelError(f"{params} is missing")
     program = model.compile_model(out)
@@ -101,7 +104,7 @@ def plot_trim_transfer(run, label):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="a sign-off run folder that holds spec/model/tt and spec/agreement/tt")
+    parser.add_argument("run", help="a sign-off run folder that holds spec/model/tt and the channel bench's runs at tt")
     parser.add_argument("--label", required=True, help="the run, as the plots name it")
     args = parser.parse_args(argv)
     run = Path(args.run)

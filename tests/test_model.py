@@ -9,7 +9,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
-import agreement  # noqa: E402
 import rovelle_model as model  # noqa: E402
 
 NOMINAL = ROOT / "model" / "rovelle_nominal.params"
@@ -174,19 +173,6 @@ def test_larger_ratios_raise_the_corner(program, tmp_path):
     assert model.corner_hz(program, faster, 1) > 1.3 * model.corner_hz(program, NOMINAL, 1)
 
 
-# AGREEMENT
-def test_worst_difference_in_either_order():
-    assert agreement.worst_difference([(39.7, 39.6), (51.7, 51.9)]) == pytest.approx(0.2)
-    assert agreement.worst_difference([(51.7, 51.9), (39.7, 39.6)]) == pytest.approx(0.2)
-    assert agreement.worst_difference([(40.0, 39.5)]) == pytest.approx(0.5)
-
-
-@pytest.mark.parametrize("pairs", [[], [(39.7, math.nan)], [(39.7, "39.6")]])
-def test_worst_difference_refuses_bad_pairs(pairs):
-    with pytest.raises(model.ModelError):
-        agreement.worst_difference(pairs)
-
-
 def test_printed_values():
     assert model.printed("gain_db = 39.7\nnoise\nx = 1e-3\n") == {"gain_db": 39.7, "x": 1e-3}
 
@@ -196,15 +182,17 @@ def test_transistor_points_from_a_run(tmp_path):
     sys.path.insert(0, str(ROOT / "model"))
     import datasheet_plots as model_plots
 
-    folder = tmp_path / "spec" / "agreement" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "command.log").write_text("model40_db = 39.78\ntransistors40_db = 39.8\ntransistors52_db = 51.81\n")
+    channel = tmp_path / "spec" / "channel"
+    for range_db, gain in ((40, 39.8), (52, 51.81)):
+        folder = channel / model_plots.ECG_RUN.format(range_db)
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"gain_db = {gain}\nmodel_db = 1.5\n")
     assert model_plots.transistor_points(tmp_path) == [(1, 0, 500.0, 39.8), (1, 1, 500.0, 51.81)]
-    eeg = tmp_path / "spec" / "channel" / model_plots.EEG_RUN
+    eeg = channel / model_plots.EEG_RUN
     eeg.mkdir(parents=True)
-    (eeg / "run.log").write_text("gain_db = 51.25\n")
+    (eeg / "command.log").write_text("gain_db = 51.25\n")
     assert model_plots.transistor_points(tmp_path)[-1] == (0, 1, 100.0, 51.25)
-    (folder / "command.log").write_text("transistors40_db = 39.8\n")
+    (folder / "command.log").write_text("model_db = 51.7\n")
     with pytest.raises(KeyError):
         model_plots.transistor_points(tmp_path)
 

@@ -108,7 +108,7 @@ CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 | `rtl/` | `rovelle_clkgen.sv` |
 | `model/` | `rovelle_channel.sv`, the real-number model of the channel, its testbench, `rovelle_model.py` (block simulations that write its parameter file, and runs in Icarus), the long records and the model's datasheet plots |
 | `flow/` | the OpenROAD flow configuration of the clock logic and `run.py`, which runs it and times the routed block |
-| `benches/` | ngspice decks, the amplifier fixture `ia_fixture.sp` that the amplifier benches include, the command benches that trim each part first, the model and agreement benches, and the logic testbenches with their runner |
+| `benches/` | ngspice decks, the amplifier fixture `ia_fixture.sp` that the amplifier benches include, the command benches that trim each part first, the model bench, the channel bench (which also prints the model's gain error), and the logic testbenches with their runner |
 | `trim/` | `rovelle_trim.py`, the production trim procedure, and `model_part.py`, a part on the model for its tests |
 | `tools/` | `gmid.py` (gm/ID tables from ngspice sweeps), `cells2spice.py` (synthesised logic as kit-cell SPICE), `wire_loads.py`, `crossings.py`, `montecarlo.py`, `plots.py`, `results.py` |
 | `signoff/` | `rovelle.toml` (the channel, kind models) and one configuration of kind analog for each drawn leaf (`rovelle_ia_core.toml`, `rovelle_ota.toml`, `rovelle_gain_div.toml`, `rovelle_trim_dac.toml`, `rovelle_bias.toml`, `rovelle_biquad_sc.toml`, `rovelle_phase_buf.toml`), each with its locked limits, the locked limits of the top, which is not assembled yet, and the list of open items |

@@ -192,11 +192,11 @@ The tt values are from the model bench at tt in the sign-off run named under Ele
 | Model gain against transistors | at most 0.2 | 0.120 (tt), 0.241 (ss_1v62_0c, missed), 0.226 (ff_1v98_70c, missed) | dB | row model_agreement, pending, 500 Hz, 1 kHz band, both ranges, every corner |
 | Trim step | reported | 0.399 (ff_1v98_70c) to 0.407 (ss_1v62_0c) | mV | trim_step_mv of the model bench, every corner |
 
-The agreement bench (`benches/agreement.py`) repeats the block simulations at its corner, runs the model at 500 Hz in the 1 kHz band with the channel bench's timing (1 ms of settling, one period, 2 mV and 0.5 mV inputs), then runs the channel deck on transistors with the same models, and prints the larger difference of the two ranges. All values are from the sign-off run named under Electrical characteristics. The model reads 0.02 to 0.03 dB above the transistors at tt and ss_1v62_0c and 0.04 dB below them at ff_1v98_70c.
+In each run without a power-down cycle, the channel bench (`benches/channel.py`) also repeats the model's block simulations at its corner, runs the model at the run's tone, band and range with the channel deck's timing (1 ms of settling in the 1 kHz band, one period, 2 mV and 0.5 mV inputs), and prints the model's gain and its difference from the transistors' gain; the row takes the larger difference of the two ranges. All values are from the sign-off run named under Electrical characteristics, in which a separate agreement bench made the same comparison on the same channel runs.
 
 ![Channel gain against frequency from the model, with the transistor points](img/channel_gain.png)
 
-Gain from the electrodes to OUT - VREF in both bands and both ranges, from tones through the model with the parameters that the agreement bench found at tt in the sign-off run, and the whole circuit on transistors at tt in the same run (500 Hz in both ranges of the 1 kHz band, 100 Hz in the 150 Hz band).
+Gain from the electrodes to OUT - VREF in both bands and both ranges, from tones through the model with the parameters that the model's block simulations found at tt in the sign-off run, and the whole circuit on transistors at tt in the same run (500 Hz in both ranges of the 1 kHz band, 100 Hz in the 150 Hz band).
 
 Records too long for CI (seconds of a synthetic ECG, noise spectra, linearity) run on the model with `make records`, which writes its results to the records note in this folder.
 

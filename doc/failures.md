@@ -118,7 +118,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Failed (bench): the first gain_pd_cycle run read -0.047 dB against the budget of 0.05 dB (sign-off run of the channel configuration at commit ce4f431's design, tt). Cause: the gain before the power-down was read in the period that starts 1 ms after power-up, as the gain rows read theirs, and there the biquad's start-up transient still adds about 0.05 dB. Two scratch runs of the same deck read 39.797 dB in that period and 39.748 dB in every later one without a power-down, and 39.750 dB 1 ms after a power-down, while the IA's own gain read 40.041 dB in every period of both runs. Fix: the period before the power-down starts 2 ms after power-up. The gain rows keep the 1 ms of settling that the specification sets, so at tt they read about 0.05 dB above the settled gain.
 - Failed (bench): in the sign-off run of the channel configuration at commit ce4f431's design, the stability and loop_gain rows gave no value, because ngspice found too few nodes on the broken-loop copies of the bias in `benches/stability.sp` after the bias gained its PD pin. Fix: those two instances take PD at ground like every other bias instance. The stability bench then read 65.2 deg at ss_1v62_0c (`signoff sim`, extracted leaves).
 - Failed (budget): the clean-clone `.ci/run` of commit e7b4aa3 passed every configuration but took 294.6 CPU-minutes, against the 200 allowed. Cause: most of the time goes to the channel's transistor runs. A 0.3 ms slice of the 1 kHz channel took 53.5 s of CPU with the reworked bias (twelve VBP stacks with their sinks, 194 devices) and 41.9 s with the bias of commit 35a8eaa, and the power-down cycle adds a run of 1231 s. Not mended yet. A scratch try kept one stack with mult=12 on its four devices, and it stopped the transient at its first point; this was not diagnosed. So this work stays off the main line. Mend, in three parts. (1) Each set of equal parallel units in the bias became one kit instance with m and mult set to its count, the units of a stack sharing their middle node, which leaves 59 MOS devices against 159. The kit divides each instance's mismatch by the square root of l w mult, so a set keeps the spread of its separate units. At tt the 40 dB channel run took 434 s of analysis against 551 s, with the gain moved from 39.797264 to 39.797261 dB, and gain_sigma read 0.062 dB over the ten samples (`signoff sim` of the ia_ac bench, input stage extracted). The mismatch draws differ from the separate units', so the sampled figures of the rovelle rows moved; the CI run gives them. (2) The fixture alters its sources for each setting, where it used to alter a parameter and reset, which re-read the kit's models (about 0.6 s each time). A trim run at tt read the same codes and offsets to the printed digit in 4.3 s against 7.7 s. (3) XSPICE lowers trtol from 7 to 1 in any deck with code models, and the channel deck now sets xtrtol=7. Runs at tt in both ranges of the 1 kHz band took 330 s of analysis against 418 s, and read 39.797 and 51.820 dB against 39.797 and 51.821 dB, with VREF's error unchanged at 0.023 mV. The 150 Hz run at tt took 1911 s against 2168 s and read 51.257 dB in both. Tried and not used, each on the same two runs: `.option bypass=1` (302 s, but the gains moved by +0.10 and +0.17 dB and VREF's error to 0.30 mV), chgtol=1e-11 (351 s, no faster), and a master clock drawn as a smooth tanh of a sine without breakpoints (52 s, but the time steps passed over clock edges and the gain read 23.8 dB). On the biquad's block bench, KLU with chgtol=1e-12 took 95 s against 122 s at tt but moved the droop from -0.263 to -0.306 dB and Q from 0.708 to 0.699, so that bench keeps the defaults.
-- Failed (time-out): the clean-clone `.ci/run` of commit b87f884 failed the eeg_gain row, because the 150 Hz channel run had not finished after the bench's 90 minutes. Every other row was met, every fault caught and every leaf configuration passed. The run took 6319 s and 497 CPU-minutes (29,528 s user and 296 s system) on an 8-core machine. Cause: that machine ran the same deck far slower than the machine of the earlier runs. A 0.3 ms slice of the 1 kHz channel deck of commit e7b4aa3 took 131.6 s of analysis on it, idle, against 53.5 s before, and each 1 kHz channel run took 1105 to 1199 s. The agreement bench's six channel runs, which repeat the gain rows' runs, took another 6849 s. Fix: the channel bench is a command that runs the channel deck as the agreement bench does, and both take each run from a folder that the benches of one sign-off run share, keyed by a digest of what it simulates, so each of the six 1 kHz runs is simulated once. The channel bench's time-out is 150 minutes.
+- Failed (time-out): the clean-clone `.ci/run` of commit b87f884 failed the eeg_gain row, because the 150 Hz channel run had not finished after the bench's 90 minutes. Every other row was met, every fault caught and every leaf configuration passed. The run took 6319 s and 497 CPU-minutes (29,528 s user and 296 s system) on an 8-core machine. Cause: that machine ran the same deck far slower than the machine of the earlier runs. A 0.3 ms slice of the 1 kHz channel deck of commit e7b4aa3 took 131.6 s of analysis on it, idle, against 53.5 s before, and each 1 kHz channel run took 1105 to 1199 s. The agreement bench's six channel runs, which repeat the gain rows' runs, took another 6849 s. Fix: the channel bench is a command that runs the channel deck as the agreement bench does, and both take each run from a folder that the benches of one sign-off run share, keyed by a digest of what it simulates, so each of the six 1 kHz runs is simulated once. The channel bench's time-out is 150 minutes. Since then the channel bench prints the model's gain error itself, so the agreement row reads the gain rows' runs and no bench shares a run with another.
 - Over budget as measured (not mended, calibrated): the clean-clone `.ci/run` of commit b801d69 passed every configuration (SIGNOFF PASS in all five) in 5834 s and 371.5 CPU-minutes (22,038 s user and 252 s system) on an 8-core machine, against the budget of 200. The channel configuration simulated eight channel runs instead of fourteen (six 1 kHz runs of 1243 to 1333 s, the power-down cycle 2125 s, the 150 Hz run 5006 s; 247 CPU-minutes). Cause of the excess: the machine. A 0.3 ms slice of the 1 kHz channel deck at tt took 91.3 s of analysis on that machine with the main line's bias (41.9 s on the machine of the main line's 148.6 CPU-minutes), 111.8 s with the bias of commit e7b4aa3 (53.5 s there) and 68.2 s with the merged bias of b801d69, each with two other runs beside it; with eight runs beside it the e7b4aa3 slice took 194.7 s. The main line's own clean-clone `.ci/run` of commit 35a8eaa, started on the same machine when this one ended, took 6391 s and 536.2 CPU-minutes (31,885 s user and 284 s system) and failed: its 150 Hz channel run had not finished after its bench's 90 minutes, so eeg_gain gave no value, and the four leaf configurations passed. It took 1575 to 1695 s for each of its 1 kHz channel runs, against 1243 to 1333 s in the run of b801d69, and it simulates twelve of them (six for the gain rows and six again for the agreement bench). On the same machine the CI of b801d69 thus took 31% less CPU than the main line's, which is itself a lower bound, since that run stopped its 150 Hz run at 5400 s. Scaled by the main line's 536.2 against its 148.6 CPU-minutes on the other machine, that run would take about 103 CPU-minutes there; that figure is an estimate, not a measurement. So the budget is read against the main line's cost on the same machine, and b801d69 with its records lands on the main line.
 
 ## Drawing the bias, the biquad's capacitors and switches, and the phase buffer
