@@ -82,7 +82,7 @@ The input stage's configuration caught its fault `ia_core_r1_contact` (one R1 co
 
 Every analog leaf is now drawn and every row of `signoff/rovelle.toml` simulates every leaf from its merged extraction; only the top keeps estimated wire loads. One row is not met and is listed in `signoff/pending`: model_agreement read 0.120, 0.241 and 0.226 dB at tt, ss_1v62_0c and ff_1v98_70c (at most 0.2). The transistor channel did not move (gain_40 39.69 to 39.90 dB against 39.70 to 39.92 dB with the bias, biquad and phase buffer as schematics in the clean-clone run of commit b801d69), but the model's biquad ratios, fitted to the extracted biquad leaf's block transient, read a_input 2.4% below a_feedback at ss_1v62_0c, which lowers the model's gain; two attempts at the cause are in `doc/failures.md`. Other figures that moved against commit b801d69: the filter corners from 997.9..999.6 to 985.6..990.1 Hz (1 kHz band) and from 149.7..149.9 to 147.8..148.5 Hz (150 Hz band), because every MIM unit carries 5 to 8 fF of fringe between its plates; eeg_gain from 51.26 to 51.21 dB; CMRR 91.3 to 91.7 dB worst; PSRR under mismatch 100.2 to 93.1 dB worst; gain_sigma 0.062 to 0.060 dB; the phase margin 65.2 to 62.7 deg worst; start-up 27.3 to 23.2 us worst; the supply current with the logic running from 59.0..59.4 to 65.7..65.9 uA (at most 90; the cause of the 6.5 uA was not separated); VREF's error at the biquad's sampling instants from 0.022..0.033 to 0.022..0.110 mV. The sampled figures also moved with the mismatch draw, since the drawn bias has other devices. `signoff/pending` also lists the top, not assembled yet, and VREF's spread under mismatch (`doc/montecarlo.md`, now with the bias extracted).
 
-The clean-clone CI run of commit acc6e1e, alone on the same 8-core machine, ended with exit 0 (SIGNOFF OPEN for the channel with model_agreement pending, SIGNOFF PASS for the seven leaves) in 6001 s (100.0 minutes) and 419.1 CPU-minutes (24,870 s user and 268 s system), over 60% of the run of commit b88bff8 (269.9 CPU-minutes) as measured. Its channel configuration took 5742 s: 1 kHz channel runs of 1328 to 1417 s, about 100 s of each the model's block simulations, the power-down cycle 2313 s and the 150 Hz run 4999 s. The run of commit f75584e before it, which failed only the lock check, took 5354 s and 346.1 CPU-minutes (20,517 s user and 247 s system); what made the later run 73 CPU-minutes longer was not separated. The CI run of commit b88bff8 took 6978 s (116.3 minutes) on an 8-core machine and 449.8 CPU-minutes (26,743 s user and 246 s system), over the budget of 200 CPU-minutes as measured. The channel's configuration took 6722 s, most of it the 150 Hz channel run (5812 s), and the seven leaf configurations 3009 s one after another beside it (141 s bias, 535 s biquad_sc, 284 s gain_div, 337 s ia_core, 407 s ota, 513 s phase_buf, 752 s trim_dac). Its 1 kHz channel runs took 1329 to 1628 s and the power-down cycle 2629 s. For the first 30 minutes two diagnostic model runs of our own shared the machine with it. The run before it, of commit 2842952 (the same design; it failed on model_agreement, which was not yet in `signoff/pending`), ran alone and took 5064 s and 324.2 CPU-minutes (19,276 s user and 175 s system), with 1 kHz channel runs of 990 to 1087 s. Against the run of commit b801d69 on this machine (371.5 CPU-minutes, 1 kHz runs of 1243 to 1333 s, 150 Hz run 5006 s), every leaf now simulates extracted. Before the layout keys went in, a 1 ms slice of the 150 Hz channel run at tt took 1.24 times as long with every leaf extracted as with the bias, the biquad's capacitors and the phase buffer as schematics (175.5 s against 142.1 s side by side), after `tools/merge_fingers.py` learned to join parallel pnp units and leave out dummies (1.37 times before). This machine runs ngspice about 2.2 times slower than the one on which the main line's run of commit c0f44bd took 148.6 CPU-minutes (README of commit b801d69 and `doc/failures.md`); scaled by that, the run alone would take about 150 CPU-minutes there, which is an estimate, not a measurement.
+The clean-clone CI run of commit acc6e1e, alone on the same 8-core machine, ended with exit 0 (SIGNOFF OPEN for the channel with model_agreement pending, SIGNOFF PASS for the seven leaves) in 6001 s (100.0 minutes) and 419.1 CPU-minutes (24,870 s user and 268 s system), over 60% of the run of commit b88bff8 (269.9 CPU-minutes) as measured. Its channel configuration took 5742 s: 1 kHz channel runs of 1328 to 1417 s, about 100 s of each the model's block simulations, the power-down cycle 2313 s and the 150 Hz run 4999 s. The run of commit f75584e before it, which failed only the lock check, took 5354 s and 346.1 CPU-minutes (20,517 s user and 247 s system); what made the later run 73 CPU-minutes longer was not separated. The channel deck still drives the master clock as an analog pulse into the phase buffer's CLK pin, not as XSPICE events into the logic; that change is not made yet. The CI run of commit b88bff8 took 6978 s (116.3 minutes) on an 8-core machine and 449.8 CPU-minutes (26,743 s user and 246 s system), over the budget of 200 CPU-minutes as measured. The channel's configuration took 6722 s, most of it the 150 Hz channel run (5812 s), and the seven leaf configurations 3009 s one after another beside it (141 s bias, 535 s biquad_sc, 284 s gain_div, 337 s ia_core, 407 s ota, 513 s phase_buf, 752 s trim_dac). Its 1 kHz channel runs took 1329 to 1628 s and the power-down cycle 2629 s. For the first 30 minutes two diagnostic model runs of our own shared the machine with it. The run before it, of commit 2842952 (the same design; it failed on model_agreement, which was not yet in `signoff/pending`), ran alone and took 5064 s and 324.2 CPU-minutes (19,276 s user and 175 s system), with 1 kHz channel runs of 990 to 1087 s. Against the run of commit b801d69 on this machine (371.5 CPU-minutes, 1 kHz runs of 1243 to 1333 s, 150 Hz run 5006 s), every leaf now simulates extracted. Before the layout keys went in, a 1 ms slice of the 150 Hz channel run at tt took 1.24 times as long with every leaf extracted as with the bias, the biquad's capacitors and the phase buffer as schematics (175.5 s against 142.1 s side by side), after `tools/merge_fingers.py` learned to join parallel pnp units and leave out dummies (1.37 times before). This machine runs ngspice about 2.2 times slower than the one on which the main line's run of commit c0f44bd took 148.6 CPU-minutes (README of commit b801d69 and `doc/failures.md`); scaled by that, the run alone would take about 150 CPU-minutes there, which is an estimate, not a measurement.
 
 ## Getting started
 

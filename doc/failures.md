@@ -133,3 +133,5 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Missed (open, attempt 1): in the clean-clone `.ci/run` of commit 2842952, with every leaf extracted, the model_agreement row read 0.120, 0.241 and 0.226 dB at tt, ss_1v62_0c and ff_1v98_70c against at most 0.2 dB; every other row was met, every fault caught and every leaf configuration passed. The transistors did not move (gain_40 39.69 to 39.90 dB against 39.70 to 39.92 before); the model did (39.45 dB against 39.69 at ss_1v62_0c in the 40 dB range). The model takes the biquad's charge ratios from a least-squares fit of the extracted leaf's block transient (10 kOhm source, ideal phase pulses), and that fit reads a_input at 0.976 of a_feedback at ss_1v62_0c and 0.990 at tt, where the schematic read 1.008; raising a_input to 0.04385 in the parameter file raises the model's gain at ss by 0.18 dB. The biquad bench's own block transient with the same source and phases reads the 500 Hz gain at -0.256 to -0.268 dB, as on the schematic, so the fit's four-ratio form, not the circuit, loses the gain. Refitting the same samples with the input read anywhere from 4.0 to 5.5 master cycles gives the same ratio, and adding the previous period's OUT as a fifth term gives 0.990 (its coefficient -0.0074). Cause not found. The row stays in `signoff/pending` with its figures.
 - Missed (open, attempt 2, diagnosis only): the model bench at ss_1v62_0c on copies of the biquad leaf's merged extraction with some of Magic's capacitors taken out (`signoff sim` on scratch configurations, the rest as in CI) read a_input over a_feedback as 0.976 with every capacitor, 0.9935 with only the capacitors to VSS, VDD and VREF, 0.991 without any coupling of IN, in_bottom or feedback_bottom to a signal net, and 0.984 without just the 10.8 fF from in_bottom to feedback_bottom and the 4.8 fF from IN to feedback_bottom; the leaf as schematic read 1.000 there. With the bench's 10 kOhm source at 100 Ohm it read 0.971, so the source is not the cause. The couplings of the input side explain about a third of the loss; the rest was not separated, and no change was made.
 - Over budget as measured (not mended): the clean-clone `.ci/run` of commit b88bff8 ended with exit 0 (every leaf configuration SIGNOFF PASS, the channel's SIGNOFF OPEN with model_agreement pending) in 6978 s and 449.8 CPU-minutes, with two diagnostic runs beside it for its first 30 minutes; the same design alone (commit 2842952) took 5064 s and 324.2 CPU-minutes, against the budget of 200. Cause: every channel run now simulates seven extracted leaves (a 1 ms slice of the 150 Hz run 1.24 times as long), on a machine about 2.2 times slower than the budget's. The README gives the figures.
+- Failed (lock): the clean-clone `.ci/run` of commit f75584e failed the lock check of every configuration, because the locked limits of the channel now read model_agreement from the channel bench (`channel.gain_err_db` at the gain rows' conditions) while `signoff/rovelle.limits.toml` still read it from the agreement bench. Fix (commit acc6e1e): the locked file, and the channel bench prints the model's gain and its error beside its own gain; the agreement bench and the folder of channel runs that the two benches shared are gone. The clean-clone run of commit acc6e1e passed the lock check in every configuration.
+- Over budget as measured (not mended): that run took 419.1 CPU-minutes, against 269.9 (60% of the run of commit b88bff8), and its 150 Hz channel run 4999 s. The channel deck still drives the master clock as an analog pulse into the phase buffer's CLK pin, not as XSPICE events into the logic; that change is not made, and no run here has measured what it would save.
